@@ -1,0 +1,35 @@
+from dartile.primitives.unit_source import UnitSizes
+
+
+def _mos(name, drain, gate, source, bulk, device):
+    return (f"X{name} {drain} {gate} {source} {bulk} sg13_hv_pmos "
+            f"w={device.w:g}u l={device.l:g}u ng={device.ng} m=1")
+
+
+def unit_source(sizes: UnitSizes, name="unit_source"):
+    return "\n".join([
+        f".subckt {name} VDD VG VCAS D",
+        _mos("MS", "mid", "VG", "VDD", "VDD", sizes.source),
+        _mos("MC", "D", "VCAS", "mid", "VDD", sizes.cascode),
+        ".ends", ""])
+
+
+def dummy(sizes: UnitSizes, name="dummy"):
+    return "\n".join([
+        f".subckt {name} VDD",
+        _mos("MS", "VDD", "VDD", "VDD", "VDD", sizes.source),
+        _mos("MC", "VDD", "VDD", "VDD", "VDD", sizes.cascode),
+        ".ends", ""])
+
+
+def devices(text):
+    """(model, w, l, ng, m) of every MOS line of a netlist, in order."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        found.append((words[5], params.get("w"), params.get("l"),
+                      params.get("ng", "1"), params.get("m", "1")))
+    return found

@@ -1,0 +1,53 @@
+import klayout.db as db
+
+from dartile.kit import LAYERS, RULES
+
+
+class Drawing:
+    """Rectangles and labels in um on one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+
+    def layer(self, name):
+        layer, datatype = LAYERS[name]
+        return self.layout.layer(layer, datatype)
+
+    def box(self, name, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty {name} box {left},{bottom},{right},{top}")
+        self.cell.shapes(self.layer(name)).insert(
+            db.DBox(left, bottom, right, top).to_itype(self.dbu))
+
+    def centred(self, name, x, y, width, height):
+        self.box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def contact(self, x, y):
+        self.centred("Cont", x, y, RULES["cont"], RULES["cont"])
+
+    def via1(self, x, y):
+        self.centred("Via1", x, y, RULES["via1"], RULES["via1"])
+
+    def pin(self, metal, net, left, bottom, right, top):
+        self.box(f"{metal}.pin", left, bottom, right, top)
+        self.label(metal, net, (left + right) / 2, (bottom + top) / 2)
+
+    def label(self, metal, net, x, y):
+        text = db.DText(net, db.DTrans(x, y))
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(text.to_itype(self.dbu))
+
+    def place(self, child, x, y):
+        trans = db.DCplxTrans(1, 0, False, x, y).to_itrans(self.dbu)
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def layer_boxes(layout, cell, name):
+    """Boxes in um of one layer of CELL, flattened."""
+    layer, datatype = LAYERS[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index))
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each_merged()]

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The phase-weight plan was reviewed before any design work, in the design
+review of the phase-weight plan (findings R1 to R12). A second review of the
+plan by reading and hand calculation added two cases (R13 and R14). Each row
+gives the failing case, its severity, the fix and what covers it now. Where the
+covering part is not built yet, the row says so and names the part, which
+stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the N-well tied only at the ring, the centre of an 80 µm array
+       lies up to 40 µm from a tie (LU.a allows 20 µm), and a primitive
+       signed off alone has no tie at all.
+     - blocks sign-off
+     - The unit and dummy cells carry their own ntap strip (ntap1, 1 µm wide,
+       contacted along its length) tied to VDD by the Metal1 rail. Every other
+       primitive gets its own ties when it is drawn.
+     - ``signoff run`` drc of ``unit_source`` and ``dummy``. The other
+       primitives and the macro are not built yet.
+   * - R2
+     - ``make check`` read files before they were built, and ``make`` built a
+       datasheet that needs the sign-off report.
+     - blocks CI
+     - ``make check`` runs the tests that need no built file, then ``make``,
+       the tests of the built views (pytest marker ``built``) and
+       ``signoff run``. ``make`` builds no datasheet.
+     - A CI run on a clean clone. ``make gradient`` and ``make datasheet``
+       are not built yet.
+   * - R3
+     - A 3-bit spec with a 4-unit MSB got two cells a quadrant, so DNL at
+       code 4 was +2.2 LSB, or the tiler stopped.
+     - blocks CI
+     - Core of 2\ :sup:`N` cells, cells dealt by segment weight. The spec
+       loader gives the segment weights (4, 2, 1 for gain-weight).
+     - The spec tests check the weights of both configurations. The tiler,
+       the segment weight invariant and the gain-weight build are not built
+       yet.
+   * - R4
+     - The device list check counted taps on one side only, so every build
+       failed.
+     - blocks the build
+     - Taps are left out of both walks, dummies are in both.
+     - Not built yet (device list invariant).
+   * - R5
+     - The row-major gradient proof had too little margin at a compact pitch.
+     - blocks a required proof
+     - Steeper gradient, and the study stops when its row-major prediction is
+       below 1.0 LSB.
+     - Not built yet (``make gradient`` and the row_major_gradient fault).
+   * - R6
+     - The settling budget left out the cascode drains that OUT charges once
+       the switches leave saturation.
+     - blocks CI, halves a margin
+     - Budget of about 40 ns (tt) and 48 ns (ss_wcs, 3.0 V). The settling
+       figure is tested on a synthetic single-pole waveform.
+     - Not built yet (``dartile.measure`` and the step bench).
+   * - R7
+     - CI had no time budget.
+     - blocks CI
+     - Stage budget for 2 cores, and stage times printed on every run.
+     - ``make check`` and ``.ci/run`` print the time of each stage.
+   * - R8
+     - The Monte Carlo cross-checks could not catch a factor of 2 in
+       σ(Iu)/Iu, because the yield reads 1.000 at 0, 0.75 % and 1.5 %.
+     - blocks a required check
+     - σ(Iu)/Iu from the sizing is compared with an ngspice Monte Carlo of
+       one unit. The mc bench prints the signed carry DNL, and a project row
+       holds its spread.
+     - The sizing test against a 200-sample ngspice Monte Carlo at tt, within
+       15 %. The mc bench and the mc_spread row are not built yet.
+   * - R9
+     - ``make yield`` emptied the sign-off report that the datasheet reads.
+     - degrades the datasheet
+     - ``make yield`` writes to ``build/yield``.
+     - Not built yet (``make yield`` and the datasheet test).
+   * - R10
+     - An sg13_hv_pmos switch of 4 µm by 0.45 µm drops about 0.17 V at 40 µA
+       at ss, not under 0.1 V.
+     - margin of the 2.7 V stretch row
+     - The sizing takes the switch drop from an ss sweep with the well at VDD
+       and picks the unary switch width for a drop of at most 0.10 V.
+     - The sizing report (headroom table) and its headroom test.
+   * - R11
+     - At reltol = 1e-3 the DC solution may carry 0.06 LSB of error.
+     - degrades every linearity figure
+     - reltol = 1e-5 in the ``[spice]`` options of the sign-off configuration
+       and in every deck that the sizing writes.
+     - The sign-off configuration. The DNL test against a hand-made transfer
+       comes with ``dartile.measure``.
+   * - R12
+     - Full scale is 1.42 V at res_bcs, below the 1.5 V control range that
+       the plan claimed.
+     - cosmetic
+     - The range is stated at each resistor corner. No row asks for it.
+     - None needed.
+   * - R13
+     - Mismatch of the two reference units moves full scale with a sigma of
+       about σ(Iu)/Iu · √(1/2 + 1/63). A source of 1 µm by 0.5 µm (σ about
+       3 %) gives about 2.1 % on full scale, so about 2 % of dies miss
+       ±5 %, yet the dc bench runs without mismatch and the mc figures are
+       divided by each sample's own LSB.
+     - blocks a binding row over mismatch
+     - The sizing Monte Carlo includes the two reference units and the
+       full-scale limit of 299.25 µA to 330.75 µA, and a die counts as good
+       only when it meets them. The mc bench must print ifs_ua for every
+       sample, held by a project row to the same limits.
+     - The sizing yield tests. The mc bench and its full-scale row are not
+       built yet (listed with the mc bench in ``signoff/pending``).
+   * - R14
+     - The plan offers RTN for another return potential. With RTN at 0.8 V,
+       OUT reaches 2.62 V at code 63, and at 3.0 V and ss the source and
+       cascode leave saturation.
+     - blocks a binding row in use
+     - RTN must be tied to VSS. The macro's port table says so and makes no
+       other offer.
+     - The macro page (port table). Every bench ties RTN to VSS through a
+       0 V source.

@@ -1,0 +1,46 @@
+Phase-weight DAC
+================
+
+The phase-weight macro is a 6-bit segmented current-steering DAC on the
+sg13_hv thick-oxide devices. D5 to D3 drive seven unary segments of eight
+units through a thermometer decoder, and D2 to D0 drive binary segments of
+four, two and one unit. The unit current is 5 µA, so code 63 gives 315 µA into
+the 5 kΩ rppd load inside the macro. Only the unit source and dummy cells are
+drawn so far. The tiled macro, its benches and its datasheet are not built
+yet and stand in ``signoff/pending``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 3.3 V nominal, 3.0 V minimum
+   * - VSS
+     - ground
+     - substrate, decoder and dump return
+   * - IREF
+     - input
+     - 10 µA reference current, drawn out of the pin by a sink to VSS
+   * - D5 to D0
+     - input
+     - code, CMOS levels between VSS and VDD, D5 is the MSB
+   * - OUT
+     - output
+     - output node and top of the 5 kΩ load
+   * - RTN
+     - return
+     - bottom of the load, must be tied to VSS
+
+RTN is a pin only so that a testbench can measure the output current through
+a 0 V source. It must be tied to VSS at the next level. The headroom budget
+holds only with RTN at VSS, because OUT reaches 1.82 V at code 63 at res_wcs
+with full scale 5 % high, and any potential on RTN adds to that. With RTN at
+0.8 V the source and cascode devices leave saturation at 3.0 V and ss (design
+review row R14).

@@ -1,0 +1,12 @@
+# expect: load.capacitance
+name: missing_load_capacitance
+kit: ihp-sg13g2
+resolution: 6
+unary_msbs: 3
+unit_current: 5 uA
+reference_current: 10 uA
+load:
+  resistance: 5 kOhm
+supply:
+  minimum: 3.0 V
+  nominal: 3.3 V

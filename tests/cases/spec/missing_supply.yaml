@@ -1,0 +1,10 @@
+# expect: supply
+name: missing_supply
+kit: ihp-sg13g2
+resolution: 6
+unary_msbs: 3
+unit_current: 5 uA
+reference_current: 10 uA
+load:
+  resistance: 5 kOhm
+  capacitance: 1 pF

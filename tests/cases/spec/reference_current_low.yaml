@@ -1,0 +1,13 @@
+# expect: reference_current
+name: reference_current_low
+kit: ihp-sg13g2
+resolution: 6
+unary_msbs: 3
+unit_current: 5 uA
+reference_current: 9.9999999 uA
+load:
+  resistance: 5 kOhm
+  capacitance: 1 pF
+supply:
+  minimum: 3.0 V
+  nominal: 3.3 V

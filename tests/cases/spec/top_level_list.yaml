@@ -1,0 +1,3 @@
+# expect: file
+- name: top_level_list
+- resolution: 6

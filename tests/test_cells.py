@@ -1,0 +1,104 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dartile import build, kit, netlist
+from dartile.primitives import unit_source
+from dartile.primitives.unit_source import Device, UnitSizes
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "cells"
+
+
+def _read(name):
+    layout = db.Layout()
+    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    return layout, layout.top_cell()
+
+
+def _sizes():
+    return UnitSizes.from_sizing(json.loads((BUILD / "sizing" / "sizing.json").read_text()))
+
+
+# built views
+
+@pytest.mark.built
+def test_unit_and_dummy_share_the_outline():
+    outlines = []
+    for name in build.CELLS:
+        layout, cell = _read(name)
+        assert cell.name == name
+        outlines.append(unit_source.outline(layout, cell))
+    assert outlines[0] == outlines[1]
+
+
+@pytest.mark.built
+def test_netlists_carry_the_sized_devices():
+    sizes = _sizes()
+    expected = [("sg13_hv_pmos", f"{d.w:g}u", f"{d.l:g}u", str(d.ng), "1")
+                for d in (sizes.source, sizes.cascode)]
+    for name in build.CELLS:
+        text = (BUILD / "spice" / f"{name}.spice").read_text()
+        assert netlist.devices(text) == expected
+
+
+@pytest.mark.built
+def test_dummy_devices_have_every_terminal_on_vdd():
+    text = (BUILD / "spice" / "dummy.spice").read_text()
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == 2
+    for words in lines:
+        assert words[1:5] == ["VDD"] * 4
+
+
+@pytest.mark.built
+def test_unit_pins_are_labelled_on_metal():
+    layout, cell = _read("unit_source")
+    labels = set()
+    for name in ("Metal1.text", "Metal2.text"):
+        index = layout.find_layer(*kit.LAYERS[name])
+        for shape in cell.shapes(index).each():
+            labels.add(shape.text.string)
+    assert {"VDD", "VG", "VCAS", "D"} <= labels
+
+
+# drawing inputs
+
+def test_source_with_fingers_is_refused():
+    sizing = json.loads((CASES / "sizing_two_source_fingers.json").read_text())
+    with pytest.raises(ValueError, match="one finger"):
+        UnitSizes.from_sizing(sizing)
+
+
+def test_off_grid_width_is_refused():
+    with pytest.raises(kit.KitError, match="grid"):
+        kit.um(4.005)
+    assert kit.um(4.01) == "4.01u"
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        build.build(tmp_path / "absent.json", tmp_path)
+
+
+def test_garbled_sizing_fails(tmp_path):
+    with pytest.raises(KeyError):
+        build.build(CASES / "sizing_no_cascode.json", tmp_path)
+
+
+def test_unknown_pcell_fails():
+    layout = db.Layout()
+    with pytest.raises(kit.KitError, match="nokit_device"):
+        kit.pcell(layout, "nokit_device")
+
+
+def test_cells_draw_from_a_sizing_case(tmp_path):
+    build.build(CASES / "sizing_plan.json", tmp_path)
+    text = (tmp_path / "spice" / "unit_source.spice").read_text()
+    assert netlist.devices(text) == [
+        ("sg13_hv_pmos", "4u", "2u", "1", "1"),
+        ("sg13_hv_pmos", "8u", "0.5u", "2", "1")]
+    assert Device(8, 0.5, 2).finger == 4

@@ -1,0 +1,295 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dartile import kit, sizing, spec
+from dartile.sizing import Device, SizingError
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
+
+
+# mismatch coefficients
+
+def test_mismatch_reads_good_copy():
+    values = sizing.read_mismatch(CASES / "mismatch_good.lib")
+    assert values.a_vt == pytest.approx(0.0045)
+    assert values.a_beta == pytest.approx(0.004)
+    assert values.sigma_w == pytest.approx(3e-9)
+    assert values.sigma_l == pytest.approx(3e-9)
+
+
+def test_mismatch_reads_kit():
+    values = sizing.read_mismatch(kit.mismatch_lib())
+    assert (values.a_vt, values.a_beta) == pytest.approx((0.0045, 0.004))
+
+
+def test_mismatch_missing_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        sizing.read_mismatch(tmp_path / "nokit_mismatch.lib")
+
+
+def test_mismatch_garbled_line_fails():
+    with pytest.raises(SizingError, match=r"mismatch_garbled.lib:2: cannot read"):
+        sizing.read_mismatch(CASES / "mismatch_garbled.lib")
+
+
+def test_mismatch_missing_coefficient_fails():
+    with pytest.raises(SizingError, match="sg13g2_hv_pmos_factuo_mm"):
+        sizing.read_mismatch(CASES / "mismatch_missing.lib")
+
+
+def test_rppd_worst_case_scale():
+    assert sizing.rppd_worst_scale() == pytest.approx(286 / 260)
+
+
+def test_missing_section_fails():
+    with pytest.raises(SizingError, match="no .param lines in section res_nokit"):
+        sizing.read_params(kit.model_dir() / "cornerRES.lib", "res_nokit")
+
+
+# formula and grid
+
+def test_sigma_formula():
+    mismatch = sizing.Mismatch(0.0045, 0.004, 3e-9, 3e-9)
+    expected = np.hypot(4.6 * 0.0045, 0.004) / np.sqrt(8.0)
+    assert sizing.sigma_unit(4.6, Device(4.0, 2.0), mismatch) == pytest.approx(expected)
+
+
+def test_snap():
+    assert sizing.snap(3.764) == 3.76
+    assert sizing.snap(3.766) == 3.77
+    assert sizing.snap(3.761, up=True) == 3.77
+    assert sizing.snap(3.76, up=True) == 3.76
+
+
+def test_fingers():
+    device = sizing.fingered(8.361, 0.5, 3.76)
+    assert (device.ng, device.w, device.l) == (3, 8.37, 0.5)
+    assert round(device.finger * 100) == pytest.approx(device.finger * 100)
+    assert sizing.fingered(3.0, 0.5, 3.76).ng == 1
+
+
+def test_crossing():
+    values = np.array([0.0, 1.0, 2.0, 4.0])
+    assert sizing.crossing(values, 3.0) == pytest.approx(2.5)
+    assert sizing.sample(np.array([10.0, 20.0, 30.0, 50.0]), 2.5) == pytest.approx(40.0)
+    with pytest.raises(SizingError):
+        sizing.crossing(values, 5.0)
+    with pytest.raises(SizingError):
+        sizing.crossing(values, -1.0)
+
+
+def test_sweep_output_missing_fails(tmp_path):
+    with pytest.raises(SizingError, match="no sweep output"):
+        sizing.read_sweep(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"])
+
+
+def test_sweep_output_wrong_columns_fails(tmp_path):
+    (tmp_path / "out.txt").write_text(
+        " v-sweep @n.xb.nsg13_hv_pmos[ids]\n 0 1e-6\n 1 2e-6\n")
+    with pytest.raises(SizingError, match="unexpected columns"):
+        sizing.read_sweep(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"])
+
+
+# transfer and yield
+
+def test_code_matrix():
+    matrix = sizing.code_matrix(WEIGHTS, 3)
+    assert matrix.shape == (64, 63)
+    assert np.array_equal(matrix.sum(axis=1), np.arange(64))
+    assert np.array_equal(np.nonzero(matrix[7])[0], np.arange(56, 63))
+    assert np.array_equal(np.nonzero(matrix[8])[0], np.arange(0, 8))
+    assert np.array_equal(np.nonzero(matrix[9])[0], np.append(np.arange(8), 62))
+
+
+def test_code_matrix_bad_weights_fail():
+    with pytest.raises(SizingError):
+        sizing.code_matrix((8, 8, 8, 8, 8, 8, 4, 4, 2, 1), 3)
+    with pytest.raises(SizingError):
+        sizing.code_matrix((8, 8, 8, 8, 8, 8, 8, 4, 2, 2), 3)
+
+
+def steps_to_currents(steps):
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_dnl_largest_first_or_last():
+    early = np.ones(63)
+    early[5] += 0.4
+    early[40] -= 0.2
+    early[41] -= 0.2
+    late = np.ones(63)
+    late[5] += 0.2
+    late[6] += 0.2
+    late[40] -= 0.4
+    for steps in (early, late):
+        _monotonic, dnl, _inl = sizing.linearity(steps_to_currents(steps))
+        assert dnl[0] == pytest.approx(0.4)
+
+
+def test_inl_largest_first_or_last_per_die():
+    ideal = np.arange(64.0)
+    first, last = ideal.copy(), ideal.copy()
+    first[10] += 0.3
+    first[50] -= 0.2
+    last[10] -= 0.2
+    last[50] += 0.25
+    _monotonic, _dnl, inl = sizing.linearity(np.vstack([first, last]))
+    assert inl == pytest.approx([0.3, 0.25])
+
+
+def test_monotonic():
+    flat = np.ones(63)
+    flat[20] = 0.0
+    flat[21] = 2.0
+    falling = np.ones(63)
+    falling[20] = -0.1
+    falling[21] = 2.1
+    monotonic, _dnl, _inl = sizing.linearity(np.vstack([
+        steps_to_currents(np.ones(63)), steps_to_currents(flat), steps_to_currents(falling)]))
+    assert list(monotonic) == [True, False, False]
+
+
+def test_yield_without_mismatch_is_one():
+    fractions = sizing.yield_fractions(0.0, WEIGHTS, 3, 2, dies=200)
+    assert fractions == {"monotonic": 1.0, "dnl": 1.0, "inl": 1.0, "full_scale": 1.0,
+                         "all": 1.0}
+
+
+def test_yield_with_large_sigma_is_low():
+    fractions = sizing.yield_fractions(0.1, WEIGHTS, 3, 2, dies=2000)
+    assert fractions["full_scale"] < 0.6
+    assert fractions["all"] <= min(value for key, value in fractions.items() if key != "all")
+    assert fractions["all"] < 0.1
+
+
+def test_yield_full_scale_follows_reference():
+    # sigma(FS) = sigma_u * sqrt(1/2 + 1/63) with the two reference units
+    sigma = 0.05
+    expected = 1 - math.erfc(0.05 / (sigma * math.sqrt(0.5 + 1 / 63)) / math.sqrt(2))
+    fractions = sizing.yield_fractions(sigma, WEIGHTS, 3, 2, dies=20000)
+    assert fractions["full_scale"] == pytest.approx(expected, abs=0.01)
+
+
+# picks
+
+def candidate(area, fraction):
+    return {"device": Device(area, 1.0), "yield": {"all": fraction}}
+
+
+def test_smallest_passing_either_order():
+    small_bad, mid_good, big_good = candidate(1.0, 0.9), candidate(2.0, 0.9995), candidate(8.0, 1.0)
+    for order in ([small_bad, mid_good, big_good], [big_good, mid_good, small_bad]):
+        assert sizing.smallest_passing(order) is mid_good
+
+
+def test_smallest_passing_none_fails():
+    with pytest.raises(SizingError, match="no source candidate"):
+        sizing.smallest_passing([candidate(1.0, 0.99), candidate(2.0, 0.998)])
+
+
+def test_smallest_width_either_order():
+    drops = [(5.45, 0.1002), (5.46, 0.0999), (5.47, 0.0997)]
+    assert sizing.smallest_width(dict(drops)) == 5.46
+    assert sizing.smallest_width(dict(reversed(drops))) == 5.46
+    assert sizing.smallest_width({5.46: 0.100, 5.45: 0.1000001}) == 5.46
+
+
+def test_smallest_width_none_fails():
+    with pytest.raises(SizingError, match="no switch width"):
+        sizing.smallest_width({1.0: 0.3, 2.0: float("inf")})
+
+
+def test_worst_either_order():
+    assert sizing.worst([0.0999, 0.097, 0.091]) == 0.0999
+    assert sizing.worst([0.091, 0.097, 0.0999]) == 0.0999
+
+
+# headroom
+
+def budget_with_margin(margin):
+    vout, switch, cascode = 1.82, 0.10, 0.15
+    source = 3.0 - margin - vout - switch - cascode - 2 * sizing.SATURATION_MARGIN
+    return sizing.headroom(vout, switch, cascode, source, 3.0)
+
+
+def test_headroom_passes_inside_limit():
+    budget = budget_with_margin(0.001)
+    assert budget["margin_min"] == pytest.approx(0.001)
+    assert budget["margin_stretch"] == pytest.approx(-0.299)
+
+
+def test_headroom_fails_past_limit():
+    with pytest.raises(SizingError, match="does not close at 3 V"):
+        budget_with_margin(-0.001)
+
+
+# ngspice
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sizing")
+    phase_weight = spec.load_named("phase_weight")
+    return phase_weight, sizing.size(phase_weight, out), out
+
+
+@pytest.mark.slow
+def test_sizing_outputs(sized):
+    phase_weight, result, out = sized
+    written = json.loads((out / "sizing.json").read_text())
+    assert written["source"] == result["source"]
+    for name in ("source", "cascode"):
+        device = written[name]
+        assert device["w_um"] >= sizing.W_MIN and device["l_um"] >= sizing.L_MIN
+        finger = device["w_um"] / device["ng"] * 100
+        assert finger == pytest.approx(round(finger), abs=1e-6)
+    assert written["source"]["ng"] == 1
+    assert written["cascode"]["w_um"] > written["source"]["w_um"]
+    assert written["cascode"]["l_um"] < written["source"]["l_um"]
+    assert written["switch_drop_v"] <= sizing.SWITCH_DROP_MAX
+    assert written["headroom"]["margin_3v0_v"] >= 0
+    assert written["yield"]["doubled"]["all"] >= sizing.YIELD_TARGET
+    assert 0.25 <= written["vdsat_v"]["source"]["ss"] <= 0.35
+    assert written["vdsat_v"]["cascode"]["ss"] <= sizing.CASCODE_VDSAT + 0.005
+    params = (out / "sizing.param").read_text()
+    for name in ("source_w", "source_l", "source_ng", "cascode_w", "cascode_l", "cascode_ng",
+                 "vcas_drop", "vout_worst"):
+        assert f" {name}=" in params
+    assert (out / "gmid_tt.csv").read_text().count("\n") > 6 * 300
+    assert "margin at 2.7 V" in (out / "report.txt").read_text()
+
+
+@pytest.mark.slow
+def test_unit_monte_carlo_matches_formula(sized, tmp_path):
+    phase_weight, result, _out = sized
+    source = Device(result["source"]["w_um"], result["source"]["l_um"], result["source"]["ng"])
+    cascode = Device(result["cascode"]["w_um"], result["cascode"]["l_um"],
+                     result["cascode"]["ng"])
+    samples = sizing.unit_monte_carlo(
+        tmp_path, source, cascode, phase_weight.vdd_nominal, result["vsg_source_v"]["tt"],
+        result["vcas_drop_v"], result["vout_worst_v"] + result["switch_drop_v"], samples=200)
+    assert len(samples) == 200
+    assert len(np.unique(samples)) == 200
+    assert samples.mean() == pytest.approx(phase_weight.unit_current, rel=0.03)
+    spread = samples.std(ddof=1) / samples.mean()
+    assert spread > 0
+    assert spread == pytest.approx(result["sigma_iu"], rel=0.15)
+
+
+@pytest.mark.slow
+def test_unit_monte_carlo_seeds(sized, tmp_path):
+    _spec, result, _out = sized
+    source = Device(result["source"]["w_um"], result["source"]["l_um"])
+    cascode = Device(result["cascode"]["w_um"], result["cascode"]["l_um"],
+                     result["cascode"]["ng"])
+    bias = (3.3, result["vsg_source_v"]["tt"], result["vcas_drop_v"], 1.9)
+    first = sizing.unit_monte_carlo(tmp_path / "a", source, cascode, *bias, samples=8, runs=2)
+    again = sizing.unit_monte_carlo(tmp_path / "b", source, cascode, *bias, samples=8, runs=2)
+    other = sizing.unit_monte_carlo(tmp_path / "c", source, cascode, *bias, samples=8, runs=2,
+                                    seed=50)
+    assert np.array_equal(first, again)
+    assert not np.any(np.isin(first, other))

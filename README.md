@@ -1,0 +1,43 @@
+# dartile
+
+dartile compiles a YAML cell specification into a segmented current-steering
+DAC macro on the IHP SG13G2 thick-oxide devices. It is a library of layout
+primitives drawn with klayout.db from the kit's SG13_dev PCells, and an array
+compiler that tiles them into the phase-weight and gain-weight control DACs of
+a phased-array beamformer.
+
+## Set-up
+
+    make          # Python environment, sizing, cells into build/
+    make check    # tests, make, tests of the built views, signoff run
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| ngspice 45 with the kit's PSP OSDI models | sizing sweeps, Monte Carlo, benches |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models, PCells, rule decks |
+| Python 3.11 | the environment in `.venv`, from `requirements.txt` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/phase_weight.toml`
+is signed off. Everything not yet met or not yet built is listed in
+`signoff/pending`, which `make check` prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `dartile/spec.py` | YAML spec loader and checks |
+| `dartile/sizing.py` | gm/ID tables, mismatch coefficients, unit sizes and headroom |
+| `dartile/kit.py` | kit paths, layers, drawing rules, PCell access, ngspice runs |
+| `dartile/primitives/` | unit source and dummy cells |
+| `dartile/netlist.py` | SPICE of the primitives |
+| `dartile/build.py` | writes the cells' GDS and SPICE into `build/` |
+| `specs/` | the phase-weight and gain-weight configurations |
+| `benches/` | ngspice decks run by `signoff` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | reference pages |
+| `tests/` | tests, with their inputs in `tests/cases` |
+
+The last measured CI time is given in `doc/ci.rst`.
