@@ -40,6 +40,9 @@ CASCODE_L = 0.5
 SWITCH_L = 0.4
 SWITCH_DROP_MAX = 0.10
 SATURATION_MARGIN = 0.10
+# VCAS puts the source this far above its budget line, to cover the gap
+# between VDSAT taken at |VDS| 0.5 V and VDSAT at the operating point
+BIAS_ALLOWANCE = 0.05
 VDD_STRETCH = 2.7
 FULL_SCALE_TOLERANCE = 0.05
 
@@ -212,7 +215,7 @@ def curves(folder, probes, vectors):
     gate, data = read_sweep(folder, vectors)
     order = np.argsort(-gate)
     result = {}
-    for name, (device, source, *_rest) in probes.items():
+    for name, (_device, source, *_rest) in probes.items():
         ids = np.abs(data[probe(name, "ids")][order])
         gm = np.abs(data[probe(name, "gm")][order])
         result[name] = {"vsg": source - gate[order], "ids": ids,
@@ -314,13 +317,19 @@ def linearity(currents):
 
 
 def yield_fractions(sigma, weights, unary_msbs, reference_units, dies=DIES, seed=SEED):
+    if reference_units < 1:
+        raise SizingError(f"the mirror needs at least one reference unit, not {reference_units}")
     matrix = code_matrix(weights, unary_msbs)
     units = matrix.shape[1]
     rng = np.random.default_rng(seed)
     spread = rng.standard_normal((dies, units + reference_units)) * sigma
     gain = 1 / (1 + spread[:, units:].mean(axis=1))
     unit = (1 + spread[:, :units]) * gain[:, None]
-    currents = unit @ matrix.T
+
+    # summed by segment and without BLAS, which would take every core for no gain
+    first = np.concatenate([[0], np.cumsum(weights)[:-1]]).astype(int)
+    segments = np.add.reduceat(unit, first, axis=1)
+    currents = np.einsum("ds,cs->dc", segments, matrix[:, first])
     full_scale = currents[:, -1] / units
     monotonic, dnl, inl = linearity(currents)
     checks = {"monotonic": monotonic,
@@ -405,7 +414,8 @@ def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretc
             (f"cascode VDSAT + {SATURATION_MARGIN:.2f} V",
              cascode_vdsat + SATURATION_MARGIN, "ngspice ss + margin"),
             (f"source VDSAT + {SATURATION_MARGIN:.2f} V",
-             source_vdsat + SATURATION_MARGIN, "ngspice ss + margin")]
+             source_vdsat + SATURATION_MARGIN, "ngspice ss + margin"),
+            ("bias allowance on the source", BIAS_ALLOWANCE, "VCAS design point")]
     total = sum(value for _name, value, _from in rows)
     budget = {"rows": rows, "total": total,
               "margin_min": vdd_min - total, "margin_stretch": vdd_stretch - total,
@@ -496,7 +506,7 @@ def size(spec, out):
                                                     spec.unary_msbs, reference_units)})
     chosen = smallest_passing(candidates)
     source = chosen["device"]
-    source_drop = chosen["ss"]["vdsat"] + SATURATION_MARGIN
+    source_drop = chosen["ss"]["vdsat"] + SATURATION_MARGIN + BIAS_ALLOWANCE
 
     # switches
     unary_weight = weights[0]
@@ -674,7 +684,8 @@ def report(spec, result, candidates, chosen, budget, mismatch, elapsed):
 
     text += ["Bias for testbenches", table(["figure", "V", "from"], [
         ["vcas_drop", f"{result['vcas_drop_v']:.3f}",
-         "source VDSAT(ss) + 0.1 V + cascode VSG at ss with body effect"],
+         f"source VDSAT(ss) + {SATURATION_MARGIN + BIAS_ALLOWANCE:.2f} V + cascode VSG "
+         "at ss with body effect"],
         ["vout_worst", f"{result['vout_worst_v'] + result['switch_drop_v']:.3f}",
          "OUT at full code + switch drop"]]), ""]
 

@@ -114,7 +114,10 @@ stands in ``signoff/pending`` until it is built.
        full-scale limit of 299.25 µA to 330.75 µA, and a die counts as good
        only when it meets them. The mc bench must print ifs_ua for every
        sample, held by a project row to the same limits.
-     - The sizing yield tests. The mc bench and its full-scale row are not
+     - The sizing yield tests. At σ(Iu)/Iu = 3 % the sizing Monte Carlo
+       (20000 dies, seed 1) puts 98.0 % of dies within ±5 % of full scale,
+       while monotonicity, DNL and INL each hold on at least 99.9 %, so such
+       a source is refused. The mc bench and its full-scale row are not
        built yet (listed with the mc bench in ``signoff/pending``).
    * - R14
      - The plan offers RTN for another return potential. With RTN at 0.8 V,
@@ -123,5 +126,9 @@ stands in ``signoff/pending`` until it is built.
      - blocks a binding row in use
      - RTN must be tied to VSS. The macro's port table says so and makes no
        other offer.
-     - The macro page (port table). Every bench ties RTN to VSS through a
-       0 V source.
+     - The macro page (port table). The unit bench with the drain at
+       2.72 V (RTN at 0.8 V) at ss_wcs and 3.0 V gives 4.773 µA and a source
+       margin of −0.038 V, against 5.000 µA and 0.150 V with RTN at VSS
+       (``signoff sim signoff/phase_weight.toml unit --corner ss_wcs --at
+       vdd=3.0 --at vout_worst=2.72``). Every bench ties RTN to VSS
+       through a 0 V source.

@@ -8,6 +8,8 @@ import pytest
 from dartile import kit, sizing, spec
 from dartile.sizing import Device, SizingError
 
+PHASE_WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
+
 CASES = Path(__file__).parent / "cases" / "sizing"
 WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
 
@@ -209,11 +211,26 @@ def test_worst_either_order():
     assert sizing.worst([0.091, 0.097, 0.0999]) == 0.0999
 
 
+def test_reference_mismatch_alone_misses_full_scale():
+    # a 1 um by 0.5 um source (sigma about 3 %) passes on linearity but not on full scale
+    fractions = sizing.yield_fractions(0.03, PHASE_WEIGHTS, 3, 2, dies=4000)
+    for name in ("monotonic", "dnl", "inl"):
+        assert fractions[name] >= 0.999
+    assert 0.95 < fractions["full_scale"] < 0.99
+    assert fractions["all"] < sizing.YIELD_TARGET
+
+
+def test_yield_needs_reference_units():
+    with pytest.raises(SizingError, match="reference unit"):
+        sizing.yield_fractions(0.01, PHASE_WEIGHTS, 3, 0, dies=10)
+
+
 # headroom
 
 def budget_with_margin(margin):
     vout, switch, cascode = 1.82, 0.10, 0.15
-    source = 3.0 - margin - vout - switch - cascode - 2 * sizing.SATURATION_MARGIN
+    source = (3.0 - margin - vout - switch - cascode - 2 * sizing.SATURATION_MARGIN
+              - sizing.BIAS_ALLOWANCE)
     return sizing.headroom(vout, switch, cascode, source, 3.0)
 
 
@@ -293,3 +310,28 @@ def test_unit_monte_carlo_seeds(sized, tmp_path):
                                     seed=50)
     assert np.array_equal(first, again)
     assert not np.any(np.isin(first, other))
+
+
+@pytest.mark.slow
+def test_switch_drop_against_forced_current(sized, tmp_path):
+    # a second simulation: 40 uA forced into the switch source, read at the operating point
+    _spec, result, _out = sized
+    width, vout = result["switch"]["unary_w_um"], result["vout_worst_v"]
+    text = "\n".join([
+        "* unary switch with its current forced",
+        f".lib {kit.model_dir()}/cornerMOShv.lib mos_ss",
+        ".option reltol=1e-6",
+        "vwell b 0 3.0", "vgate g 0 0", f"vout d 0 {vout:.6f}",
+        "isegment 0 s 40u",
+        f"xswitch d g s b sg13_hv_pmos w={width:g}u l=0.4u ng=1",
+        ".control", "op", "let drop = v(s) - v(d)", 'echo "drop = $&drop"', ".endc", ".end", ""])
+    log = kit.run_ngspice(text, tmp_path)
+    drop = float(log.split("drop = ")[1].split()[0])
+    assert drop == pytest.approx(result["switch_drops_v"]["unary"], rel=0.02)
+
+
+@pytest.mark.slow
+def test_output_line_by_hand(sized):
+    # 315 uA + 5 % into 5 kOhm at 286 over 260 Ohm/sq
+    _spec, result, _out = sized
+    assert result["vout_worst_v"] == pytest.approx(330.75e-6 * 5e3 * 286 / 260, rel=0.002)

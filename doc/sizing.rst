@@ -1,0 +1,205 @@
+Unit sizing
+===========
+
+Every unit of the DAC is a cascoded pair of sg13_hv_pmos devices, a source
+device and a cascode device, in an N-well tied to VDD. Each segment steers its
+current to OUT or to VSS through one sg13_hv_pmos switch pair. The sizing
+script takes the widths and lengths of these devices, the cascode bias and the
+headroom budget from ngspice sweeps of the kit models, and writes them for the
+cell generators and the testbenches. ``make`` runs it as
+
+.. code-block:: sh
+
+   python -m dartile.sizing specs/phase_weight.yaml --out build/sizing
+
+and a whole run takes about 5 s on one core.
+
+Method
+------
+
+gm/ID tables
+~~~~~~~~~~~~
+
+The source and bulk of a 4 µm wide device are held at the supply, \|VDS\| is
+0.5 V and VSG is swept from 0 to 3.3 V in 10 mV steps, at tt and at ss
+(``mos_tt`` and ``mos_ss`` of the kit's MOS corner library). The lengths are
+0.4, 0.5, 1, 2, 3 and 4 µm. ID/W, gm/ID and VDSAT are read from the PSP
+operating-point values ``ids``, ``gm`` and ``vdss``. Operating points at
+5 µA are taken from sweeps of the actual device sizes in 2 mV steps, with the
+current interpolated on a log scale. Every deck sets ``reltol=1e-5`` and runs
+in a folder of its own with one thread, and at most two ngspice processes run
+at once.
+
+Mismatch
+~~~~~~~~
+
+The coefficients are read from the kit's hv MOS mismatch parameters. The kit
+draws, for every instance, a threshold shift with a sigma of
+A\ :sub:`VT` / √(W L) and a mobility factor with a sigma of
+A\ :sub:`β` / √(W L), W and L in µm. It also draws W and L with an absolute
+sigma of 3 nm each, which adds less than 0.2 % at the chosen source size and
+is left out of the formula below.
+
+=================== ============================== ==========
+Coefficient         Kit parameter                  Value
+=================== ============================== ==========
+A\ :sub:`VT`        ``sg13g2_hv_pmos_delvto_mm``   4.5 mV µm
+A\ :sub:`β`         ``sg13g2_hv_pmos_factuo_mm``   0.4 % µm
+σ(W), σ(L)          ``sg13g2_hv_pmos_dw_mm``,      3 nm
+                    ``sg13g2_hv_pmos_dl_mm``
+=================== ============================== ==========
+
+The relative sigma of one unit current is
+
+   σ(Iu)/Iu = √((gm/ID · A\ :sub:`VT`)² + A\ :sub:`β`\ ²) / √(W L)
+
+with gm/ID of the source device at 5 µA and tt. A missing file, a ``.param``
+line that cannot be read and a missing pmos coefficient each stop the run
+with an error.
+
+Yield Monte Carlo
+~~~~~~~~~~~~~~~~~
+
+The segmented transfer is simulated in numpy for 20000 dies with seed 1. Every
+one of the 63 units and each of the two reference units of the mirror gets its
+own normal sample. The mirror gain is set by the mean of the two reference
+units, so full scale moves with a sigma of about
+σ(Iu)/Iu · √(1/2 + 1/63). A die is good only when it meets all four
+conditions below, and each fraction is also reported on its own.
+
+=================== ==================================================
+Condition           Limit
+=================== ==================================================
+monotonic           every step from code k to k + 1 is positive
+DNL                 \|DNL\| <= 0.5 LSB at every code
+INL                 \|INL\| <= 0.5 LSB at every code, endpoint fit
+full scale          299.25 µA to 330.75 µA (315 µA ±5 %)
+=================== ==================================================
+
+The yield target is 99.9 % of dies.
+
+Selection rule
+~~~~~~~~~~~~~~
+
+The source device is kept in strong inversion, so that its matching is set
+by the headroom given to it rather than by its area. At each swept length its
+width is set so that VDSAT is 0.30 V at ss and 5 µA. Of these candidates, the
+one with the smallest gate area whose yield reaches the target with
+σ(Iu)/Iu doubled is chosen. The factor of two is kept as margin for
+gradients and model error.
+
+The cascode device has L = 0.5 µm, one step above the minimum for output
+resistance, and the width that gives VDSAT 0.15 V at ss and 5 µA with its
+source at the bias point of the source device below VDD (see Bias) and its
+bulk at VDD. The width
+is rounded up and split into fingers no wider than the source device.
+
+The unary switch has L = 0.4 µm and the smallest width on the 10 nm grid whose
+conducting drop is at most 0.10 V at ss and 40 µA, with the gate at 0 V, the
+well at 3.0 V and the drain at the worst-case OUT of 1.82 V. The binary
+switches take 4/8, 2/8 and 1/8 of that width, rounded up. Every width and
+length is on the 10 nm grid, with W >= 0.3 µm and L >= 0.4 µm.
+
+Headroom
+~~~~~~~~
+
+The budget is summed at ss from the top of the output swing to VDD. OUT at
+code 63 is full scale 5 % high into the load at res_wcs, 330.75 µA times
+5 kΩ · 286/260, where the two sheet resistances of rppd are read from the
+kit's resistor corner library. The margin at 3.0 V must be zero or more, or
+the run stops with an error. The margin at 2.7 V is reported for the stretch
+row whatever its sign. The 2.7 V row reuses the figures of the 3.0 V row,
+which is conservative for the switch because its drop falls as the well
+potential falls.
+
+Bias
+~~~~
+
+The cascode gate sits ``vcas_drop`` below VDD, the source VDSAT at ss plus
+0.15 V plus the VSG of the cascode at 5 µA and ss, with its source at that
+potential below VDD, its bulk at VDD and its drain at the worst-case OUT plus
+the switch drop. The budget asks for VDSAT plus 0.10 V on the source. The
+further 0.05 V is a bias allowance, because VDSAT is read at \|VDS\| = 0.5 V
+and falls slightly at the operating point, and it appears as its own line of
+the headroom table. With the allowance the unit bench measures a margin of
+0.150 V above VDSAT at ss and 3.0 V, where 0.10 V is needed.
+
+Outputs
+-------
+
+=================== ==========================================================
+File                Contents
+=================== ==========================================================
+``gmid_tt.csv``     gm/ID table at tt, one row per length and VSG
+``gmid_ss.csv``     the same at ss
+``sizing.json``     sizes (``w_um`` is the total width of all fingers),
+                    σ(Iu)/Iu, bias, VDSAT, switch drop, headroom margins and
+                    yield fractions
+``sizing.param``    ngspice ``.param`` lines for testbenches: ``source_w``,
+                    ``source_l``, ``source_ng``, ``cascode_w``, ``cascode_l``,
+                    ``cascode_ng`` (in metres), ``vcas_drop`` and
+                    ``vout_worst`` (in volts)
+``report.txt``      every figure below as plain text tables, marked as
+                    simulated or computed
+``runs/``           one folder per ngspice run with its deck and log
+=================== ==========================================================
+
+Results
+-------
+
+The figures below are from ``python -m dartile.sizing
+specs/phase_weight.yaml --out build/sizing`` with ngspice 45 and the
+ihp-sg13g2 kit.
+
+=================== ======== ======== ==== ===================================
+Device              W (µm)   L (µm)   ng   Operating point at 5 µA
+=================== ======== ======== ==== ===================================
+source              3.76     2.00     1    VDSAT 0.296 V (tt), 0.300 V (ss),
+                                           gm/ID 4.48 /V (tt), 4.37 /V (ss)
+cascode             8.43     0.50     3    VDSAT 0.148 V (tt), 0.149 V (ss),
+                                           gm/ID 12.0 /V (tt), 11.7 /V (ss)
+unary switch        5.46     0.40     1    drop 0.100 V at 40 µA
+binary switch 4     2.73     0.40     1    drop 0.097 V at 20 µA
+binary switch 2     1.37     0.40     1    drop 0.094 V at 10 µA
+binary switch 1     0.69     0.40     1    drop 0.091 V at 5 µA
+=================== ======== ======== ==== ===================================
+
+Of the source candidates, 1.80 µm by 1 µm (σ 1.55 %) reaches only 97.4 % with
+the doubled sigma, so 3.76 µm by 2 µm is the smallest that meets the target.
+
+=============================== ======================= ======================
+Figure                          Value                   From
+=============================== ======================= ======================
+σ(Iu)/Iu                        0.750 %                 formula, gm/ID at tt
+σ(Iu)/Iu, 200 units             0.698 %                 ngspice, tt with
+                                                        mismatch
+yield at σ and at 2σ            1.0000 for every        numpy Monte Carlo
+                                condition
+VSG of the source               1.080 V (tt),           ngspice
+                                1.141 V (ss)
+``vcas_drop``                   1.428 V                 ngspice ss
+``vout_worst``                  1.919 V                 computed
+=============================== ======================= ======================
+
+================================= ======== ====================
+Headroom line                     V        From
+================================= ======== ====================
+OUT at code 63                    1.819    computed
+switch pair conducting            0.100    ngspice ss
+cascode VDSAT + 0.10 V            0.249    ngspice ss
+source VDSAT + 0.10 V             0.400    ngspice ss
+bias allowance on the source      0.050    VCAS design point
+total                             2.618
+margin at 3.0 V                   0.382
+margin at 2.7 V (stretch)         0.082
+================================= ======== ====================
+
+Verification
+------------
+
+The formula for σ(Iu)/Iu is checked against an ngspice Monte Carlo of one unit
+at the chosen sizes, at tt with the kit's mismatch library. The 200 units are
+independent instances in four runs with fixed seeds, with the source gate at
+the tt VSG, the cascode gate at ``vcas_drop`` below 3.3 V and the drain at
+``vout_worst``. The spread must be within 15 % of the formula, and every
+sample must differ from every other.
