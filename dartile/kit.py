@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -10,6 +11,25 @@ KITS = (KIT,)
 
 class KitError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """A MOS size in um; w is the total width of all fingers."""
+    w: float
+    l: float
+    ng: int = 1
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    def spice(self):
+        return f"w={self.w:.4g}u l={self.l:.4g}u ng={self.ng}"
 
 
 def pdk_root():

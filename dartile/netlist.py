@@ -6,20 +6,21 @@ def _mos(name, drain, gate, source, bulk, device):
             f"w={device.w:g}u l={device.l:g}u ng={device.ng} m=1")
 
 
-def unit_source(sizes: UnitSizes, name="unit_source"):
+def _pair(name, ports, source_nets, cascode_nets, sizes):
     return "\n".join([
-        f".subckt {name} VDD VG VCAS D",
-        _mos("MS", "mid", "VG", "VDD", "VDD", sizes.source),
-        _mos("MC", "D", "VCAS", "mid", "VDD", sizes.cascode),
+        f".subckt {name} {ports}",
+        _mos("MS", *source_nets, sizes.source),
+        _mos("MC", *cascode_nets, sizes.cascode),
         ".ends", ""])
+
+
+def unit_source(sizes: UnitSizes, name="unit_source"):
+    return _pair(name, "VDD VG VCAS D", ("mid", "VG", "VDD", "VDD"),
+                 ("D", "VCAS", "mid", "VDD"), sizes)
 
 
 def dummy(sizes: UnitSizes, name="dummy"):
-    return "\n".join([
-        f".subckt {name} VDD",
-        _mos("MS", "VDD", "VDD", "VDD", "VDD", sizes.source),
-        _mos("MC", "VDD", "VDD", "VDD", "VDD", sizes.cascode),
-        ".ends", ""])
+    return _pair(name, "VDD", ("VDD",) * 4, ("VDD",) * 4, sizes)
 
 
 def devices(text):

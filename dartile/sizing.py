@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dartile import kit, spec as specs
+from dartile.kit import Device
 
 DEVICE = "sg13_hv_pmos"
 CORNERS = ("tt", "ss")
@@ -64,24 +65,6 @@ PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?
 
 class SizingError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    w: float
-    l: float
-    ng: int = 1
-
-    @property
-    def area(self):
-        return self.w * self.l
-
-    @property
-    def finger(self):
-        return self.w / self.ng
-
-    def spice(self):
-        return f"w={self.w:.4g}u l={self.l:.4g}u ng={self.ng}"
 
 
 @dataclass(frozen=True)
@@ -175,19 +158,24 @@ def probe(name, quantity):
     return f"@n.x{name}.n{DEVICE}[{quantity}]"
 
 
-def read_sweep(folder, vectors):
+def read_output(folder, vectors, what="sweep"):
+    """The scale and each vector of a wrdata file; an op must hold one row, a sweep two or more."""
     path = Path(folder) / "out.txt"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise SizingError(f"no sweep output in {folder} ({error.strerror})") from None
+        raise SizingError(f"no {what} output in {folder} ({error.strerror})") from None
     header = lines[0].split() if lines else []
     if [name.lower() for name in header[1:]] != [name.lower() for name in vectors]:
         raise SizingError(f"{path}: unexpected columns {header[1:]}")
     data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2:
-        raise SizingError(f"{path}: no sweep points")
+    if (data.shape[0] != 1) if what == "op" else (data.shape[0] < 2):
+        raise SizingError(f"{path}: {data.shape[0]} rows of {what} output")
     return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(vectors)}
+
+
+def read_sweep(folder, vectors):
+    return read_output(folder, vectors)
 
 
 def run_all(jobs):
@@ -462,16 +450,8 @@ def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
 
 
 def read_op(folder, names):
-    path = Path(folder) / "out.txt"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SizingError(f"no operating point output in {folder} ({error.strerror})") from None
-    header = lines[0].split() if lines else []
-    if [name.lower() for name in header[1:]] != [name.lower() for name in names] or len(lines) != 2:
-        raise SizingError(f"{path}: unexpected operating point output")
-    row = [float(word) for word in lines[1].split()]
-    return row[0], dict(zip(names, row[1:]))
+    scale, data = read_output(folder, names, "op")
+    return float(scale[0]), {name: float(values[0]) for name, values in data.items()}
 
 
 # flow

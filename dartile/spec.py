@@ -205,6 +205,12 @@ def check_duplicates(node, prefix=""):
             raise SpecError(f"{path}: given twice "
                             f"(line {key_node.start_mark.line + 1})")
         seen.add(key)
+        if (isinstance(value_node, yaml.ScalarNode)
+                and value_node.tag == "tag:yaml.org,2002:int"
+                and re.fullmatch(r"[+-]?0[0-9_]+", value_node.value)):
+            # YAML 1.1 reads 010 as octal 8
+            raise SpecError(f"{path}: {value_node.value} has a leading zero, "
+                            f"which YAML reads as octal")
         check_duplicates(value_node, path)
 
 

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The phase-weight plan was reviewed before any design work, in the design
-review of the phase-weight plan (findings R1 to R12). A second review of the
-plan by reading and hand calculation added two cases (R13 and R14). Each row
+Findings R1 to R12 come from the design review of the phase-weight plan,
+made before any design work. A second reading of the plan with hand
+calculations added two cases (R13 and R14), each shown here by the shortest
+simulation named in its row. Each row
 gives the failing case, its severity, the fix and what covers it now. Where the
 covering part is not built yet, the row says so and names the part, which
 stands in ``signoff/pending`` until it is built.

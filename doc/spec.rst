@@ -132,10 +132,12 @@ Input                                        Message
 ``trim_bits: 2``                             trim_bits: unknown field
 ``name: [phase_weight``                      file: not valid YAML at line 2, column 4
                                              (expected ',' or ']', but got ':')
+``resolution: 06``                           resolution: 06 has a leading zero, which YAML
+                                             reads as octal
 ============================================ =================================================
 
 The checks run in a fixed order: reading the file, parsing it, duplicate
-keys, unknown fields, missing fields, types and units, the name and kit, and
+keys and integers with a leading zero, unknown fields, missing fields, types and units, the name and kit, and
 finally the ranges in the order of the field table. A range that refers to another field
 (unary_msbs, reference_current, supply.nominal) is therefore checked after
 that field.

@@ -335,3 +335,12 @@ def test_output_line_by_hand(sized):
     # 315 uA + 5 % into 5 kOhm at 286 over 260 Ohm/sq
     _spec, result, _out = sized
     assert result["vout_worst_v"] == pytest.approx(330.75e-6 * 5e3 * 286 / 260, rel=0.002)
+
+
+def test_op_output_with_two_rows_fails(tmp_path):
+    (tmp_path / "out.txt").write_text("v-sweep @n.xa.nsg13_hv_pmos[ids]\n0 1e-6\n1 2e-6\n")
+    with pytest.raises(SizingError, match="2 rows of op output"):
+        sizing.read_op(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"])
+    (tmp_path / "out.txt").write_text("v-sweep @n.xa.nsg13_hv_pmos[ids]\n0 1e-6\n")
+    assert sizing.read_op(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"]) == (
+        0.0, {"@n.xa.nsg13_hv_pmos[ids]": 1e-6})

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from dartile import kit
+from dartile.kit import Device
 from dartile.primitives.geometry import Drawing, layer_boxes
 
 # vertical plan below the devices, in um from the bottom of Activ
@@ -16,17 +17,6 @@ STRAP_WIDTH = 0.30
 PAD_WIDTH = 0.30
 EDGE = 0.70
 DEVICE_GAP = 0.50
-
-
-@dataclass(frozen=True)
-class Device:
-    w: float
-    l: float
-    ng: int = 1
-
-    @property
-    def finger(self):
-        return self.w / self.ng
 
 
 @dataclass(frozen=True)

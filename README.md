@@ -40,4 +40,10 @@ is signed off. Everything not yet met or not yet built is listed in
 | `doc/` | reference pages |
 | `tests/` | tests, with their inputs in `tests/cases` |
 
-The last measured CI time is given in `doc/ci.rst`.
+## CI
+
+`.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
+and prints the time of each stage and `signoff/pending`. The last measured
+2-core time, `bash .ci/run` on a clean clone under `taskset -c 0,1` with an
+empty HOME, was 72 s: 27 s of packages, 11 s of unit tests, 7 s of `make`,
+3 s of view tests and 24 s of `signoff run`.
