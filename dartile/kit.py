@@ -29,7 +29,7 @@ class Device:
         return self.w / self.ng
 
     def spice(self):
-        return f"w={self.w:.4g}u l={self.l:.4g}u ng={self.ng}"
+        return f"w={self.w:g}u l={self.l:g}u ng={self.ng}"
 
 
 def pdk_root():

@@ -3,7 +3,7 @@ from dartile.primitives.unit_source import UnitSizes
 
 def _mos(name, drain, gate, source, bulk, device):
     return (f"X{name} {drain} {gate} {source} {bulk} sg13_hv_pmos "
-            f"w={device.w:g}u l={device.l:g}u ng={device.ng} m=1")
+            f"{device.spice()} m=1")
 
 
 def _pair(name, ports, source_nets, cascode_nets, sizes):

@@ -158,8 +158,8 @@ def probe(name, quantity):
     return f"@n.x{name}.n{DEVICE}[{quantity}]"
 
 
-def read_output(folder, vectors, what="sweep"):
-    """The scale and each vector of a wrdata file; an op must hold one row, a sweep two or more."""
+def read_output(folder, vectors, what):
+    """The scale and each vector of a wrdata file, as rows."""
     path = Path(folder) / "out.txt"
     try:
         lines = path.read_text().splitlines()
@@ -168,14 +168,14 @@ def read_output(folder, vectors, what="sweep"):
     header = lines[0].split() if lines else []
     if [name.lower() for name in header[1:]] != [name.lower() for name in vectors]:
         raise SizingError(f"{path}: unexpected columns {header[1:]}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if (data.shape[0] != 1) if what == "op" else (data.shape[0] < 2):
-        raise SizingError(f"{path}: {data.shape[0]} rows of {what} output")
-    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(vectors)}
+    return path, np.loadtxt(lines[1:], ndmin=2)
 
 
 def read_sweep(folder, vectors):
-    return read_output(folder, vectors)
+    path, data = read_output(folder, vectors, "sweep")
+    if data.shape[0] < 2:
+        raise SizingError(f"{path}: {data.shape[0]} rows of sweep output")
+    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(vectors)}
 
 
 def run_all(jobs):
@@ -450,8 +450,11 @@ def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
 
 
 def read_op(folder, names):
-    scale, data = read_output(folder, names, "op")
-    return float(scale[0]), {name: float(values[0]) for name, values in data.items()}
+    path, data = read_output(folder, names, "op")
+    if data.shape[0] != 1:
+        raise SizingError(f"{path}: {data.shape[0]} rows of op output")
+    return float(data[0, 0]), {name: float(data[0, column + 1])
+                               for column, name in enumerate(names)}
 
 
 # flow

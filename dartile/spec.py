@@ -192,7 +192,7 @@ def check_range(spec, value, kind, path, low, high):
 
 # yaml reading
 
-def check_duplicates(node, prefix=""):
+def check_nodes(node, prefix=""):
     if not isinstance(node, yaml.MappingNode):
         return
     seen = set()
@@ -211,14 +211,14 @@ def check_duplicates(node, prefix=""):
             # YAML 1.1 reads 010 as octal 8
             raise SpecError(f"{path}: {value_node.value} has a leading zero, "
                             f"which YAML reads as octal")
-        check_duplicates(value_node, path)
+        check_nodes(value_node, path)
 
 
 def parse(text):
     # PyYAML keeps the last of two equal keys without a word, so the node
-    # tree is walked for duplicates before the data is built.
+    # tree is walked for duplicates and octal integers before the data is built.
     try:
-        check_duplicates(yaml.compose(text, Loader=yaml.SafeLoader))
+        check_nodes(yaml.compose(text, Loader=yaml.SafeLoader))
         return yaml.safe_load(text)
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
