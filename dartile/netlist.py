@@ -1,25 +1,26 @@
-from dartile.primitives.unit_source import UnitSizes
+def mos(name, drain, gate, source, bulk, device, model="sg13_hv_pmos", m=1):
+    return f"X{name} {drain} {gate} {source} {bulk} {model} {device.spice()} m={m}"
 
 
-def _mos(name, drain, gate, source, bulk, device):
-    return (f"X{name} {drain} {gate} {source} {bulk} sg13_hv_pmos "
-            f"{device.spice()} m=1")
+def rppd(name, first, second, bulk, width, length, bends=0):
+    return f"X{name} {first} {second} {bulk} rppd w={width:g}u l={length:g}u b={bends} m=1"
+
+
+def subckt(name, ports, lines):
+    return "\n".join([f".subckt {name} {ports}", *lines, ".ends", ""])
 
 
 def _pair(name, ports, source_nets, cascode_nets, sizes):
-    return "\n".join([
-        f".subckt {name} {ports}",
-        _mos("MS", *source_nets, sizes.source),
-        _mos("MC", *cascode_nets, sizes.cascode),
-        ".ends", ""])
+    return subckt(name, ports, [mos("MS", *source_nets, sizes.source),
+                                mos("MC", *cascode_nets, sizes.cascode)])
 
 
-def unit_source(sizes: UnitSizes, name="unit_source"):
+def unit_source(sizes, name="unit_source"):
     return _pair(name, "VDD VG VCAS D", ("mid", "VG", "VDD", "VDD"),
                  ("D", "VCAS", "mid", "VDD"), sizes)
 
 
-def dummy(sizes: UnitSizes, name="dummy"):
+def dummy(sizes, name="dummy"):
     return _pair(name, "VDD", ("VDD",) * 4, ("VDD",) * 4, sizes)
 
 

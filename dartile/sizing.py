@@ -535,7 +535,8 @@ def size(spec, out):
     result = {
         "source": {"w_um": source.w, "l_um": source.l, "ng": source.ng},
         "cascode": {"w_um": cascode.w, "l_um": cascode.l, "ng": cascode.ng},
-        "switch": {"unary_w_um": unary_w, "l_um": SWITCH_L, "binary_w_um": binary_w},
+        "switch": {"unary_weight": unary_weight, "unary_w_um": unary_w, "l_um": SWITCH_L,
+                   "binary_weights": binary, "binary_w_um": binary_w},
         "sigma_iu": sigma,
         "vcas_drop_v": vcas_drop,
         "vsg_source_v": {corner: final[corner]["s"]["vsg"] for corner in CORNERS},
@@ -581,9 +582,18 @@ def param_text(result):
         f"source_ng={source['ng']}",
         f".param cascode_w={cascode['w_um']:g}e-6 cascode_l={cascode['l_um']:g}e-6 "
         f"cascode_ng={cascode['ng']}",
+        f".param switch_l={result['switch']['l_um']:g}e-6 " + " ".join(
+            f"switch_w{weight}={width:g}e-6" for weight, width in switch_widths(result)),
         f".param vcas_drop={result['vcas_drop_v']:.4f}",
         f".param vout_worst={result['vout_worst_v'] + result['switch_drop_v']:.4f}",
         ""])
+
+
+def switch_widths(result):
+    """(weight, width in um) of every switch pair, unary first."""
+    switch = result["switch"]
+    return [(switch["unary_weight"], switch["unary_w_um"])] + list(
+        zip(switch["binary_weights"], switch["binary_w_um"]))
 
 
 def table(header, rows):

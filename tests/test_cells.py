@@ -11,6 +11,7 @@ from dartile.primitives.unit_source import Device, UnitSizes
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
+UNIT_CELLS = ("unit_source", "dummy")
 
 
 def _read(name):
@@ -28,7 +29,7 @@ def _sizes():
 @pytest.mark.built
 def test_unit_and_dummy_share_the_outline():
     outlines = []
-    for name in build.CELLS:
+    for name in UNIT_CELLS:
         layout, cell = _read(name)
         assert cell.name == name
         outlines.append(unit_source.outline(layout, cell))
@@ -40,7 +41,7 @@ def test_netlists_carry_the_sized_devices():
     sizes = _sizes()
     expected = [("sg13_hv_pmos", f"{d.w:g}u", f"{d.l:g}u", str(d.ng), "1")
                 for d in (sizes.source, sizes.cascode)]
-    for name in build.CELLS:
+    for name in UNIT_CELLS:
         text = (BUILD / "spice" / f"{name}.spice").read_text()
         assert netlist.devices(text) == expected
 
@@ -81,12 +82,12 @@ def test_off_grid_width_is_refused():
 
 def test_missing_sizing_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        build.build(tmp_path / "absent.json", tmp_path)
+        build.build(tmp_path / "absent.json", tmp_path, UNIT_CELLS)
 
 
 def test_garbled_sizing_fails(tmp_path):
     with pytest.raises(KeyError):
-        build.build(CASES / "sizing_no_cascode.json", tmp_path)
+        build.build(CASES / "sizing_no_cascode.json", tmp_path, UNIT_CELLS)
 
 
 def test_unknown_pcell_fails():
@@ -96,9 +97,14 @@ def test_unknown_pcell_fails():
 
 
 def test_cells_draw_from_a_sizing_case(tmp_path):
-    build.build(CASES / "sizing_plan.json", tmp_path)
+    build.build(CASES / "sizing_plan.json", tmp_path, UNIT_CELLS)
     text = (tmp_path / "spice" / "unit_source.spice").read_text()
     assert netlist.devices(text) == [
         ("sg13_hv_pmos", "4u", "2u", "1", "1"),
         ("sg13_hv_pmos", "8u", "0.5u", "2", "1")]
     assert Device(8, 0.5, 2).finger == 4
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(KeyError, match="nokit_cell"):
+        build.build(CASES / "sizing_plan.json", tmp_path, ["nokit_cell"])

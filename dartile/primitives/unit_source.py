@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from dartile import kit
+from dartile import kit, netlist
 from dartile.kit import Device
 from dartile.primitives.geometry import Drawing, layer_boxes
 
@@ -51,8 +51,20 @@ def _gates(layout, cell, dx):
     return sorted((b.moved(db.DVector(dx, 0)) for b in boxes), key=lambda b: b.left)
 
 
-def draw(layout, sizes, name="unit_source", dummy=False):
-    """Draw the unit source cell (or its dummy of the same outline)."""
+def draw(layout, sizing, name="unit_source"):
+    """The unit source cell, or the dummy of the same outline, drawn once per layout."""
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    return draw_sizes(layout, UnitSizes.from_sizing(sizing), name, dummy=(name == "dummy"))
+
+
+def spice(sizing, name="unit_source"):
+    sizes = UnitSizes.from_sizing(sizing)
+    return netlist.dummy(sizes, name) if name == "dummy" else netlist.unit_source(sizes, name)
+
+
+def draw_sizes(layout, sizes, name="unit_source", dummy=False):
     cell = layout.create_cell(name)
     pen = Drawing(layout, cell)
     rules = kit.RULES
