@@ -548,6 +548,8 @@ def size(spec, out):
         "switch_drop_v": switch_drop,
         "switch_drops_v": {"unary": unary_drop, "binary": binary_drops},
         "vout_worst_v": vout,
+        "load": {"resistance_ohm": spec.load_resistance, "unit_current_a": current,
+                 "vdd_min_v": vdd_min},
         "headroom": {"margin_3v0_v": budget["margin_min"],
                      "margin_2v7_v": budget["margin_stretch"]},
         "yield": {"target": YIELD_TARGET, "dies": DIES, "seed": SEED,
@@ -585,7 +587,10 @@ def param_text(result):
         f".param switch_l={result['switch']['l_um']:g}e-6 " + " ".join(
             f"switch_w{weight}={width:g}e-6" for weight, width in switch_widths(result)),
         f".param vcas_drop={result['vcas_drop_v']:.4f}",
+        f".param vout_full_scale={result['vout_worst_v']:.4f}",
         f".param vout_worst={result['vout_worst_v'] + result['switch_drop_v']:.4f}",
+        f".param load_r={result['load']['resistance_ohm']:g} unit_i={result['load']['unit_current_a']:g} "
+        f"vdd_min={result['load']['vdd_min_v']:g}",
         ""])
 
 
