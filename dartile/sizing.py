@@ -36,10 +36,13 @@ L_MIN = 0.4
 
 # design targets
 SOURCE_VDSAT = 0.30
-CASCODE_VDSAT = 0.15
+CASCODE_VDSAT = 0.20
 CASCODE_L = 0.5
 SWITCH_L = 0.4
 SWITCH_DROP_MAX = 0.10
+# the switch is sized 10 mV inside its budget line, which the drawn device's
+# junction areas and the other slow corners may take
+SWITCH_DROP_TARGET = 0.09
 SATURATION_MARGIN = 0.10
 # VCAS puts the source this far above its budget line, to cover the gap
 # between VDSAT taken at |VDS| 0.5 V and VDSAT at the operating point
@@ -339,53 +342,75 @@ def smallest_passing(candidates):
 
 # switch
 
-def switch_drops(out, name, vdd, vout, loads, corner="ss"):
-    """Conducting drop of each switch (device, current) with gate at 0 and well at vdd."""
-    instances = {f"w{index}": ("d", "g", "s", "b", device)
+def switch_sources(out, name, vdd, vout, loads, corner="ss"):
+    """Source voltage of each conducting switch (device, current), gate at 0 and
+    well at vdd, while OUT sweeps from 0 to vout: (OUT, {index: source voltages})."""
+    instances = {f"w{index}": ("d", "g", f"s{index}", "b", device)
                  for index, (device, _current) in enumerate(loads)}
-    vectors = [probe(key, "ids") for key in instances]
-    text = deck(f"switch drop {corner}", corner, {"g": 0.0, "b": vdd, "d": vout, "s": vout},
-                instances, f"dc vs {vout:.6f} {vout + SWITCH_SPAN:.6f} {SWITCH_STEP:g}", vectors)
+    lines = [f"i{index} 0 s{index} dc {current:.6e}"
+             for index, (_device, current) in enumerate(loads)]
+    vectors = [f"v(s{index})" for index in range(len(loads))]
+    text = deck(f"switch sources {corner}", corner, {"g": 0.0, "b": vdd, "d": 0.0},
+                instances, f"dc vd 0 {vout:.6f} {SWITCH_STEP:g}", vectors)
+    text = text.replace(".control", "\n".join(lines) + "\n.control", 1)
     folder = out / "runs" / name
     kit.run_ngspice(text, folder)
-    source, data = read_sweep(folder, vectors)
-    drop = source - vout
-    result = []
-    for key, (_device, current) in zip(instances, loads):
-        ids = np.abs(data[probe(key, "ids")])
-        result.append(sample(drop, crossing(ids, current)) if ids.max() >= current else math.inf)
-    return result
+    drain, data = read_sweep(folder, vectors)
+    if abs(drain[-1] - vout) > SWITCH_STEP:
+        raise SizingError(f"{folder}: the OUT sweep ends at {drain[-1]:g} V, not {vout:g} V")
+    return drain, {index: data[vector] for index, vector in enumerate(vectors)}
 
 
-def smallest_width(drops, limit=SWITCH_DROP_MAX):
-    """Smallest width whose drop is within the limit, from a {width: drop} map."""
-    passing = [width for width, drop in drops.items() if drop <= limit]
+def highest_sources(out, name, vdd, vout, loads):
+    """Highest switch-source voltage over the codes for each load, and the
+    source voltage with OUT at 0, where the switch is saturated."""
+    _drain, sources = switch_sources(out, name, vdd, vout, loads)
+    return ([float(values.max()) for values in sources.values()],
+            [float(values[0]) for values in sources.values()])
+
+
+def smallest_width(highest, limit):
+    """Smallest width whose highest source voltage is within the limit, from a {width: V} map."""
+    passing = [width for width, value in highest.items() if value <= limit]
     if not passing:
-        raise SizingError(f"no switch width up to {max(drops):g} um keeps the drop "
-                          f"within {limit:g} V")
+        raise SizingError(f"no switch width up to {max(highest):g} um keeps the switch "
+                          f"source within {limit:.3f} V")
     return min(passing)
 
 
+def switch_target(out, vdd, vout, current):
+    """Highest source voltage allowed: SWITCH_DROP_TARGET above OUT at full code,
+    or above the saturated source of the widest swept switch where that is higher."""
+    widest = Device(SWITCH_WIDTHS[-1], SWITCH_L)
+    _highest, floor = highest_sources(out, "switch_floor", vdd, vout, [(widest, current)])
+    return max(vout, floor[0]) + SWITCH_DROP_TARGET
+
+
 def size_switch(out, vdd, vout, current):
-    coarse = dict(zip(SWITCH_WIDTHS, switch_drops(
-        out, "switch_coarse", vdd, vout, [(Device(w, SWITCH_L), current) for w in SWITCH_WIDTHS])))
-    first = smallest_width(coarse)
+    target = switch_target(out, vdd, vout, current)
+    highest, _floor = highest_sources(
+        out, "switch_coarse", vdd, vout, [(Device(w, SWITCH_L), current) for w in SWITCH_WIDTHS])
+    coarse = dict(zip(SWITCH_WIDTHS, highest))
+    first = smallest_width(coarse, target)
 
     # the triode drop goes about as 1/W, so a window of 21 grid steps around
     # the guess holds the answer and the search rarely moves it
-    guess = snap(first * coarse[first] / SWITCH_DROP_MAX, up=True)
+    guess = snap(first * (coarse[first] - target + SWITCH_DROP_TARGET) / SWITCH_DROP_TARGET,
+                 up=True)
     for attempt in range(10):
         widths = [round(guess + GRID * k, 2) for k in range(-10, 11)
                   if guess + GRID * k >= W_MIN - 1e-9]
-        drops = dict(zip(widths, switch_drops(
-            out, f"switch_fine{attempt}", vdd, vout, [(Device(w, SWITCH_L), current) for w in widths])))
+        highest, _floor = highest_sources(
+            out, f"switch_fine{attempt}", vdd, vout,
+            [(Device(w, SWITCH_L), current) for w in widths])
+        values = dict(zip(widths, highest))
         try:
-            width = smallest_width(drops)
+            width = smallest_width(values, target)
         except SizingError:
             guess = round(guess + 20 * GRID, 2)
             continue
         if width > widths[0] or widths[0] <= W_MIN:
-            return width, drops[width]
+            return width, values[width], target
         guess = round(guess - 20 * GRID, 2)
     raise SizingError("the switch width search did not settle in 10 windows")
 
@@ -398,7 +423,7 @@ def worst(values):
 
 def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretch=VDD_STRETCH):
     rows = [("OUT at full code, FS +5 %, rppd res_wcs", vout, "computed"),
-            ("switch pair conducting", switch_drop, "ngspice ss"),
+            ("highest switch source above OUT", switch_drop, "ngspice ss, OUT 0 to full"),
             (f"cascode VDSAT + {SATURATION_MARGIN:.2f} V",
              cascode_vdsat + SATURATION_MARGIN, "ngspice ss + margin"),
             (f"source VDSAT + {SATURATION_MARGIN:.2f} V",
@@ -412,6 +437,18 @@ def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretc
         raise SizingError(f"headroom does not close at {vdd_min:g} V: "
                           f"{total:.3f} V needed, margin {budget['margin_min'] * 1e3:.0f} mV")
     return budget
+
+
+def room(vout, vdd_min, spec):
+    """Stop early when OUT at full code leaves less than the switch, cascode and
+    source need at the least, before any sweep is run."""
+    least = SWITCH_DROP_MAX + 2 * SATURATION_MARGIN + BIAS_ALLOWANCE
+    if vout + least > vdd_min:
+        raise SizingError(
+            f"headroom does not close: OUT at full code reaches {vout:.2f} V "
+            f"({spec.full_scale_current * (1 + FULL_SCALE_TOLERANCE) * 1e6:.1f} uA into "
+            f"{spec.load_resistance / 1e3:g} kOhm at res_wcs) against the {vdd_min:g} V supply, "
+            f"and the switch, cascode and source need at least {least:.2f} V more")
 
 
 # unit monte carlo
@@ -470,6 +507,7 @@ def size(spec, out):
     mismatch = read_mismatch(kit.mismatch_lib())
     vout = spec.full_scale_current * (1 + FULL_SCALE_TOLERANCE) * spec.load_resistance \
         * rppd_worst_scale()
+    room(vout, vdd_min, spec)
 
     swept = tables(out, spec.vdd_nominal)
 
@@ -493,13 +531,13 @@ def size(spec, out):
 
     # switches
     unary_weight = weights[0]
-    unary_w, unary_drop = size_switch(out, vdd_min, vout, unary_weight * current)
+    unary_w, unary_high, switch_limit = size_switch(out, vdd_min, vout, unary_weight * current)
     binary = [w for w in weights if w != unary_weight]
     binary_w = [max(W_MIN, snap(unary_w * w / unary_weight, up=True)) for w in binary]
-    binary_drops = switch_drops(out, "switch_binary", vdd_min, vout,
-                                [(Device(w, SWITCH_L), weight * current)
-                                 for w, weight in zip(binary_w, binary)])
-    switch_drop = worst([unary_drop] + binary_drops)
+    binary_high, _floor = highest_sources(out, "switch_binary", vdd_min, vout,
+                                          [(Device(w, SWITCH_L), weight * current)
+                                           for w, weight in zip(binary_w, binary)])
+    switch_drop = worst([unary_high] + binary_high) - vout
 
     # cascode with its source one saturation drop below the supply
     cascode_source = vdd_min - source_drop
@@ -508,7 +546,7 @@ def size(spec, out):
     folder = out / "runs" / "cascode_ss"
     kit.run_ngspice(text, folder)
     width = width_for_vdsat(curves(folder, body, vectors)["k"], TABLE_W, current, CASCODE_VDSAT)
-    cascode = fingered(width, CASCODE_L, source.w)
+    cascode = Device(max(W_MIN, snap(width, up=True)), CASCODE_L)
 
     # final operating points
     vdrain = vout + switch_drop
@@ -546,8 +584,12 @@ def size(spec, out):
         "gm_id_per_v": {"source": {corner: final[corner]["s"]["gm_id"] for corner in CORNERS},
                         "cascode": {corner: final[corner]["c"]["gm_id"] for corner in CORNERS}},
         "switch_drop_v": switch_drop,
-        "switch_drops_v": {"unary": unary_drop, "binary": binary_drops},
+        "switch_drops_v": {"unary": unary_high - vout,
+                           "binary": [high - vout for high in binary_high]},
+        "switch_source_limit_v": switch_limit,
         "vout_worst_v": vout,
+        "mirror": {"reference_current_a": spec.reference_current,
+                   "level_shift_ohm": (vcas_drop - final["ss"]["s"]["vsg"]) / spec.reference_current},
         "load": {"resistance_ohm": spec.load_resistance, "unit_current_a": current,
                  "vdd_min_v": vdd_min},
         "headroom": {"margin_3v0_v": budget["margin_min"],
@@ -586,7 +628,8 @@ def param_text(result):
         f"cascode_ng={cascode['ng']}",
         f".param switch_l={result['switch']['l_um']:g}e-6 " + " ".join(
             f"switch_w{weight}={width:g}e-6" for weight, width in switch_widths(result)),
-        f".param vcas_drop={result['vcas_drop_v']:.4f}",
+        f".param vcas_drop={result['vcas_drop_v']:.4f} "
+        f"iref={result['mirror']['reference_current_a']:g}",
         f".param vout_full_scale={result['vout_worst_v']:.4f}",
         f".param vout_worst={result['vout_worst_v'] + result['switch_drop_v']:.4f}",
         f".param load_r={result['load']['resistance_ohm']:g} unit_i={result['load']['unit_current_a']:g} "
@@ -685,18 +728,26 @@ def report(spec, result, candidates, chosen, budget, mismatch, elapsed):
          f"source VDSAT(ss) + {SATURATION_MARGIN + BIAS_ALLOWANCE:.2f} V + cascode VSG "
          "at ss with body effect"],
         ["vout_worst", f"{result['vout_worst_v'] + result['switch_drop_v']:.3f}",
-         "OUT at full code + switch drop"]]), ""]
+         "OUT at full code + switch drop"]]), "",
+        "Mirror level shift",
+        f"{result['mirror']['level_shift_ohm'] / 1e3:.1f} kOhm between VG and VCAS puts VCAS "
+        f"{result['vcas_drop_v']:.3f} V below VDD at ss,",
+        f"where the reference source gate sits {result['vsg_source_v']['ss']:.3f} V below VDD "
+        f"and {result['mirror']['reference_current_a'] * 1e6:g} uA flows through it.", ""]
 
     text += ["Selection rule",
              f"At each swept length the source width is set so that VDSAT is {SOURCE_VDSAT} V "
              f"at ss and {unit_ua:g} uA.",
              f"Of these, the source with the smallest gate area whose yield reaches "
              f"{YIELD_TARGET} with sigma(Iu) x {SIGMA_MARGIN:g} is chosen.",
-             f"The cascode has L = {CASCODE_L} um and the width that gives VDSAT "
-             f"{CASCODE_VDSAT} V at ss with its body effect,",
-             "rounded up and split into fingers no wider than the source device.",
+             f"The cascode is one finger with L = {CASCODE_L} um and the width that gives VDSAT "
+             f"{CASCODE_VDSAT} V at ss with its body effect, rounded up.",
+             "A narrow cascode couples less of each step into VCAS and loads the switch nodes less.",
              f"The unary switch is the smallest width on the {GRID * 1e3:.0f} nm grid whose "
-             f"conducting drop at ss is at most {SWITCH_DROP_MAX} V.",
+             "source, over OUT from 0 to full code at ss,",
+             f"stays within {SWITCH_DROP_TARGET} V of the larger of OUT at full code and the "
+             "saturated source of a 16 um switch",
+             f"({result['switch_source_limit_v']:.3f} V here).",
              "The binary switches scale with their weight, rounded up.", "",
              f"Run time {elapsed:.1f} s.", ""]
     return "\n".join(text)

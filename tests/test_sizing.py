@@ -195,15 +195,30 @@ def test_smallest_passing_none_fails():
 
 
 def test_smallest_width_either_order():
-    drops = [(5.45, 0.1002), (5.46, 0.0999), (5.47, 0.0997)]
-    assert sizing.smallest_width(dict(drops)) == 5.46
-    assert sizing.smallest_width(dict(reversed(drops))) == 5.46
-    assert sizing.smallest_width({5.46: 0.100, 5.45: 0.1000001}) == 5.46
+    highest = [(5.45, 1.9202), (5.46, 1.9199), (5.47, 1.9197)]
+    assert sizing.smallest_width(dict(highest), 1.92) == 5.46
+    assert sizing.smallest_width(dict(reversed(highest)), 1.92) == 5.46
+    assert sizing.smallest_width({5.46: 1.92, 5.45: 1.9200001}, 1.92) == 5.46
 
 
 def test_smallest_width_none_fails():
     with pytest.raises(SizingError, match="no switch width"):
-        sizing.smallest_width({1.0: 0.3, 2.0: float("inf")})
+        sizing.smallest_width({1.0: 2.3, 2.0: float("inf")}, 1.92)
+
+
+def test_room_just_inside_and_past():
+    phase_weight = spec.load_named("phase_weight")
+    least = sizing.SWITCH_DROP_MAX + 2 * sizing.SATURATION_MARGIN + sizing.BIAS_ALLOWANCE
+    sizing.room(3.0 - least - 0.001, 3.0, phase_weight)
+    with pytest.raises(SizingError, match="headroom does not close: OUT at full code"):
+        sizing.room(3.0 - least + 0.001, 3.0, phase_weight)
+
+
+def test_twelve_kilohm_load_stops_on_headroom(tmp_path):
+    twelve = spec.load(CASES / "phase_weight_12k.yaml")
+    with pytest.raises(SizingError, match=r"OUT at full code reaches 4\.37 V .* 3 V supply"):
+        sizing.size(twelve, tmp_path)
+    assert not (tmp_path / "runs").exists()
 
 
 def test_worst_either_order():
@@ -265,16 +280,17 @@ def test_sizing_outputs(sized):
         finger = device["w_um"] / device["ng"] * 100
         assert finger == pytest.approx(round(finger), abs=1e-6)
     assert written["source"]["ng"] == 1
-    assert written["cascode"]["w_um"] > written["source"]["w_um"]
+    assert written["cascode"]["ng"] == 1
     assert written["cascode"]["l_um"] < written["source"]["l_um"]
-    assert written["switch_drop_v"] <= sizing.SWITCH_DROP_MAX
+    assert written["switch_drop_v"] <= sizing.SWITCH_DROP_TARGET
     assert written["headroom"]["margin_3v0_v"] >= 0
     assert written["yield"]["doubled"]["all"] >= sizing.YIELD_TARGET
     assert 0.25 <= written["vdsat_v"]["source"]["ss"] <= 0.35
     assert written["vdsat_v"]["cascode"]["ss"] <= sizing.CASCODE_VDSAT + 0.005
     params = (out / "sizing.param").read_text()
     for name in ("source_w", "source_l", "source_ng", "cascode_w", "cascode_l", "cascode_ng",
-                 "vcas_drop", "vout_worst"):
+                 "vcas_drop", "vout_worst", "vout_full_scale", "switch_l", "switch_w8",
+                 "switch_w1", "load_r"):
         assert f" {name}=" in params
     assert (out / "gmid_tt.csv").read_text().count("\n") > 6 * 300
     assert "margin at 2.7 V" in (out / "report.txt").read_text()
@@ -344,3 +360,25 @@ def test_op_output_with_two_rows_fails(tmp_path):
     (tmp_path / "out.txt").write_text("v-sweep @n.xa.nsg13_hv_pmos[ids]\n0 1e-6\n")
     assert sizing.read_op(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"]) == (
         0.0, {"@n.xa.nsg13_hv_pmos[ids]": 1e-6})
+
+
+@pytest.mark.slow
+def test_low_full_scale_sizes_a_saturated_switch(tmp_path):
+    # at 2 kOhm OUT stays under the switch threshold, so its source sits about
+    # one VSG up whatever the width, and the budget is held on that voltage
+    low = spec.load(CASES / "phase_weight_2k.yaml")
+    result = sizing.size(low, tmp_path)
+    vout = result["vout_worst_v"]
+    assert vout == pytest.approx(330.75e-6 * 2e3 * 286 / 260, rel=0.002)
+    assert result["switch_drop_v"] > 0.3
+    assert result["switch_source_limit_v"] > vout + sizing.SWITCH_DROP_TARGET
+    assert vout + result["switch_drop_v"] <= result["switch_source_limit_v"] + 1e-9
+    assert result["headroom"]["margin_3v0_v"] > 0.5
+
+
+@pytest.mark.slow
+def test_high_full_scale_holds_the_drop(sized):
+    _spec, result, _out = sized
+    vout = result["vout_worst_v"]
+    assert result["switch_source_limit_v"] == pytest.approx(vout + sizing.SWITCH_DROP_TARGET)
+    assert 0.08 <= result["switch_drop_v"] <= sizing.SWITCH_DROP_TARGET
