@@ -28,8 +28,14 @@ build/sizing/sizing.json: $(PYTHON) $(SPEC) dartile/sizing.py dartile/kit.py dar
 
 sizing: build/sizing/sizing.json
 
-cells: build/sizing/sizing.json
+CELLS := $(shell sed -n 's/^    "\([a-z0-9_]*\)": "dartile\.primitives\..*/\1/p' dartile/build.py)
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
+SOURCES := $(wildcard dartile/*.py dartile/primitives/*.py)
+
+$(VIEWS) &: build/sizing/sizing.json $(SOURCES)
 	$(PYTHON) -m dartile.build --sizing build/sizing/sizing.json --out build
+
+cells: $(VIEWS)
 
 test-unit: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not built" tests

@@ -1,37 +1,46 @@
-unit source cell at the headroom worst point
+unit source cell biased by the cascode mirror, drain at the headroom worst point
 .include $ROOT/build/sizing/sizing.param
 
 vsupply vdd 0 {vdd}
-iref ref 0 10u
+vground vss 0 0
 
-* ideal cascode bias, standing in for the mirror's bias branch until it is drawn
-vcascode vcas 0 {vdd - vcas_drop}
+* external reference sink; the nodeset keeps gmin stepping off the false
+* operating point of the self-biased mirror
+iref vcas 0 {iref}
+.nodeset v(vcas)=1.5
 
-* reference branch, two units
-xref1 vdd ref vcas ref unit_source
-xref2 vdd ref vcas ref unit_source
+xmirror vdd vss vg vcas cascode_mirror
 
 * unit under test, drain at OUT for code 63 plus the switch drop
-xdut vdd ref vcas drain unit_source
+xdut vdd vg vcas drain unit_source
 vdrain drain 0 {vout_worst}
 
-* replica of the source device for its saturation voltage, because the
-* extracted devices are renumbered and can't be probed by name
-xreplica rdrain ref vdd vdd sg13_hv_pmos w={source_w} l={source_l} ng={source_ng}
-vreplica rdrain 0 0
+* replicas of the source and cascode devices for their saturation voltages,
+* because the extracted devices are renumbered and can't be probed by name;
+* they run from their own supply so that the bias current is not disturbed
+vreplica_supply rvdd 0 {vdd}
+xsource_replica rsdrain vg rvdd rvdd sg13_hv_pmos w={source_w} l={source_l} ng={source_ng}
+vsource_replica rsdrain 0 0
+xcascode_replica drain vcas rcsource rvdd sg13_hv_pmos w={cascode_w} l={cascode_l} ng={cascode_ng}
+vcascode_replica rcsource 0 0
 
 .control
 op
 let vmid = v(xdut.mid)
 let iunit = i(vdrain) * 1e6
+let extra = (-i(vsupply) - {iref} - i(vdrain)) * 1e6
 echo "unit_ua = $&iunit"
-alter vreplica dc = $&vmid
+echo "bias_extra_ua = $&extra"
+echo "vcas_v = $&v(vcas)"
+echo "vg_v = $&v(vg)"
+alter vsource_replica dc = $&vmid
+alter vcascode_replica dc = $&vmid
 op
-let vsd = v(vdd) - v(rdrain)
-let vdsat = @n.xreplica.nsg13_hv_pmos[vdss]
-let margin = vsd - vdsat
-echo "source_vsd_v = $&vsd"
-echo "source_vdsat_v = $&vdsat"
-echo "source_margin_v = $&margin"
+let source_vsd = v(vdd) - v(rsdrain)
+let source_margin = source_vsd - @n.xsource_replica.nsg13_hv_pmos[vdss]
+let cascode_vsd = v(rcsource) - v(drain)
+let cascode_margin = cascode_vsd - @n.xcascode_replica.nsg13_hv_pmos[vdss]
+echo "source_margin_v = $&source_margin"
+echo "cascode_margin_v = $&cascode_margin"
 .endc
 .end
