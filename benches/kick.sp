@@ -77,19 +77,23 @@ xu61 vdd vg vcas drains unit_source
 xu62 vdd vg vcas drains unit_source
 xu63 vdd vg vcas drains unit_source
 
+* gear integration: the trapezoidal rule rings on this stiff step and reads
+* the 30 ns error ten times too high at a 1 ns step, 20 % high at 0.1 ns
+.option method=gear
+
 .control
 alter vbase dc = 1.6
 op
-let settled = i(vbase) * 1e6
+let dc_total = i(vbase) * 1e6
+set settled = $&dc_total
 alter vbase dc = 1.0
-tran 0.05n 310n
+tran 0.5n 310n
 let total = i(vbase) * 1e6
-meas tran at30 find total at=40.1n
-let kick30 = abs(at30 - settled)
-let error = abs(total - settled)
-meas tran tail max error from=110.1n to=310n
-echo "settled_ua = $&settled"
-echo "kick_30ns_ua = $&kick30"
+let deviation = abs(total - $settled)
+meas tran at30 find deviation at=40.1n
+meas tran tail max deviation from=110.1n to=310n
+echo "settled_ua = $settled"
+echo "kick_30ns_ua = $&at30"
 echo "tail_ua = $&tail"
 .endc
 .end

@@ -6,7 +6,8 @@ vground vss 0 0
 
 * external reference sink; the nodeset keeps gmin stepping off the false
 * operating point of the self-biased mirror
-iref vcas 0 {iref}
+vsense vcas sink 0
+iref sink 0 {iref}
 .nodeset v(vcas)=1.5
 
 xmirror vdd vss vg vcas cascode_mirror
@@ -28,7 +29,7 @@ vcascode_replica rcsource 0 0
 op
 let vmid = v(xdut.mid)
 let iunit = i(vdrain) * 1e6
-let extra = (-i(vsupply) - {iref} - i(vdrain)) * 1e6
+let extra = (-i(vsupply) - i(vsense) - i(vdrain)) * 1e6
 echo "unit_ua = $&iunit"
 echo "bias_extra_ua = $&extra"
 echo "vcas_v = $&v(vcas)"
