@@ -109,6 +109,7 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "nBuLay": (32, 0),
 }
 
 # rules the primitives draw to, in um

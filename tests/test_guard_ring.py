@@ -1,0 +1,273 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from dartile import build, kit
+from dartile.primitives import guard_ring
+from dartile.primitives.geometry import Drawing
+from dartile.primitives.guard_ring import RingError
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+INNER = db.DBox(0, 0, 20, 20)
+OUTER = INNER.enlarged(1, 1)
+HALF = kit.RULES["cont"] / 2
+
+
+def _drawn(kind=guard_ring.ntap_ring, inner=INNER, **options):
+    layout = build.new_layout()
+    cell = layout.create_cell("ring")
+    ring = kind(Drawing(layout, cell), inner, **options)
+    return layout, cell, ring
+
+
+def _cut(layout, cell, layer, box):
+    index = layout.find_layer(*kit.LAYERS[layer])
+    region = db.Region(cell.shapes(index)) - db.Region(box.to_itype(layout.dbu))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def _contacts(bottom=None, top=None, left=None, right=None):
+    """Contact boxes on the middle line of OUTER, from centres along each side."""
+    default = [-0.5 + step for step in range(0, 21, 2)] + [20.5]
+    middle = {"bottom": -0.5, "top": 20.5, "left": -0.5, "right": 20.5}
+    boxes = []
+    for side, centres in (("bottom", bottom), ("top", top), ("left", left), ("right", right)):
+        for position in default if centres is None else centres:
+            if side in ("bottom", "top"):
+                x, y = position, middle[side]
+            else:
+                x, y = middle[side], position
+            boxes.append(db.DBox(x - HALF, y - HALF, x + HALF, y + HALF))
+    return boxes
+
+
+# closed loop
+
+@pytest.mark.parametrize("kind", [guard_ring.ntap_ring, guard_ring.ptap_ring])
+def test_drawn_ring_passes(kind):
+    layout, cell, ring = _drawn(kind)
+    assert ring.outer == OUTER
+    assert ring.width == 1.0
+    stretches = guard_ring.check_ring(layout, cell, ring)
+    assert max(stretches.values()) < guard_ring.CONTACT_PITCH
+
+
+def test_gap_in_one_side_fails():
+    layout, cell, ring = _drawn()
+    region = guard_ring.ring_region(layout, cell, "Activ", ring)
+    gap = db.DBox(9.5, -1, 10.5, 0).to_itype(layout.dbu)
+    with pytest.raises(RingError, match="0 holes"):
+        guard_ring.closed_loop(region - db.Region(gap), INNER)
+
+
+def test_gaps_in_two_sides_fail():
+    layout, cell, ring = _drawn()
+    region = guard_ring.ring_region(layout, cell, "Activ", ring)
+    for gap in (db.DBox(9.5, -1, 10.5, 0), db.DBox(9.5, 20, 10.5, 21)):
+        region -= db.Region(gap.to_itype(layout.dbu))
+    with pytest.raises(RingError, match="2 separate pieces"):
+        guard_ring.closed_loop(region, INNER)
+
+
+def test_gap_in_metal1_only_fails():
+    layout, cell, ring = _drawn()
+    _cut(layout, cell, "Metal1", db.DBox(20, 9.5, 21, 10.5))
+    guard_ring.closed_loop(guard_ring.ring_region(layout, cell, "Activ", ring), INNER)
+    with pytest.raises(RingError, match="Metal1: 0 holes"):
+        guard_ring.check_ring(layout, cell, ring)
+
+
+def test_corner_contact_only_is_not_closed():
+    region = db.Region()
+    for box in (db.DBox(-1, -1, 10, 0), db.DBox(10, 0, 21, 1)):
+        region.insert(box.to_itype(0.001))
+    with pytest.raises(RingError, match="2 separate pieces"):
+        guard_ring.closed_loop(region, db.DBox(0, 0, 1, 1))
+
+
+def test_empty_region_fails():
+    with pytest.raises(RingError, match="no shapes"):
+        guard_ring.closed_loop(db.Region(), INNER)
+
+
+def test_missing_layer_fails():
+    layout, cell, ring = _drawn()
+    index = layout.find_layer(*kit.LAYERS["Activ"])
+    cell.shapes(index).clear()
+    with pytest.raises(RingError, match="Activ: no shapes"):
+        guard_ring.check_ring(layout, cell, ring)
+
+
+def test_filled_box_fails():
+    region = db.Region(OUTER.to_itype(0.001))
+    with pytest.raises(RingError, match="0 holes"):
+        guard_ring.closed_loop(region, INNER)
+
+
+def test_bar_across_the_hole_fails():
+    layout, cell, ring = _drawn()
+    region = guard_ring.ring_region(layout, cell, "Activ", ring)
+    region += db.Region(db.DBox(0, 9.5, 20, 10.5).to_itype(layout.dbu))
+    with pytest.raises(RingError, match="2 holes"):
+        guard_ring.closed_loop(region, INNER)
+
+
+def test_loop_round_a_smaller_box_fails():
+    layout, cell, ring = _drawn(inner=db.DBox(0, 0, 20, 10))
+    region = guard_ring.ring_region(layout, cell, "Activ", ring)
+    with pytest.raises(RingError, match="does not enclose"):
+        guard_ring.closed_loop(region, INNER)
+
+
+# contact reach
+
+def test_contacts_at_the_reach_pass():
+    bottom = [-0.5, 5.66, 11.82, 17.98, 20.5]
+    stretches = guard_ring.check_contacts(_contacts(bottom=bottom), INNER, OUTER)
+    assert stretches["bottom"] == pytest.approx(6.0)
+    assert stretches["top"] == pytest.approx(2 - 0.16)
+
+
+def test_contacts_just_past_the_reach_fail():
+    bottom = [-0.5, 5.67, 11.82, 17.98, 20.5]
+    with pytest.raises(RingError, match="6.01 um .* bottom side"):
+        guard_ring.check_contacts(_contacts(bottom=bottom), INNER, OUTER)
+
+
+@pytest.mark.parametrize("wide, narrow", [("bottom", "top"), ("top", "bottom")])
+def test_worst_side_is_named_in_either_order(wide, narrow):
+    sides = {wide: [-0.5, 5.67, 11.83, 17.99, 20.5], narrow: [-0.5, 3.5, 7.5, 11.5, 15.5, 20.5]}
+    with pytest.raises(RingError, match=f"6.01 um .* {wide} side"):
+        guard_ring.check_contacts(_contacts(**sides), INNER, OUTER)
+    stretches = guard_ring.contact_stretches(_contacts(**sides), INNER, OUTER)
+    assert stretches[wide] > stretches[narrow]
+
+
+@pytest.mark.parametrize("centres, run", [
+    ([5.09, 11.0, 17.0, 20.5], 6.01),
+    ([-0.5, 3.0, 9.0, 14.91], 6.01),
+    ([5.08, 11.0, 17.0, 20.5], 6.0),
+])
+def test_ends_of_a_side_are_reached(centres, run):
+    # no contact in the left corners from the bottom and top sides
+    away = [3.0, 9.0, 15.0, 20.5]
+    contacts = _contacts(left=centres, bottom=away, top=away)
+    stretches = guard_ring.contact_stretches(contacts, INNER, OUTER)
+    assert stretches["left"] == pytest.approx(run)
+    if run > guard_ring.LATCHUP_REACH:
+        with pytest.raises(RingError, match="left side"):
+            guard_ring.check_contacts(contacts, INNER, OUTER)
+    else:
+        guard_ring.check_contacts(contacts, INNER, OUTER)
+
+
+def test_side_without_contacts_fails():
+    with pytest.raises(RingError, match="right side has no contact"):
+        guard_ring.contact_stretches(
+            _contacts(right=[], bottom=[3.0, 9.0, 15.0], top=[3.0, 9.0, 15.0]), INNER, OUTER)
+
+
+def test_no_contacts_fail():
+    with pytest.raises(RingError, match="no contact"):
+        guard_ring.check_contacts([], INNER, OUTER)
+
+
+def test_sparse_contacts_in_a_drawn_ring_fail():
+    layout, cell, ring = _drawn(pitch=30.0)
+    with pytest.raises(RingError, match="LU.c, LU.d"):
+        guard_ring.check_ring(layout, cell, ring)
+
+
+# drawing inputs
+
+def test_contact_centres_are_within_the_pitch():
+    centres = guard_ring.contact_centres(OUTER, 1.0, pitch=1.5)
+    xs = sorted(x for x, y in centres if y == -0.5)
+    steps = [b - a for a, b in zip(xs, xs[1:])]
+    assert xs[0] == -0.5 and xs[-1] == 20.5
+    assert max(steps) <= 1.5 and min(steps) >= kit.RULES["cont"] + kit.RULES["cont_space"]
+
+
+def test_narrow_ntap_ring_is_refused():
+    with pytest.raises(RingError, match="NBL.a"):
+        _drawn(width=0.9)
+
+
+def test_off_grid_box_is_refused():
+    with pytest.raises(RingError, match="grid"):
+        _drawn(inner=db.DBox(0, 0, 20.002, 20))
+
+
+def test_tiny_box_is_refused():
+    with pytest.raises(RingError, match="too small"):
+        _drawn(inner=db.DBox(0, 0, 0.3, 20))
+
+
+def test_ptap_ring_clears_the_well():
+    layout = build.new_layout()
+    pen = Drawing(layout, layout.create_cell("rings"))
+    ntap = guard_ring.ntap_ring(pen, INNER)
+    ptap = guard_ring.ptap_ring(pen, guard_ring.ptap_inner(ntap))
+    assert ptap.inner.left == pytest.approx(
+        OUTER.left - guard_ring.WELL_ENCLOSURE - guard_ring.PTAP_SPACE)
+    assert ntap.outer.inside(ntap.extent)
+    assert ptap.outer.inside(ptap.extent)
+
+
+def test_tile_netlist_holds_two_units_and_two_dummies():
+    sizing = json.loads((ROOT / "tests" / "cases" / "cells" / "sizing_plan.json").read_text())
+    text = guard_ring.spice(sizing)
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    tile = [words for words in lines if words[-1] in ("unit_source", "dummy")]
+    assert sorted(words[-1] for words in tile) == ["dummy", "dummy", "unit_source", "unit_source"]
+    assert ".subckt ring_tile VDD VSS VG VCAS D" in text
+
+
+# built views
+
+def _built():
+    layout = db.Layout()
+    layout.read(str(BUILD / "gds" / "ring_tile.gds"))
+    sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
+    _, rings = guard_ring.draw_tile(build.new_layout(), sizing)
+    return layout, layout.cell("ring_tile"), rings
+
+
+@pytest.mark.built
+def test_tile_pins_are_labelled_on_metal():
+    layout, cell, _ = _built()
+    labelled = {}
+    for metal in ("Metal1", "Metal2"):
+        pins = db.Region(cell.shapes(layout.find_layer(*kit.LAYERS[f"{metal}.pin"])))
+        index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
+        for shape in cell.shapes(index).each():
+            point = db.Point(shape.text.x, shape.text.y)
+            assert any(polygon.inside(point) for polygon in pins.each()), shape.text.string
+            labelled[shape.text.string] = metal
+    assert labelled == {"VDD": "Metal1", "VSS": "Metal1", "VG": "Metal2",
+                        "VCAS": "Metal2", "D": "Metal2"}
+
+
+@pytest.mark.built
+def test_tile_rings_are_closed_and_contacted():
+    layout, cell, rings = _built()
+    assert [ring.net for ring in rings] == ["VDD", "VSS"]
+    for ring in rings:
+        stretches = guard_ring.check_ring(layout, cell, ring)
+        assert max(stretches.values()) <= guard_ring.CONTACT_PITCH
+
+
+@pytest.mark.built
+def test_tile_has_one_well_clear_of_the_ptap_ring():
+    layout, cell, (ntap, ptap) = _built()
+    well = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.LAYERS["NWell"]))).merged()
+    assert well.count() == 1
+    polygon = next(well.each())
+    assert polygon.holes() == 0
+    assert polygon.bbox().to_dtype(layout.dbu) == ntap.extent
+    space = ntap.extent.left - ptap.inner.left
+    assert space == pytest.approx(guard_ring.PTAP_SPACE)
