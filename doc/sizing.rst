@@ -12,7 +12,7 @@ cell generators and the testbenches. ``make`` runs it as
 
    python -m dartile.sizing specs/phase_weight.yaml --out build/sizing
 
-and a whole run takes about 5 s on one core.
+and a whole run takes about 10 s with two ngspice processes at once.
 
 Method
 ------
@@ -88,17 +88,28 @@ one with the smallest gate area whose yield reaches the target with
 σ(Iu)/Iu doubled is chosen. The factor of two is kept as margin for
 gradients and model error.
 
-The cascode device has L = 0.5 µm, one step above the minimum for output
-resistance, and the width that gives VDSAT 0.15 V at ss and 5 µA with its
-source at the bias point of the source device below VDD (see Bias) and its
-bulk at VDD. The width
-is rounded up and split into fingers no wider than the source device.
+The cascode device is a single finger with L = 0.5 µm, one step above the
+minimum for output resistance, and the width that gives VDSAT 0.20 V at ss and
+5 µA with its source at the bias point of the source device below VDD (see
+Bias) and its bulk at VDD, rounded up. The cascode is kept narrow because
+every full-scale step couples through its drain overlap into VCAS, and the
+decoupled bias lines recover only slowly (design review row R18). The choice
+and its figures are in the cascode mirror page.
 
-The unary switch has L = 0.4 µm and the smallest width on the 10 nm grid whose
-conducting drop is at most 0.10 V at ss and 40 µA, with the gate at 0 V, the
-well at 3.0 V and the drain at the worst-case OUT of 1.82 V. The binary
-switches take 4/8, 2/8 and 1/8 of that width, rounded up. Every width and
-length is on the 10 nm grid, with W >= 0.3 µm and L >= 0.4 µm.
+The switch is sized on the highest voltage that its source reaches over the
+codes, because that voltage, not the drop alone, is what the source and
+cascode devices must stand above. A conducting switch has its gate at 0 V and
+its well at 3.0 V, and carries the current of its segment at ss while OUT is
+swept from 0 V to the worst-case OUT at full code. At high OUT the switch is
+in triode and its source sits a small drop above OUT. Below its threshold OUT
+leaves the switch in saturation, and the source sits one VSG above 0 V
+whatever OUT is. The unary switch, with L = 0.4 µm, takes the smallest width
+on the 10 nm grid whose highest source voltage is within 0.09 V of the larger
+of OUT at full code and the saturated source voltage of a 16 µm switch. The
+0.09 V target keeps 10 mV of the 0.10 V budget line for the drawn device and
+the other slow corners. The binary switches take 4/8, 2/8 and 1/8 of that
+width, rounded up. Every width and length is on the 10 nm grid, with
+W >= 0.3 µm and L >= 0.4 µm.
 
 Headroom
 ~~~~~~~~
@@ -106,8 +117,13 @@ Headroom
 The budget is summed at ss from the top of the output swing to VDD. OUT at
 code 63 is full scale 5 % high into the load at res_wcs, 330.75 µA times
 5 kΩ · 286/260, where the two sheet resistances of rppd are read from the
-kit's resistor corner library. The margin at 3.0 V must be zero or more, or
-the run stops with an error. The margin at 2.7 V is reported for the stretch
+kit's resistor corner library. The switch line is the highest switch source
+voltage over the codes less that OUT. Before any sweep, the run stops with a
+message that names the headroom when OUT at full code leaves less than 0.35 V
+below the minimum supply (0.10 V for the switch, 0.10 V of margin on each
+device and the 0.05 V bias allowance). A phase-weight spec with a 12 kΩ load
+stops there, with OUT at 4.37 V against 3.0 V. Otherwise the margin at 3.0 V
+must be zero or more, or the run stops with an error. The margin at 2.7 V is reported for the stretch
 row whatever its sign. The 2.7 V row reuses the figures of the 3.0 V row,
 which is conservative for the switch because its drop falls as the well
 potential falls.
@@ -121,8 +137,11 @@ potential below VDD, its bulk at VDD and its drain at the worst-case OUT plus
 the switch drop. The budget asks for VDSAT plus 0.10 V on the source. The
 further 0.05 V is a bias allowance, because VDSAT is read at \|VDS\| = 0.5 V
 and falls slightly at the operating point, and it appears as its own line of
-the headroom table. With the allowance the unit bench measures a margin of
-0.150 V above VDSAT at ss and 3.0 V, where 0.10 V is needed.
+the headroom table.
+
+The cascode mirror makes this bias itself. Its level-shift resistor between
+VG and VCAS carries the 10 µA reference current, so its value is
+``vcas_drop`` less the VSG of the source device at ss, divided by 10 µA.
 
 Outputs
 -------
@@ -137,8 +156,10 @@ File                Contents
                     yield fractions
 ``sizing.param``    ngspice ``.param`` lines for testbenches: ``source_w``,
                     ``source_l``, ``source_ng``, ``cascode_w``, ``cascode_l``,
-                    ``cascode_ng`` (in metres), ``vcas_drop`` and
-                    ``vout_worst`` (in volts)
+                    ``cascode_ng``, ``switch_l`` and ``switch_w8`` to
+                    ``switch_w1`` (in metres), ``vcas_drop``,
+                    ``vout_full_scale`` and ``vout_worst`` (in volts),
+                    ``iref``, ``unit_i``, ``load_r`` and ``vdd_min``
 ``report.txt``      every figure below as plain text tables, marked as
                     simulated or computed
 ``runs/``           one folder per ngspice run with its deck and log
@@ -156,12 +177,12 @@ Device              W (µm)   L (µm)   ng   Operating point at 5 µA
 =================== ======== ======== ==== ===================================
 source              3.76     2.00     1    VDSAT 0.296 V (tt), 0.300 V (ss),
                                            gm/ID 4.48 /V (tt), 4.37 /V (ss)
-cascode             8.43     0.50     3    VDSAT 0.148 V (tt), 0.149 V (ss),
-                                           gm/ID 12.0 /V (tt), 11.7 /V (ss)
-unary switch        5.46     0.40     1    drop 0.100 V at 40 µA
-binary switch 4     2.73     0.40     1    drop 0.097 V at 20 µA
-binary switch 2     1.37     0.40     1    drop 0.094 V at 10 µA
-binary switch 1     0.69     0.40     1    drop 0.091 V at 5 µA
+cascode             3.05     0.50     1    VDSAT 0.196 V (tt), 0.199 V (ss),
+                                           gm/ID 8.03 /V (tt), 7.84 /V (ss)
+unary switch        6.12     0.40     1    drop 0.090 V at 40 µA
+binary switch 4     3.06     0.40     1    drop 0.087 V at 20 µA
+binary switch 2     1.53     0.40     1    drop 0.084 V at 10 µA
+binary switch 1     0.77     0.40     1    drop 0.082 V at 5 µA
 =================== ======== ======== ==== ===================================
 
 Of the source candidates, 1.80 µm by 1 µm (σ 1.55 %) reaches only 97.4 % with
@@ -177,21 +198,22 @@ yield at σ and at 2σ            1.0000 for every        numpy Monte Carlo
                                 condition
 VSG of the source               1.080 V (tt),           ngspice
                                 1.141 V (ss)
-``vcas_drop``                   1.428 V                 ngspice ss
-``vout_worst``                  1.919 V                 computed
+``vcas_drop``                   1.535 V                 ngspice ss
+``vout_worst``                  1.909 V                 computed
+mirror level shift              39.4 kΩ                 computed
 =============================== ======================= ======================
 
 ================================= ======== ====================
 Headroom line                     V        From
 ================================= ======== ====================
 OUT at code 63                    1.819    computed
-switch pair conducting            0.100    ngspice ss
-cascode VDSAT + 0.10 V            0.249    ngspice ss
+switch source above OUT           0.090    ngspice ss
+cascode VDSAT + 0.10 V            0.299    ngspice ss
 source VDSAT + 0.10 V             0.400    ngspice ss
 bias allowance on the source      0.050    VCAS design point
-total                             2.618
-margin at 3.0 V                   0.382
-margin at 2.7 V (stretch)         0.082
+total                             2.658
+margin at 3.0 V                   0.342
+margin at 2.7 V (stretch)         0.042
 ================================= ======== ====================
 
 Verification
@@ -203,3 +225,8 @@ independent instances in four runs with fixed seeds, with the source gate at
 the tt VSG, the cascode gate at ``vcas_drop`` below 3.3 V and the drain at
 ``vout_worst``. The spread must be within 15 % of the formula, and every
 sample must differ from every other.
+
+The switch rule is tested on two more loads. With 2 kΩ, OUT at full code is
+0.73 V, the switch stays in saturation, its source rises 0.80 V above OUT and
+the budget still closes with 0.72 V to spare at 3.0 V. With 12 kΩ the run
+stops on the headroom message above. Both specs are test cases of the sizing.

@@ -98,7 +98,7 @@ def test_decoupling_capacitance_against_area(tmp_path):
     log = kit.run_ngspice(_deck("tt", body, analysis), tmp_path)
     measured = _echo(log, "capacitance")
     expected = device.area * mirror.CAP_CURRENT_DENSITY_FF_UM2 * 1e-15
-    assert measured == pytest.approx(expected, rel=0.15)
+    assert measured == pytest.approx(expected, rel=0.05)
 
 
 @pytest.mark.slow
