@@ -4,8 +4,10 @@ Design review
 Findings R1 to R12 come from the design review of the phase-weight plan,
 made before any design work. A second reading of the plan with hand
 calculations added two cases (R13 and R14), each shown here by the shortest
-simulation named in its row. Each row
-gives the failing case, its severity, the fix and what covers it now. Where the
+simulation named in its row. Schematic probes of the whole array with the
+self-biased mirror added R15 to R20, of which R15, R17 and R18 concern the
+mirror and are entered here, and R16, R19 and R20 come with the macro's
+benches. Each row gives the failing case, its severity, the fix and what covers it now. Where the
 covering part is not built yet, the row says so and names the part, which
 stands in ``signoff/pending`` until it is built.
 
@@ -25,9 +27,16 @@ stands in ``signoff/pending`` until it is built.
      - blocks sign-off
      - The unit and dummy cells carry their own ntap strip (ntap1, 1 µm wide,
        contacted along its length) tied to VDD by the Metal1 rail. Every other
-       primitive gets its own ties when it is drawn.
-     - ``signoff run`` drc of ``unit_source`` and ``dummy``. The other
-       primitives and the macro are not built yet.
+       primitive carries its own contacted ntap and ptap strips: the mirror
+       one ntap strip on each decoupling row, the switch pairs an ntap and a
+       ptap strip, the rppd strings a ptap strip, the decoder a tie on every
+       gate, and ``ring_tile`` shows the two guard rings, whose contacts lie
+       at most 1 µm apart.
+     - ``signoff run`` drc of ``unit_source``, ``dummy``,
+       ``cascode_mirror``, ``switch_pair_8`` to ``switch_pair_1``,
+       ``rppd_unit``, ``rppd_load``, ``ring_tile`` and ``decoder``. The
+       contact reach check of the guard rings is tested at 6.00 µm and
+       6.01 µm. The macro is not built yet.
    * - R2
      - ``make check`` read files before they were built, and ``make`` built a
        datasheet that needs the sign-off report.
@@ -88,9 +97,14 @@ stands in ``signoff/pending`` until it is built.
      - An sg13_hv_pmos switch of 4 µm by 0.45 µm drops about 0.17 V at 40 µA
        at ss, not under 0.1 V.
      - margin of the 2.7 V stretch row
-     - The sizing takes the switch drop from an ss sweep with the well at VDD
-       and picks the unary switch width for a drop of at most 0.10 V.
-     - The sizing report (headroom table) and its headroom test.
+     - The sizing takes the highest switch source voltage over the codes
+       from an ss sweep with the well at VDD and picks the unary switch width
+       for 0.09 V above OUT at full code (6.12 µm), keeping 10 mV of the
+       0.10 V budget line for the drawn device.
+     - The sizing report (headroom table) and its tests, and the switch
+       bench on the extracted pairs: the conducting drop with OUT at 1.82 V
+       is 0.063 V to 0.098 V over the 15 corners at 3.0 V and 3.3 V, against
+       0.10 V (row switch_drop).
    * - R11
      - At reltol = 1e-3 the DC solution may carry 0.06 LSB of error.
      - degrades every linearity figure
@@ -133,3 +147,37 @@ stands in ``signoff/pending`` until it is built.
        (``signoff sim signoff/phase_weight.toml unit --corner ss_wcs --at
        vdd=3.0 --at vout_worst=2.72``). Every bench ties RTN to VSS
        through a 0 V source.
+   * - R15
+     - A full-scale step kicks VCAS by about 34 mV and VG by about 4 mV, and
+       without decoupling the rising step at ss_wcs and 3.0 V came within
+       ±0.5 LSB of its DC value only after 130 ns.
+     - misses a binding row
+     - The mirror carries 5.1 pF of sg13_hv_pmos decoupling in inversion
+       from VG and from VCAS to VDD.
+     - The kick bench on the extracted mirror and 63 units (row mirror_kick):
+       the total current 30 ns after a 1.0 V to 1.6 V drain step is within
+       0.565 µA of its DC value at every corner at 3.0 V and 3.3 V, against
+       5 µA. The step bench of the macro is not built yet.
+   * - R17
+     - With an ideal 10 µA sink on IREF, gmin stepping put VCAS near
+       −3e15 V at every code at ss_wcs and 3.0 V.
+     - voids runs at random corners and samples
+     - Every bench that biases from the mirror sets ``.nodeset v(vcas)=1.5``
+       on the IREF node.
+     - The unit and kick benches, which converge at all 15 corners and both
+       supplies (their unit current is 4.9999 µA to 5.0004 µA, their DC total
+       315.0 µA). The measures that refuse a false point come with the dc
+       bench.
+   * - R18
+     - With 5 pF the decoupled bias has a slow mode near 420 ns, and at
+       ff_wcs and 3.0 V with 0.5 fF a unit of extra coupling the error after
+       a full-scale step peaked at −0.50 LSB after the hold ended.
+     - misses a binding row with extraction
+     - A single-finger cascode of 3.05 µm (VDSAT 0.20 V at ss) in place of
+       8.43 µm, which cuts the kick at its source. The sizing rule and the
+       unit cell follow it.
+     - The kick bench on the extracted cells: the largest error from 100 ns
+       to 300 ns after the step is 0.62 µA (0.12 LSB) with the narrow
+       cascode against 1.51 µA (0.30 LSB) with the wide one, at ss_wcs and
+       ff_wcs and 3.0 V (cascode mirror page). The step bench and its
+       hold_error_lsb row are not built yet.

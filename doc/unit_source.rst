@@ -57,53 +57,20 @@ Devices
      - 1
      - mid, VG, VDD, VDD
    * - cascode
-     - 8.43
+     - 3.05
      - 0.50
-     - 3
+     - 1
      - D, VCAS, mid, VDD
 
 The sizes come from ``build/sizing/sizing.json`` of the sizing run, and the
-source device must be a single finger. Both cells are 8.02 µm by 8.46 µm
-(67.8 µm² in the sign-off report).
+source device must be a single finger. Both cells are 6.26 µm by 8.46 µm
+(52.96 µm² in the sign-off report).
 
 Unit bench
 ----------
 
-``benches/unit.sp`` mirrors 10 µA through a reference branch of two unit
-cells, whose source gates are tied to the reference drain, into one more unit
-cell. The cascode gate is an ideal source ``vcas_drop`` below VDD, standing
-in for the bias branch of the cascode mirror, which is not drawn yet. The
-unit's drain is held at ``vout_worst``, OUT at code 63 in the worst case
-(1.819 V) plus the switch drop (0.100 V). The bench prints the unit current and
-the source device's margin, its VSD less its saturation voltage. The
-saturation voltage is the PSP ``vdss`` of a replica of the source device with
-the same gate and source and its drain set to the unit's ``mid`` node, because
-the devices of an extracted netlist are renumbered.
-
-Results
--------
-
-From ``signoff run signoff/phase_weight.toml``, on the extracted cells, over
-the 15 corners of the specification at 3.0 V and 3.3 V (30 runs a row).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 20 20 20 15
-
-   * - Row
-     - Limit
-     - Least
-     - Greatest
-     - Worst at
-   * - unit_current
-     - 4.75 µA to 5.25 µA
-     - 4.9999 µA
-     - 5.0002 µA
-     - ss_typ, 3.3 V
-   * - unit_source_margin
-     - at least 0.10 V
-     - 0.150 V
-     - 0.259 V
-     - ss_typ, 3.0 V
-
+``benches/unit.sp`` lets the cascode mirror bias one unit cell whose drain is
+held at ``vout_worst`` (1.909 V), OUT at code 63 in the worst case plus the
+switch drop. The bench and its results are described in the cascode mirror
+page. The rows unit_current and unit_source_margin belong to this cell, and
 DRC, LVS and extraction pass for both cells in the same run.
