@@ -5,8 +5,10 @@ The phase-weight macro is a 6-bit segmented current-steering DAC on the
 sg13_hv thick-oxide devices. D5 to D3 drive seven unary segments of eight
 units through a thermometer decoder, and D2 to D0 drive binary segments of
 four, two and one unit. The unit current is 5 µA, so code 63 gives 315 µA into
-the 5 kΩ rppd load inside the macro. Only the unit source and dummy cells are
-drawn so far. The tiled macro, its benches and its datasheet are not built
+the 5 kΩ rppd load inside the macro. Its primitives are drawn and signed off
+as cells of their own: the unit source and dummy cells, the cascode mirror,
+the switch pairs, the rppd unit and load, the guard rings (in ``ring_tile``)
+and the decoder. The tiled macro, its benches and its datasheet are not built
 yet and stand in ``signoff/pending``.
 
 Ports

@@ -1,4 +1,5 @@
 import json
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -108,3 +109,16 @@ def test_cells_draw_from_a_sizing_case(tmp_path):
 def test_unknown_cell_is_refused(tmp_path):
     with pytest.raises(KeyError, match="nokit_cell"):
         build.build(CASES / "sizing_plan.json", tmp_path, ["nokit_cell"])
+
+
+def test_makefile_builds_every_registered_cell():
+    listing = subprocess.run(["make", "-pn", "-C", str(ROOT), "venv"], capture_output=True,
+                             text=True, check=True).stdout
+    line = next(line for line in listing.splitlines() if line.startswith("CELLS :="))
+    assert line.split(":=", 1)[1].split() == list(build.CELLS)
+
+
+@pytest.mark.built
+def test_built_views_are_up_to_date():
+    # make check reaches the views three times; each later target must find them built
+    assert subprocess.run(["make", "-q", "-C", str(ROOT), "cells"]).returncode == 0

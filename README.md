@@ -31,9 +31,11 @@ is signed off. Everything not yet met or not yet built is listed in
 | `dartile/spec.py` | YAML spec loader and checks |
 | `dartile/sizing.py` | gm/ID tables, mismatch coefficients, unit sizes and headroom |
 | `dartile/kit.py` | kit paths, layers, drawing rules, PCell access, ngspice runs |
-| `dartile/primitives/` | unit source and dummy cells |
-| `dartile/netlist.py` | SPICE of the primitives |
-| `dartile/build.py` | writes the cells' GDS and SPICE into `build/` |
+| `dartile/primitives/` | unit source and dummy cells, cascode mirror, switch pairs, rppd unit and load, guard rings, decoder |
+| `dartile/netlist.py` | SPICE lines and subcircuits of the primitives |
+| `dartile/build.py` | the cell list; writes each cell's GDS and SPICE into `build/` |
+| `dartile/measure.py` | figures computed from bench data (decoder pattern, skew, crossing) |
+| `dartile/switch_bench.py` | figures of the switch bench |
 | `specs/` | the phase-weight and gain-weight configurations |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
