@@ -109,6 +109,10 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
 }
 
 # rules the primitives draw to, in um
@@ -131,6 +135,7 @@ RULES = {
     "m2_area": 0.144,
     "nwell_enclose_activ_tgo": 0.62,
     "tap_width": 1.0,
+    "via2": 0.19,
 }
 
 _pcells_loaded = False

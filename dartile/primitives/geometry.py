@@ -30,6 +30,9 @@ class Drawing:
     def via1(self, x, y):
         self.centred("Via1", x, y, RULES["via1"], RULES["via1"])
 
+    def via2(self, x, y):
+        self.centred("Via2", x, y, RULES["via2"], RULES["via2"])
+
     def pin(self, metal, net, left, bottom, right, top):
         self.box(f"{metal}.pin", left, bottom, right, top)
         self.label(metal, net, (left + right) / 2, (bottom + top) / 2)

@@ -1,0 +1,242 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dartile.primitives.decoder import SEGMENTS, thermometer
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path, columns):
+    """Scale and named columns of a wrdata file written with wr_vecnames and
+    wr_singlescale; the header must name COLUMNS after the scale, in order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path} ({error.strerror or error})") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = lines[0].split()
+    if [name.lower() for name in header[1:]] != [name.lower() for name in columns]:
+        raise MeasureError(f"{path}: columns {header[1:]}, expected {list(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: cannot read the line {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows)
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
+
+
+# crossings
+
+def crossing_times(time, values, level):
+    """Times at which VALUES passes LEVEL, linearly interpolated."""
+    above = np.asarray(values) - level
+    found = []
+    for index in range(len(above) - 1):
+        first, second = above[index], above[index + 1]
+        if first * second < 0 or (second == 0 and first != 0):
+            fraction = first / (first - second)
+            found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found
+
+
+def crossing(time, gate, gate_bar):
+    """Highest voltage at which GATE and GATE_BAR cross, or None."""
+    gate = np.asarray(gate)
+    difference = gate - np.asarray(gate_bar)
+    voltages = []
+    for index in range(len(difference) - 1):
+        first, second = difference[index], difference[index + 1]
+        if first * second < 0 or (second == 0 and first != 0):
+            fraction = first / (first - second)
+            voltages.append(gate[index] + fraction * (gate[index + 1] - gate[index]))
+    return max(voltages) if voltages else None
+
+
+def edge_skew(time, lines, level):
+    """Latest minus earliest LEVEL crossing over LINES (name -> values); every
+    line must cross, and the last crossing of each counts."""
+    edges = {}
+    for name, values in lines.items():
+        times = crossing_times(time, values, level)
+        if not times:
+            raise MeasureError(f"{name} does not cross {level:.3g} V")
+        edges[name] = times[-1]
+    if not edges:
+        raise MeasureError("no switching line to take a skew over")
+    return max(edges.values()) - min(edges.values())
+
+
+# decoder
+
+DECODER_LINES = tuple(f"v({kind}{segment})" for segment in range(SEGMENTS)
+                      for kind in ("g", "gb"))
+DECODER_INPUTS = tuple(f"v(d{bit})" for bit in (5, 4, 3, 2, 1, 0))
+DECODER_CODES = tuple(range(64))
+TRANSIENT_CODES = (0, 63, 0, 7, 8, 7, 31, 32, 31)
+CARRIES = ((7, 8), (8, 7), (31, 32), (32, 31))
+RAIL_TOLERANCE = 0.10
+# inputs within this fraction of VDD of a rail count as held
+HELD = 0.02
+HOLD_SPREAD = 0.10
+
+
+def intended(code, vdd):
+    """Rail of each gate line at CODE, in DECODER_LINES order: G is low and
+    GB high while the segment is on."""
+    levels = []
+    for on in thermometer(code):
+        levels += [0.0, vdd] if on else [vdd, 0.0]
+    return np.array(levels)
+
+
+def pattern_ok(levels, codes, vdd):
+    """1 when every row of LEVELS lies within RAIL_TOLERANCE of VDD of the
+    rails intended at its code, else 0."""
+    levels = np.asarray(levels)
+    if levels.shape != (len(codes), len(DECODER_LINES)):
+        raise MeasureError(f"{levels.shape[0]} rows of {levels.shape[1:]} levels "
+                           f"for {len(codes)} codes")
+    for row, code in zip(levels, codes):
+        if np.any(np.abs(row - intended(code, vdd)) > RAIL_TOLERANCE * vdd):
+            return 0
+    return 1
+
+
+def holds(inputs, vdd):
+    """(code, first index, last index) of every span in which all inputs are
+    held at a rail and the code stays the same."""
+    bits = np.array([inputs[name] for name in DECODER_INPUTS])
+    held = np.all((bits < HELD * vdd) | (bits > (1 - HELD) * vdd), axis=0)
+    weights = np.array([1 << (5 - position) for position in range(len(DECODER_INPUTS))])
+    codes = weights @ (bits > vdd / 2)
+    found = []
+    for index, (flag, code) in enumerate(zip(held, codes)):
+        if not flag:
+            continue
+        if found and found[-1][0] == code and found[-1][2] == index - 1:
+            found[-1][2] = index
+        else:
+            found.append([int(code), index, index])
+    return [tuple(span) for span in found]
+
+
+def transient_holds(time, inputs, vdd):
+    found = holds(inputs, vdd)
+    codes = tuple(code for code, _, _ in found)
+    if codes != TRANSIENT_CODES:
+        raise MeasureError(f"transient holds codes {codes}, expected {TRANSIENT_CODES}")
+    lengths = np.array([time[last] - time[first] for _, first, last in found])
+    usual = np.median(lengths)
+    for index, length in enumerate(lengths):
+        if abs(length - usual) > HOLD_SPREAD * usual:
+            raise MeasureError(f"hold {index} (code {codes[index]}) lasts "
+                               f"{length * 1e9:.3g} ns against {usual * 1e9:.3g} ns")
+    return found
+
+
+def transitions(found):
+    """(code before, code after, window) of each transition, the window
+    running from the end of one hold to the end of the next."""
+    return [(before, after, slice(start, stop + 1))
+            for (before, _, start), (after, _, stop) in zip(found, found[1:])]
+
+
+def worst_skew(time, tran, found, vdd):
+    """Largest edge skew over the carries, in s; every carry must be there."""
+    skews = []
+    for before, after, window in transitions(found):
+        if (before, after) in CARRIES:
+            changed = intended(before, vdd) != intended(after, vdd)
+            lines = {name: tran[name][window]
+                     for name, flag in zip(DECODER_LINES, changed) if flag}
+            skews.append(edge_skew(time[window], lines, vdd / 2))
+    if len(skews) != len(CARRIES):
+        raise MeasureError(f"{len(skews)} carries found, expected {len(CARRIES)}")
+    return max(skews)
+
+
+def highest_crossing(time, tran, found):
+    """Highest G/GB crossing voltage of any segment in any transition."""
+    highest = None
+    for _, _, window in transitions(found):
+        for segment in range(SEGMENTS):
+            voltage = crossing(time[window], tran[f"v(g{segment})"][window],
+                               tran[f"v(gb{segment})"][window])
+            if voltage is not None:
+                highest = voltage if highest is None else max(highest, voltage)
+    if highest is None:
+        raise MeasureError("no complementary pair crosses in the transient")
+    return highest
+
+
+def decoder(folder):
+    folder = Path(folder)
+    codes, dc = read_wrdata(folder / "decoder_dc.txt", ("v(vdd)",) + DECODER_LINES)
+    if len(codes) != len(DECODER_CODES) or np.any(np.abs(codes - DECODER_CODES) > 0.01):
+        raise MeasureError(f"{folder / 'decoder_dc.txt'}: {len(codes)} codes, "
+                           f"expected 0 to 63 in order")
+    time, tran = read_wrdata(folder / "decoder_tran.txt",
+                             ("v(vdd)",) + DECODER_INPUTS + DECODER_LINES)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{folder / 'decoder_tran.txt'}: time does not increase")
+    vdd = float(np.median(tran["v(vdd)"]))
+    if vdd <= 0:
+        raise MeasureError(f"VDD of {vdd} V")
+
+    # static levels: DC at every code, transient at the end of each hold
+    found = transient_holds(time, tran, vdd)
+    dc_levels = np.array([dc[name] for name in DECODER_LINES]).T
+    tran_levels = np.array([[tran[name][last] for name in DECODER_LINES]
+                            for _, _, last in found])
+    ok = min(pattern_ok(dc_levels, DECODER_CODES, vdd),
+             pattern_ok(tran_levels, TRANSIENT_CODES, vdd))
+
+    return {"pattern_ok": ok, "skew_ns": worst_skew(time, tran, found, vdd) * 1e9,
+            "crossing_frac": highest_crossing(time, tran, found) / vdd}
+
+
+# command line
+
+MEASURES = {"decoder": decoder}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dartile.measure")
+    parser.add_argument("bench", choices=sorted(MEASURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("dartile.measure: no run folder (give --dir or set SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    try:
+        figures = MEASURES[args.bench](args.dir)
+    except MeasureError as error:
+        print(f"dartile.measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
