@@ -109,14 +109,11 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
-<<<<<<< HEAD
     "nBuLay": (32, 0),
-=======
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
->>>>>>> decoder
 }
 
 # rules the primitives draw to, in um
