@@ -21,6 +21,7 @@ CAP_BOTTOM = 7.2
 ROW_PITCH = 21.0
 GATE_BAR = (-0.63, -0.37)
 POLY_BAR = (-0.70, -0.18)
+POLY_CONTACT_Y = -0.50
 TAP_GAP = 0.95
 SPINE = 0.30
 SPINE_GAP = 1.30
@@ -70,7 +71,7 @@ def _pin_box(layout, cell, metal, net):
     raise kit.KitError(f"{cell.name} has no {metal} pin {net}")
 
 
-def _cap_row(pen, layout, device, y0, line, left, right):
+def _cap_row(pen, layout, device, y0, left, right):
     """One decoupling device at y0 with its poly bar, gate bar out to a spine
     between left and right, and an ntap rail above it."""
     pen.place(device, 0, y0)
@@ -83,7 +84,7 @@ def _cap_row(pen, layout, device, y0, line, left, right):
     pen.box("GatPoly", bar_left, y0 + POLY_BAR[0], bar_right, y0 + POLY_BAR[1])
     count = int((bar_right - bar_left - 0.4) / CONTACT_PITCH) + 1
     for index in range(count):
-        pen.contact(bar_left + 0.2 + index * CONTACT_PITCH + 0.08, y0 + (POLY_BAR[0] + POLY_BAR[1]) / 2 - 0.06)
+        pen.contact(bar_left + 0.28 + index * CONTACT_PITCH, y0 + POLY_CONTACT_Y)
     pen.box("Metal1", left, y0 + GATE_BAR[0], right, y0 + GATE_BAR[1])
 
     # source and drain columns up to the tap rail
@@ -127,7 +128,7 @@ def draw(layout, sizing, name="cascode_mirror"):
         for _ in range(rows):
             y0 = CAP_BOTTOM + row * ROW_PITCH
             left, right = (vg_x, cap_width) if line == "VG" else (0.0, vcas_x + SPINE)
-            rails.append(_cap_row(pen, layout, device, y0, line, left, right))
+            rails.append(_cap_row(pen, layout, device, y0, left, right))
             gate_bars[line].append(y0)
             row += 1
     top = rails[-1][1] + 0.09
