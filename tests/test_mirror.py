@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import build, kit
+from dartile import build, kit, netlist
 from dartile.primitives import mirror, rppd
 from dartile.primitives.unit_source import UnitSizes
 
@@ -101,15 +101,11 @@ def test_decoupling_capacitance_against_area(tmp_path):
     assert measured == pytest.approx(expected, rel=0.05)
 
 
-@pytest.mark.slow
+@pytest.mark.built
 def test_self_bias_against_hand_values(tmp_path):
     # schematic mirror at ss and 3.0 V: VG - VCAS is IREF through the string,
     # and VCAS sits the sizing's vcas_drop below the supply
-    sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text()) \
-        if (BUILD / "sizing" / "sizing.json").exists() else None
-    if sizing is None:
-        pytest.fail("build/sizing/sizing.json is missing; run make sizing first")
-    from dartile import netlist
+    sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
     plan = mirror.MirrorPlan.from_sizing(sizing)
     cells = netlist.unit_source(UnitSizes.from_sizing(sizing)) + mirror.spice(sizing)
     body = [cells, "vsupply vdd 0 3.0", "vground vss 0 0", "iref vcas 0 10u",
