@@ -45,28 +45,32 @@ def read_wrdata(path, columns):
 
 # crossings
 
+def _sign_changes(values):
+    """(index, fraction) where VALUES passes zero between index and index + 1."""
+    values = np.asarray(values)
+    found = []
+    for index in range(len(values) - 1):
+        first, second = values[index], values[index + 1]
+        if first * second < 0 or (second == 0 and first != 0):
+            found.append((index, first / (first - second)))
+    return found
+
+
+def _between(values, index, fraction):
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
 def crossing_times(time, values, level):
     """Times at which VALUES passes LEVEL, linearly interpolated."""
-    above = np.asarray(values) - level
-    found = []
-    for index in range(len(above) - 1):
-        first, second = above[index], above[index + 1]
-        if first * second < 0 or (second == 0 and first != 0):
-            fraction = first / (first - second)
-            found.append(time[index] + fraction * (time[index + 1] - time[index]))
-    return found
+    return [_between(time, index, fraction)
+            for index, fraction in _sign_changes(np.asarray(values) - level)]
 
 
 def crossing(time, gate, gate_bar):
     """Highest voltage at which GATE and GATE_BAR cross, or None."""
     gate = np.asarray(gate)
-    difference = gate - np.asarray(gate_bar)
-    voltages = []
-    for index in range(len(difference) - 1):
-        first, second = difference[index], difference[index + 1]
-        if first * second < 0 or (second == 0 and first != 0):
-            fraction = first / (first - second)
-            voltages.append(gate[index] + fraction * (gate[index + 1] - gate[index]))
+    voltages = [_between(gate, index, fraction)
+                for index, fraction in _sign_changes(gate - np.asarray(gate_bar))]
     return max(voltages) if voltages else None
 
 
@@ -213,9 +217,63 @@ def decoder(folder):
             "crossing_frac": highest_crossing(time, tran, found) / vdd}
 
 
+# switch bench
+
+SWITCH_WEIGHTS = (8, 4, 2, 1)
+SWITCH_OUTPUT = "switch.txt"
+
+# share of its segment current that the conducting side must carry; a run
+# outside this band sits on a false operating point or has its gates swapped
+CONDUCTING_BAND = 0.10
+
+
+def switch_vectors():
+    names = []
+    for weight in SWITCH_WEIGHTS:
+        names += [f"v(s{weight}a)", f"v(o{weight}a)"]
+        names += [f"i(v{kind}{weight}{copy})" for copy in "ab" for kind in "sod"]
+    return names
+
+
+def read_switch(path):
+    """The one operating point of the switch bench, by vector name."""
+    scale, columns = read_wrdata(path, switch_vectors())
+    if len(scale) != 1:
+        raise MeasureError(f"{path}: {len(scale)} rows of op output, expected 1")
+    return {name: float(values[0]) for name, values in columns.items()}
+
+
+def _conducting(values, weight, copy, side):
+    source = values[f"i(vs{weight}{copy})"]
+    current = values[f"i(v{side}{weight}{copy})"]
+    if source <= 0:
+        raise MeasureError(f"pair {weight}{copy}: segment current {source:g} A is not positive")
+    if abs(current - source) > CONDUCTING_BAND * source:
+        raise MeasureError(f"pair {weight}{copy}: the conducting side carries {current:g} A "
+                           f"of {source:g} A")
+
+
+def switch_figures(values):
+    """drop_v and off_na, the worst over the four pairs and both copies."""
+    drops, offs = [], []
+    for weight in SWITCH_WEIGHTS:
+        _conducting(values, weight, "a", "o")
+        _conducting(values, weight, "b", "d")
+        drop = values[f"v(s{weight}a)"] - values[f"v(o{weight}a)"]
+        if drop <= 0:
+            raise MeasureError(f"pair {weight}a: S is {-drop:g} V below OUT while it conducts")
+        drops.append(drop)
+        offs += [abs(values[f"i(vd{weight}a)"]), abs(values[f"i(vo{weight}b)"])]
+    return {"drop_v": max(drops), "off_na": max(offs) * 1e9}
+
+
+def switch(folder):
+    return switch_figures(read_switch(Path(folder) / SWITCH_OUTPUT))
+
+
 # command line
 
-MEASURES = {"decoder": decoder}
+MEASURES = {"decoder": decoder, "switch": switch}
 
 
 def main(argv=None):

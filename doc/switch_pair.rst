@@ -147,7 +147,7 @@ at ``vout_full_scale`` of the sizing parameters (1.82 V, OUT at code 63 in the
 worst case). A 0 V source in each S, OUT and VSS branch measures its current.
 
 The deck writes one operating point to ``switch.txt``, and
-``python -m dartile.switch_bench`` computes two figures from it.
+``python -m dartile.measure switch`` computes two figures from it.
 
 ============ ===================================================================
 Figure       Definition

@@ -5,14 +5,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import build, kit, netlist, switch_bench
+from dartile import build, kit, measure, netlist
 from dartile.primitives import switch_pair
 from dartile.primitives.geometry import layer_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
-BENCH_CASES = ROOT / "tests" / "cases" / "switch_bench"
+BENCH_CASES = ROOT / "tests" / "cases" / "switch"
 CELLS = ("switch_pair_8", "switch_pair_4", "switch_pair_2", "switch_pair_1")
 PORTS = ("VDD", "VSS", "S", "G", "GB", "OUT")
 
@@ -165,11 +165,11 @@ def test_pairs_draw_from_a_sizing_case(tmp_path):
 # bench figures
 
 def _values():
-    return switch_bench.read(BENCH_CASES / "schematic_ss_wcs_3v0.txt")
+    return measure.read_switch(BENCH_CASES / "schematic_ss_wcs_3v0.txt")
 
 
 def _write(path, values):
-    names = switch_bench.vectors()
+    names = measure.switch_vectors()
     path.write_text(" vdd " + " ".join(names) + "\n"
                     + " 3.0 " + " ".join(f"{values[name]:.10e}" for name in names) + "\n")
     return path
@@ -178,14 +178,14 @@ def _write(path, values):
 def test_bench_deck_writes_the_columns_the_reader_expects():
     deck = (ROOT / "benches" / "switch.sp").read_text()
     line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
-    assert line.split()[1] == switch_bench.OUTPUT
-    assert line.split()[2:] == switch_bench.vectors()
+    assert line.split()[1] == measure.SWITCH_OUTPUT
+    assert line.split()[2:] == measure.switch_vectors()
     for name in CELLS:
         assert len(re.findall(rf"\s{name}$", deck, re.MULTILINE)) == 2
 
 
 def test_figures_of_a_schematic_run():
-    result = switch_bench.figures(_values())
+    result = measure.switch_figures(_values())
     assert result["drop_v"] == pytest.approx(1.9160367896 - 1.8191, abs=1e-12)
     assert result["off_na"] == pytest.approx(8.2782284618e-06, rel=1e-9)
 
@@ -194,14 +194,14 @@ def test_figures_of_a_schematic_run():
 def test_largest_drop_is_taken_in_either_order(worst):
     values = _values()
     values[f"v(s{worst}a)"] = values[f"v(o{worst}a)"] + 0.25
-    assert switch_bench.figures(values)["drop_v"] == pytest.approx(0.25)
+    assert measure.switch_figures(values)["drop_v"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("vector", ["i(vd8a)", "i(vo1b)", "i(vo4b)", "i(vd2a)"])
 def test_largest_off_current_is_taken_from_either_copy(vector):
     values = _values()
     values[vector] = -3e-8
-    assert switch_bench.figures(values)["off_na"] == pytest.approx(30.0)
+    assert measure.switch_figures(values)["off_na"] == pytest.approx(30.0)
 
 
 @pytest.mark.parametrize("share, fails", [(0.91, False), (0.89, True), (1.09, False),
@@ -210,37 +210,37 @@ def test_conducting_side_must_carry_the_segment_current(share, fails):
     values = _values()
     values["i(vd2b)"] = share * values["i(vs2b)"]
     if fails:
-        with pytest.raises(switch_bench.BenchError, match="2b"):
-            switch_bench.figures(values)
+        with pytest.raises(measure.MeasureError, match="2b"):
+            measure.switch_figures(values)
     else:
-        switch_bench.figures(values)
+        measure.switch_figures(values)
 
 
 def test_negative_drop_fails():
     values = _values()
     values["v(s4a)"] = values["v(o4a)"] - 0.01
-    with pytest.raises(switch_bench.BenchError, match="below OUT"):
-        switch_bench.figures(values)
+    with pytest.raises(measure.MeasureError, match="below OUT"):
+        measure.switch_figures(values)
 
 
 def test_reversed_segment_current_fails():
     values = _values()
     values["i(vs1a)"] = -values["i(vs1a)"]
-    with pytest.raises(switch_bench.BenchError, match="not positive"):
-        switch_bench.figures(values)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.switch_figures(values)
 
 
 @pytest.mark.parametrize("case", ["garbled.txt", "columns_swapped.txt", "two_rows.txt",
                                   "short_row.txt", "empty.txt", "absent.txt"])
 def test_bad_bench_output_fails(case):
-    with pytest.raises(switch_bench.BenchError):
-        switch_bench.read(BENCH_CASES / case)
+    with pytest.raises(measure.MeasureError):
+        measure.read_switch(BENCH_CASES / case)
 
 
 def test_post_prints_figures(tmp_path, capsys, monkeypatch):
-    _write(tmp_path / switch_bench.OUTPUT, _values())
+    _write(tmp_path / measure.SWITCH_OUTPUT, _values())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert switch_bench.main([]) == 0
+    assert measure.main(["switch"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["drop_v", "off_na"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(0.0969368, rel=1e-6)
@@ -248,6 +248,6 @@ def test_post_prints_figures(tmp_path, capsys, monkeypatch):
 
 def test_post_fails_without_output(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert switch_bench.main([]) != 0
+    assert measure.main(["switch"]) != 0
     monkeypatch.delenv("SIGNOFF_DIR")
-    assert switch_bench.main([]) != 0
+    assert measure.main(["switch"]) != 0

@@ -34,8 +34,7 @@ is signed off. Everything not yet met or not yet built is listed in
 | `dartile/primitives/` | unit source and dummy cells, cascode mirror, switch pairs, rppd unit and load, guard rings, decoder |
 | `dartile/netlist.py` | SPICE lines and subcircuits of the primitives |
 | `dartile/build.py` | the cell list; writes each cell's GDS and SPICE into `build/` |
-| `dartile/measure.py` | figures computed from bench data (decoder pattern, skew, crossing) |
-| `dartile/switch_bench.py` | figures of the switch bench |
+| `dartile/measure.py` | figures computed from bench data (decoder pattern, skew and crossing, switch drop and off current) |
 | `specs/` | the phase-weight and gain-weight configurations |
 | `benches/` | ngspice decks run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
