@@ -18,12 +18,14 @@ vdrain drain 0 {vout_worst}
 
 * replicas of the source and cascode devices for their saturation voltages,
 * because the extracted devices are renumbered and can't be probed by name;
-* they run from their own supply so that the bias current is not disturbed
+* they run from sources of their own, so that neither the unit current nor
+* the bias current sees them
 vreplica_supply rvdd 0 {vdd}
 xsource_replica rsdrain vg rvdd rvdd sg13_hv_pmos w={source_w} l={source_l} ng={source_ng}
 vsource_replica rsdrain 0 0
-xcascode_replica drain vcas rcsource rvdd sg13_hv_pmos w={cascode_w} l={cascode_l} ng={cascode_ng}
+xcascode_replica rcdrain vcas rcsource rvdd sg13_hv_pmos w={cascode_w} l={cascode_l} ng={cascode_ng}
 vcascode_replica rcsource 0 0
+vcascode_drain rcdrain 0 {vout_worst}
 
 .control
 op
@@ -39,7 +41,7 @@ alter vcascode_replica dc = $&vmid
 op
 let source_vsd = v(vdd) - v(rsdrain)
 let source_margin = source_vsd - @n.xsource_replica.nsg13_hv_pmos[vdss]
-let cascode_vsd = v(rcsource) - v(drain)
+let cascode_vsd = v(rcsource) - v(rcdrain)
 let cascode_margin = cascode_vsd - @n.xcascode_replica.nsg13_hv_pmos[vdss]
 echo "source_margin_v = $&source_margin"
 echo "cascode_margin_v = $&cascode_margin"

@@ -141,12 +141,13 @@ stands in ``signoff/pending`` until it is built.
      - blocks a binding row in use
      - RTN must be tied to VSS. The macro's port table says so and makes no
        other offer.
-     - The macro page (port table). The unit bench with the drain at
-       2.72 V (RTN at 0.8 V) at ss_wcs and 3.0 V gives 4.773 µA and a source
-       margin of −0.038 V, against 5.000 µA and 0.150 V with RTN at VSS
-       (``signoff sim signoff/phase_weight.toml unit --corner ss_wcs --at
-       vdd=3.0 --at vout_worst=2.72``). Every bench ties RTN to VSS
-       through a 0 V source.
+     - The macro page (port table). The unit bench, biased by the drawn
+       mirror, with the drain at 2.72 V (RTN at 0.8 V) at ss_wcs and 3.0 V
+       gives 4.690 µA and a source margin of −0.054 V, against 5.000 µA and
+       0.178 V with the drain at 1.909 V (``signoff sim
+       signoff/phase_weight.toml unit --corner ss_wcs --at vdd=3.0 --at
+       vout_worst=2.72``, and the same without the last option). Every bench
+       ties RTN to VSS through a 0 V source.
    * - R15
      - A full-scale step kicks VCAS by about 34 mV and VG by about 4 mV, and
        without decoupling the rising step at ss_wcs and 3.0 V came within
