@@ -255,8 +255,8 @@ transient is about 9 s and the DC sweep about 2 s.
 Results
 -------
 
-From ``signoff run signoff/phase_weight.toml --only drc,lvs,pex,spec -v``, on
-the extracted cell, over the 15 corners of the specification at 3.0 V and 3.3
+From ``signoff run signoff/phase_weight.toml`` (``make check``), on
+the extracted cell, with the switch widths of the current sizing, over the 15 corners of the specification at 3.0 V and 3.3
 V (30 runs a row). The resistor corner does not change the figures.
 
 .. list-table::
@@ -275,13 +275,13 @@ V (30 runs a row). The resistor corner does not change the figures.
      - every corner
    * - decoder_skew
      - at most 1 ns
-     - 0.218 ns (ff, 3.3 V)
-     - 0.335 ns (ss, 3.0 V)
+     - 0.224 ns (ff, 3.3 V)
+     - 0.344 ns (ss, 3.0 V)
      - ss, 3.0 V
    * - decoder_crossing
      - at most 0.5
-     - 0.229 (ff, 3.3 V)
-     - 0.281 (ss, 3.0 V)
+     - 0.225 (ff, 3.3 V)
+     - 0.278 (ss, 3.0 V)
      - ss, 3.0 V
 
 DRC, LVS (120 devices, 28 ports) and extraction (196 fF of wiring) pass in the
