@@ -26,7 +26,6 @@ TABLE_VDS = 0.5
 TABLE_STEP = 0.01
 FINE_STEP = 0.002
 SWITCH_STEP = 0.0005
-SWITCH_SPAN = 0.3
 SWITCH_WIDTHS = tuple(float(w) for w in range(1, 17))
 
 # layout grid and kit limits, um
