@@ -46,5 +46,6 @@ is signed off. Everything not yet met or not yet built is listed in
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
 2-core time, `bash .ci/run` on a clean clone under `taskset -c 0,1` with an
-empty HOME, was 72 s: 27 s of packages, 11 s of unit tests, 7 s of `make`,
-3 s of view tests and 24 s of `signoff run`.
+empty HOME, was 418 s: 31 s of packages, 26 s of unit tests, 12 s of `make`,
+3 s of view tests and 346 s of `signoff run`, most of it the 30 runs each of
+the decoder and kick benches.
