@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 KITS = (KIT,)
 
@@ -90,6 +92,35 @@ def run_ngspice(deck, folder):
         raise KitError(f"ngspice failed in {folder}: "
                        f"{bad[0] if bad else 'exit ' + str(result.returncode)}")
     return log
+
+
+def read_wrdata(path, columns):
+    """Scale and named columns of a wrdata file written with wr_vecnames and
+    wr_singlescale; the header must name COLUMNS after the scale, in order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"cannot read {path} ({error.strerror or error})") from None
+    if not lines:
+        raise KitError(f"{path}: empty file")
+    header = lines[0].split()
+    if [name.lower() for name in header[1:]] != [name.lower() for name in columns]:
+        raise KitError(f"{path}: unexpected columns {header[1:]}, expected {list(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(np.isfinite(values)):
+            raise KitError(f"{path}:{number}: cannot read the line {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise KitError(f"{path}: no data rows")
+    data = np.array(rows)
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
 
 
 # layout

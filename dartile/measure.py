@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dartile import kit
 from dartile.primitives.decoder import SEGMENTS, thermometer
 
 
@@ -15,32 +16,10 @@ class MeasureError(RuntimeError):
 # wrdata files
 
 def read_wrdata(path, columns):
-    """Scale and named columns of a wrdata file written with wr_vecnames and
-    wr_singlescale; the header must name COLUMNS after the scale, in order."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path} ({error.strerror or error})") from None
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    header = lines[0].split()
-    if [name.lower() for name in header[1:]] != [name.lower() for name in columns]:
-        raise MeasureError(f"{path}: columns {header[1:]}, expected {list(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(header) or not all(np.isfinite(values)):
-            raise MeasureError(f"{path}:{number}: cannot read the line {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise MeasureError(f"{path}: no data rows")
-    data = np.array(rows)
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
+        return kit.read_wrdata(path, columns)
+    except kit.KitError as error:
+        raise MeasureError(str(error)) from None
 
 
 # crossings

@@ -161,23 +161,22 @@ def probe(name, quantity):
 
 
 def read_output(folder, vectors, what):
-    """The scale and each vector of a wrdata file, as rows."""
+    """The path, scale and named vectors of a deck's wrdata file."""
     path = Path(folder) / "out.txt"
+    if not path.is_file():
+        raise SizingError(f"no {what} output in {folder}")
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SizingError(f"no {what} output in {folder} ({error.strerror})") from None
-    header = lines[0].split() if lines else []
-    if [name.lower() for name in header[1:]] != [name.lower() for name in vectors]:
-        raise SizingError(f"{path}: unexpected columns {header[1:]}")
-    return path, np.loadtxt(lines[1:], ndmin=2)
+        scale, columns = kit.read_wrdata(path, vectors)
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
+    return path, scale, columns
 
 
 def read_sweep(folder, vectors):
-    path, data = read_output(folder, vectors, "sweep")
-    if data.shape[0] < 2:
-        raise SizingError(f"{path}: {data.shape[0]} rows of sweep output")
-    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(vectors)}
+    path, scale, columns = read_output(folder, vectors, "sweep")
+    if len(scale) < 2:
+        raise SizingError(f"{path}: {len(scale)} rows of sweep output")
+    return scale, columns
 
 
 def run_all(jobs):
@@ -486,11 +485,10 @@ def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
 
 
 def read_op(folder, names):
-    path, data = read_output(folder, names, "op")
-    if data.shape[0] != 1:
-        raise SizingError(f"{path}: {data.shape[0]} rows of op output")
-    return float(data[0, 0]), {name: float(data[0, column + 1])
-                               for column, name in enumerate(names)}
+    path, scale, columns = read_output(folder, names, "op")
+    if len(scale) != 1:
+        raise SizingError(f"{path}: {len(scale)} rows of op output")
+    return float(scale[0]), {name: float(columns[name][0]) for name in names}
 
 
 # flow

@@ -54,3 +54,20 @@ def layer_boxes(layout, cell, name):
         return []
     region = db.Region(cell.begin_shapes_rec(index))
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each_merged()]
+
+
+def pin_boxes(layout, cell, metals=("Metal1", "Metal2", "Metal3")):
+    """Pin boxes in um of CELL's top-level labels, by net."""
+    found = {}
+    for metal in metals:
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if index is None:
+            continue
+        boxes = layer_boxes(layout, cell, f"{metal}.pin")
+        for shape in cell.shapes(index).each():
+            text = shape.dtext
+            point = db.DPoint(text.x, text.y)
+            for box in boxes:
+                if box.contains(point):
+                    found[text.string] = box
+    return found

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from dartile import kit, netlist
 from dartile.primitives import unit_source
-from dartile.primitives.geometry import Drawing, layer_boxes
+from dartile.primitives.geometry import Drawing, layer_boxes, pin_boxes
 
 TIE_WIDTH = kit.RULES["tap_width"]
 CONTACT_PITCH = 1.0
@@ -204,28 +204,11 @@ def check_ring(layout, cell, ring):
 
 # test tile
 
-def _pins(layout, cell):
-    """Pin boxes in um of CELL's top-level labels, by net."""
-    found = {}
-    for metal in ("Metal1", "Metal2"):
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
-        if index is None:
-            continue
-        boxes = layer_boxes(layout, cell, f"{metal}.pin")
-        for shape in cell.shapes(index).each():
-            text = shape.dtext
-            point = db.DPoint(text.x, text.y)
-            for box in boxes:
-                if box.contains(point):
-                    found[text.string] = box
-    return found
-
-
 def draw_tile(layout, sizing, name="ring_tile"):
     """The ring tile and its two rings, ntap first."""
     cells = {kind: unit_source.draw(layout, sizing, kind) for kind in ("unit_source", "dummy")}
     outline = unit_source.outline(layout, cells["unit_source"])
-    pins = _pins(layout, cells["unit_source"])
+    pins = pin_boxes(layout, cells["unit_source"], ("Metal1", "Metal2"))
     pitch_x, pitch_y = outline.width(), outline.height()
     columns, rows = len(TILE[0]), len(TILE)
 
