@@ -30,7 +30,7 @@ is signed off. Everything not yet met or not yet built is listed in
 |---|---|
 | `dartile/spec.py` | YAML spec loader and checks |
 | `dartile/sizing.py` | gm/ID tables, mismatch coefficients, unit sizes and headroom |
-| `dartile/kit.py` | kit paths, layers, drawing rules, PCell access, ngspice runs |
+| `dartile/kit.py` | kit paths, layers, drawing rules, PCell access, ngspice runs and their wrdata output |
 | `dartile/primitives/` | unit source and dummy cells, cascode mirror, switch pairs, rppd unit and load, guard rings, decoder |
 | `dartile/netlist.py` | SPICE lines and subcircuits of the primitives |
 | `dartile/build.py` | the cell list; writes each cell's GDS and SPICE into `build/` |
