@@ -1,12 +1,14 @@
 import argparse
+import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from dartile import kit
-from dartile.primitives.decoder import SEGMENTS, thermometer
+from dartile.primitives.decoder import PHASE_WEIGHT, SEGMENTS, thermometer
 
 
 class MeasureError(RuntimeError):
@@ -121,17 +123,27 @@ def holds(inputs, vdd):
     return [tuple(span) for span in found]
 
 
-def transient_holds(time, inputs, vdd):
+def transient_holds(time, inputs, vdd, expected=TRANSIENT_CODES, weights=None):
+    """Holds of a transient, which must carry the codes EXPECTED in order.
+
+    Each hold lasts WEIGHTS times a common length, within HOLD_SPREAD of it
+    (all equal when WEIGHTS is None); a weight of None leaves its hold
+    unchecked.
+    """
+    expected = tuple(expected)
     found = holds(inputs, vdd)
     codes = tuple(code for code, _, _ in found)
-    if codes != TRANSIENT_CODES:
-        raise MeasureError(f"transient holds codes {codes}, expected {TRANSIENT_CODES}")
-    lengths = np.array([time[last] - time[first] for _, first, last in found])
-    usual = np.median(lengths)
-    for index, length in enumerate(lengths):
-        if abs(length - usual) > HOLD_SPREAD * usual:
+    if codes != expected:
+        raise MeasureError(f"transient holds codes {codes}, expected {expected}")
+    weights = (1,) * len(found) if weights is None else tuple(weights)
+    lengths = {index: (time[last] - time[first], weight)
+               for index, ((_, first, last), weight) in enumerate(zip(found, weights))
+               if weight is not None}
+    usual = np.median([length / weight for length, weight in lengths.values()])
+    for index, (length, weight) in lengths.items():
+        if abs(length - usual * weight) > HOLD_SPREAD * usual * weight:
             raise MeasureError(f"hold {index} (code {codes[index]}) lasts "
-                               f"{length * 1e9:.3g} ns against {usual * 1e9:.3g} ns")
+                               f"{length * 1e9:.3g} ns against {usual * weight * 1e9:.3g} ns")
     return found
 
 
@@ -250,9 +262,395 @@ def switch(folder):
     return switch_figures(read_switch(Path(folder) / SWITCH_OUTPUT))
 
 
+# output benches
+
+OP_COLUMNS = ("v(vdd)", "v(iref)", "v(out)", "i(vrtn)", "i(vsupply)")
+DC_COLUMNS = OP_COLUMNS + DECODER_INPUTS
+STEP_COLUMNS = ("v(vdd)", "v(iref)", "v(out)") + DECODER_INPUTS + ("v(xdut.g3)",)
+FULL_SCALE = 2 ** PHASE_WEIGHT.resolution - 1
+DC_CODES = tuple(range(FULL_SCALE + 1))
+STEP_CODES = (0, FULL_SCALE, 0, 7, 8, 31, 32)
+# the first hold only sets code 0 before the full-scale step, so its length
+# is left unchecked
+STEP_WEIGHTS = (None, 2, 1, 1, 1, 1, 1)
+STEP_OPS = (0, FULL_SCALE, 7, 8, 31, 32)
+RISE = (0, FULL_SCALE)
+FALL = (FULL_SCALE, 0)
+HELD_STEPS = (RISE, FALL, (7, 8), (31, 32))
+CARRY_FIGURES = {"dnl_7_8": 8, "dnl_31_32": 32}
+
+# physical bounds, in V and A
+VOLTAGE_MARGIN = 0.1
+RETURN_CURRENT = (-0.1e-6, 1e-3)
+SUPPLY_CURRENT = 2e-3
+
+# in LSB
+OP_AGREEMENT = 0.01
+BAND = 0.5
+
+# after the input edge, in s
+SETTLED = 100e-9
+GLITCH_WINDOW = 100e-9
+
+
+def _first(bad):
+    return int(np.argmax(bad)) if np.any(bad) else None
+
+
+def check_bounds(columns, codes, where):
+    """Refuse the first row of COLUMNS (name -> values) that no working
+    circuit can give, naming its code from CODES. A false operating point of
+    the self-biased mirror puts VCAS, the IREF pin, near -3e15 V."""
+    codes = np.broadcast_to(np.asarray(codes), np.shape(columns["v(vdd)"]))
+    for name, values in columns.items():
+        row = _first(~np.isfinite(values))
+        if row is not None:
+            raise MeasureError(f"{where}: {name} is {values[row]} at code {codes[row]}")
+    vdd = columns["v(vdd)"]
+    row = _first(vdd <= 0)
+    if row is not None:
+        raise MeasureError(f"{where}: VDD of {vdd[row]:.4g} V at code {codes[row]}")
+    checks = []
+    for name in ("v(iref)", "v(out)"):
+        if name in columns:
+            values = columns[name]
+            bad = (values < -VOLTAGE_MARGIN) | (values > vdd + VOLTAGE_MARGIN)
+            checks.append((name, values, bad, "V", 1))
+    if "i(vrtn)" in columns:
+        values = columns["i(vrtn)"]
+        bad = (values < RETURN_CURRENT[0]) | (values > RETURN_CURRENT[1])
+        checks.append(("i(vrtn)", values, bad, "uA", 1e6))
+    if "i(vsupply)" in columns:
+        values = 0.0 - columns["i(vsupply)"]
+        bad = (values <= 0) | (values > SUPPLY_CURRENT)
+        checks.append(("supply current", values, bad, "uA", 1e6))
+    for name, values, bad, unit, scale in checks:
+        row = _first(bad)
+        if row is not None:
+            raise MeasureError(f"{where}: {name} of {values[row] * scale:.4g} {unit} "
+                               f"at code {codes[row]} is outside physical bounds")
+
+
+def row_codes(inputs):
+    """Code of every row, each input bit compared with half its row's VDD."""
+    weights = [1 << (5 - position) for position in range(len(DECODER_INPUTS))]
+    bits = np.array([inputs[name] > inputs["v(vdd)"] / 2 for name in DECODER_INPUTS])
+    return np.array(weights) @ bits
+
+
+def read_transient(path, columns):
+    """Time, columns and VDD of a transient with its inputs, every row
+    inside physical bounds."""
+    time, values = read_wrdata(path, columns)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    check_bounds(values, row_codes(values), path)
+    return time, values, float(np.median(values["v(vdd)"]))
+
+
+def read_op(path, code):
+    """The one operating point of a file, by vector name."""
+    scale, values = read_wrdata(path, OP_COLUMNS)
+    if len(scale) != 1:
+        raise MeasureError(f"{path}: {len(scale)} rows of op output, expected 1")
+    check_bounds(values, code, path)
+    return {name: float(column[0]) for name, column in values.items()}
+
+
+def hold_values(values, found):
+    """Last sample of every hold."""
+    return np.array([values[last] for _, _, last in found])
+
+
+# transfer
+
+def transfer(currents):
+    """LSB, DNL and INL of a 64-code transfer. DNL(k) for k = 1 to 63 is at
+    index k - 1, INL(k) for k = 0 to 63 at index k."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (FULL_SCALE + 1,):
+        raise MeasureError(f"{currents.size} currents, expected {FULL_SCALE + 1}")
+    lsb = (currents[-1] - currents[0]) / FULL_SCALE
+    if not lsb > 0:
+        raise MeasureError(f"I({FULL_SCALE}) of {currents[-1] * 1e6:.4g} uA is not above "
+                           f"I(0) of {currents[0] * 1e6:.4g} uA")
+    dnl = np.diff(currents) / lsb - 1
+    inl = (currents - currents[0]) / lsb - np.arange(FULL_SCALE + 1)
+    return lsb, dnl, inl
+
+
+def fine_up(currents, segmentation=PHASE_WEIGHT):
+    """1 when every step inside each MSB code goes up, else 0; the carries
+    from one MSB code to the next are not counted."""
+    fine = 2 ** segmentation.binary_bits
+    steps = np.diff(np.asarray(currents, dtype=float))
+    inside = [code for code in range(len(steps)) if code % fine != fine - 1]
+    return int(np.all(steps[inside] > 0))
+
+
+def linearity(currents):
+    lsb, dnl, inl = transfer(currents)
+    figures = {"dnl_lsb": float(np.max(np.abs(dnl))),
+               "inl_lsb": float(np.max(np.abs(inl))),
+               "ifs_ua": float(currents[-1]) * 1e6,
+               "fine_up": fine_up(currents),
+               "monotonic": int(np.all(np.diff(currents) > 0))}
+    for name, code in CARRY_FIGURES.items():
+        figures[name] = float(dnl[code - 1])
+    return figures
+
+
+# superposition
+
+def superposition_codes(segmentation=PHASE_WEIGHT):
+    """Code 0, each binary bit alone, then each thermometer line count alone."""
+    binary = segmentation.binary_bits
+    return ((0,) + tuple(1 << bit for bit in range(binary))
+            + tuple(line << binary for line in range(1, segmentation.lines + 1)))
+
+
+def superpose(currents, segmentation=PHASE_WEIGHT):
+    """The full transfer from the currents at superposition_codes(), each
+    segment adding what it adds alone."""
+    codes = superposition_codes(segmentation)
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (len(codes),):
+        raise MeasureError(f"{currents.size} currents, expected {len(codes)}")
+    alone = dict(zip(codes, currents - currents[0]))
+    binary = segmentation.binary_bits
+    full = []
+    for code in range(2 ** segmentation.resolution):
+        total = currents[0] + sum(alone[1 << bit] for bit in range(binary) if code >> bit & 1)
+        if code >> binary:
+            total += alone[code >> binary << binary]
+        full.append(total)
+    return np.array(full)
+
+
+MC_CODES = superposition_codes()
+
+
+def mc_figures(currents, limit):
+    """Figures of one sample from its superposed transfer; good is 1 when it
+    is monotonic with every |DNL| at most LIMIT."""
+    if not (math.isfinite(limit) and limit > 0):
+        raise MeasureError(f"DNL limit of {limit} LSB")
+    figures = linearity(currents)
+    good = int(figures["monotonic"] == 1 and figures["dnl_lsb"] <= limit)
+    return {"good": good, "dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
+            "dnl_7_8": figures["dnl_7_8"], "dnl_31_32": figures["dnl_31_32"],
+            "ifs_ua": figures["ifs_ua"]}
+
+
+# waveforms
+
+def clip(time, values, start, stop):
+    """The piecewise linear waveform from START to STOP, ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasureError(f"{start * 1e9:.4g} ns to {stop * 1e9:.4g} ns is not inside "
+                           f"{time[0] * 1e9:.4g} ns to {time[-1] * 1e9:.4g} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, values)
+
+
+def settle_time(time, values, edge, final, band):
+    """Time from EDGE to the last instant at which VALUES lie outside
+    FINAL +- BAND, interpolated onto the band edge. A waveform still outside
+    the band at its last sample gives the whole span from EDGE, so that a
+    hold too short to settle fails its limit rather than reading short."""
+    points, levels = clip(time, values, edge, time[-1])
+    outside = np.flatnonzero(np.abs(levels - final) > band)
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last == len(points) - 1:
+        return points[-1] - edge
+    bound = final + band if levels[last] > final else final - band
+    fraction = (levels[last] - bound) / (levels[last] - levels[last + 1])
+    return _between(points, last, fraction) - edge
+
+
+def largest_error(time, values, start, final):
+    """Largest |VALUES - FINAL| from START to the last sample."""
+    _, levels = clip(time, values, start, time[-1])
+    return float(np.max(np.abs(levels - final)))
+
+
+def _excess(first, second, duration):
+    """Integral of max(e, 0) over a segment on which e is linear."""
+    if first <= 0 and second <= 0:
+        return 0.0
+    if first >= 0 and second >= 0:
+        return (first + second) / 2 * duration
+    if first > 0:
+        return first * first / (first - second) * duration / 2
+    return second * second / (second - first) * duration / 2
+
+
+def area_outside(time, values, lower, upper, start, stop):
+    """Area of VALUES outside LOWER to UPPER from START to STOP, in V s,
+    exact for a piecewise linear waveform."""
+    points, levels = clip(time, values, start, stop)
+    area = 0.0
+    for index in range(len(points) - 1):
+        duration = points[index + 1] - points[index]
+        first, second = levels[index], levels[index + 1]
+        area += _excess(first - upper, second - upper, duration)
+        area += _excess(lower - first, lower - second, duration)
+    return area
+
+
+def falling_crossing(time, values, level, after):
+    """First time at or after AFTER at which VALUES fall through LEVEL."""
+    values = np.asarray(values, dtype=float)
+    for index, fraction in _sign_changes(values - level):
+        when = _between(time, index, fraction)
+        if values[index] > level and when >= after:
+            return when
+    raise MeasureError(f"no fall through {level:.3g} V after {after * 1e9:.4g} ns")
+
+
+def edge_time(time, inputs, before, after, vdd):
+    """Earliest VDD/2 crossing of the input bits that change from BEFORE to
+    AFTER."""
+    changed = [name for position, name in enumerate(DECODER_INPUTS)
+               if (before ^ after) >> (5 - position) & 1]
+    if not changed:
+        raise MeasureError(f"no input changes from code {before} to code {after}")
+    edges = []
+    for name in changed:
+        found = crossing_times(time, inputs[name], vdd / 2)
+        if not found:
+            raise MeasureError(f"{name} does not cross {vdd / 2:.3g} V from code {before} "
+                               f"to code {after}")
+        edges.append(found[0])
+    return min(edges)
+
+
+@dataclass(frozen=True)
+class Step:
+    """One input transition: its edge and the waveforms from the end of the
+    previous hold to the end of this one."""
+    before: int
+    after: int
+    edge: float
+    time: np.ndarray
+    columns: dict
+
+
+def steps(time, columns, found, vdd):
+    """Every transition between the holds FOUND, by (code before, code after)."""
+    found_steps = {}
+    for (before, _, start), (after, first, stop) in zip(found, found[1:]):
+        edge = edge_time(time[start:first + 1],
+                         {name: columns[name][start:first + 1] for name in DECODER_INPUTS},
+                         before, after, vdd)
+        window = slice(start, stop + 1)
+        found_steps[(before, after)] = Step(
+            before, after, edge, time[window],
+            {name: values[window] for name, values in columns.items()})
+    return found_steps
+
+
+def step_figures(found_steps, levels, vdd):
+    """Figures of the step bench from its transitions and the DC v(out) of
+    each code in LEVELS."""
+    lsb = (levels[FULL_SCALE] - levels[0]) / FULL_SCALE
+    if not lsb > 0:
+        raise MeasureError(f"V({FULL_SCALE}) of {levels[FULL_SCALE]:.4g} V is not above "
+                           f"V(0) of {levels[0]:.4g} V")
+    missing = [pair for pair in HELD_STEPS if pair not in found_steps]
+    if missing:
+        raise MeasureError(f"no transition {missing}")
+    for pair in HELD_STEPS:
+        step = found_steps[pair]
+        held = step.time[-1] - step.edge
+        if held < max(SETTLED, GLITCH_WINDOW):
+            raise MeasureError(f"code {step.after} is held {held * 1e9:.4g} ns after its "
+                               f"edge, less than {max(SETTLED, GLITCH_WINDOW) * 1e9:.4g} ns")
+
+    # settling and hold error against the DC value of the final code
+    settle = {}
+    errors = []
+    for pair in HELD_STEPS:
+        step = found_steps[pair]
+        out = step.columns["v(out)"]
+        final = levels[step.after]
+        if pair in (RISE, FALL):
+            settle[pair] = settle_time(step.time, out, step.edge, final, BAND * lsb)
+        errors.append(largest_error(step.time, out, step.edge + SETTLED, final) / lsb)
+
+    # glitch areas outside the band between the two codes
+    glitches = {}
+    for name, pair in (("glitch_31_32_pvs", (31, 32)), ("glitch_7_8_pvs", (7, 8))):
+        step = found_steps[pair]
+        lower, upper = sorted((levels[step.before], levels[step.after]))
+        glitches[name] = float(area_outside(step.time, step.columns["v(out)"], lower, upper,
+                                            step.edge, step.edge + GLITCH_WINDOW)) * 1e12
+
+    carry = found_steps[(31, 32)]
+    delay = falling_crossing(carry.time, carry.columns["v(xdut.g3)"], vdd / 2,
+                             carry.edge) - carry.edge
+    return {"settle_ns": float(max(settle.values())) * 1e9,
+            "settle_rise_ns": float(settle[RISE]) * 1e9,
+            "settle_fall_ns": float(settle[FALL]) * 1e9,
+            "hold_error_lsb": max(errors)} | glitches | {"decoder_delay_ns": float(delay) * 1e9}
+
+
+# bench entry points
+
+def dc(folder):
+    folder = Path(folder)
+    time, tran, vdd = read_transient(folder / "dc_tran.txt", DC_COLUMNS)
+    op = read_op(folder / "dc_op.txt", FULL_SCALE)
+    found = transient_holds(time, tran, vdd, DC_CODES)
+    currents = hold_values(tran["i(vrtn)"], found)
+    figures = linearity(currents)
+
+    # the operating point shows that the holds were long enough
+    lsb = (currents[-1] - currents[0]) / FULL_SCALE
+    apart = abs(currents[-1] - op["i(vrtn)"]) / lsb
+    if apart > OP_AGREEMENT:
+        raise MeasureError(f"I({FULL_SCALE}) of {currents[-1] * 1e6:.6g} uA lies {apart:.3g} "
+                           f"LSB from the operating point's {op['i(vrtn)'] * 1e6:.6g} uA, "
+                           f"more than {OP_AGREEMENT}")
+
+    supply = -hold_values(tran["i(vsupply)"], found)
+    return {"dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
+            "ifs_ua": figures["ifs_ua"], "idd_ua": float(np.max(supply)) * 1e6,
+            "fine_up": figures["fine_up"], "monotonic": figures["monotonic"],
+            "dnl_7_8": figures["dnl_7_8"], "dnl_31_32": figures["dnl_31_32"]}
+
+
+def step(folder):
+    folder = Path(folder)
+    ops = {code: read_op(folder / f"step_op_{code}.txt", code) for code in STEP_OPS}
+    time, tran, vdd = read_transient(folder / "step_tran.txt", STEP_COLUMNS)
+    found = transient_holds(time, tran, vdd, STEP_CODES, STEP_WEIGHTS)
+    figures = step_figures(steps(time, tran, found, vdd),
+                           {code: op["v(out)"] for code, op in ops.items()}, vdd)
+    full = ops[FULL_SCALE]
+    if not full["i(vrtn)"] > 0:
+        raise MeasureError(f"I({FULL_SCALE}) of {full['i(vrtn)'] * 1e6:.4g} uA at the "
+                           f"operating point gives no load resistance")
+    return figures | {"rl_ohm": full["v(out)"] / full["i(vrtn)"]}
+
+
+def mc(folder, limit):
+    folder = Path(folder)
+    time, tran, vdd = read_transient(folder / "mc_tran.txt", DC_COLUMNS)
+    found = transient_holds(time, tran, vdd, MC_CODES)
+    return mc_figures(superpose(hold_values(tran["i(vrtn)"], found)), limit)
+
+
 # command line
 
-MEASURES = {"decoder": decoder, "switch": switch}
+MEASURES = {"decoder": decoder, "switch": switch, "dc": dc, "step": step, "mc": mc}
+# measures that take the DNL limit of a good sample
+LIMITED = {"mc"}
 
 
 def main(argv=None):
@@ -260,13 +658,20 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(MEASURES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, default $SIGNOFF_DIR")
+    parser.add_argument("--dnl-limit", type=float,
+                        help="largest |DNL| of a good sample in LSB, for mc only")
     args = parser.parse_args(argv)
     if not args.dir:
         print("dartile.measure: no run folder (give --dir or set SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
+    if (args.bench in LIMITED) != (args.dnl_limit is not None):
+        need = "needs" if args.bench in LIMITED else "takes no"
+        print(f"dartile.measure {args.bench}: {need} --dnl-limit", file=sys.stderr)
+        return 2
+    extra = (args.dnl_limit,) if args.bench in LIMITED else ()
     try:
-        figures = MEASURES[args.bench](args.dir)
+        figures = MEASURES[args.bench](args.dir, *extra)
     except MeasureError as error:
         print(f"dartile.measure {args.bench}: {error}", file=sys.stderr)
         return 1
