@@ -126,9 +126,10 @@ Make targets
 Faults
 ------
 
-Each fault of the sign-off configuration is a patch in ``tests/faults/`` that
-plants a bug in a copy of the project. The first lines of each patch say that
-it is a deliberate test bug. The sign-off tool runs the build command in the
+Each fault of the sign-off configuration plants a bug in a copy of the
+project, either by a patch in ``tests/faults/`` or by a script there that
+alters the built views. The first lines of each patch or script say that it
+is a deliberate test bug. The sign-off tool runs the build command in the
 copy, and the fault is caught when the build fails with the expected text or
 when the named check fails on what it built.
 
@@ -153,9 +154,47 @@ when the named check fails on what it built.
      - the router leaves out the VCAS strap of core row 3
      - LVS of the macro (``149 nets in the layout, 148 in the schematic; in
        the layout, port IREF lacks 8 sg13_hv_pmos gate``)
+   * - half_width_unit
+     - ``tests/faults/half_width_unit.py``, run on the built views, redraws
+       the first unit of segment 3 in netlist order (XU0_5) as the cell
+       unit_source_half, with the source W halved and rounded down to the
+       10 nm grid (1.88 µm in place of 3.76 µm), in both the GDS and the
+       SPICE netlist of the macro
+     - spec row dnl at the 31 to 32 carry, once the dc bench exists
 
 The dropped strap passes every invariant, because the eight cascode gates of
 that row are still joined to each other by the straps inside the cells. Only
 their link to the VCAS spine, and so to IREF, is missing.
-``signoff run signoff/phase_weight.toml --only faults`` caught all three
-faults in 21 s.
+``signoff run signoff/phase_weight.toml --only faults`` caught the first
+three faults. It reports half_width_unit as a fault that can catch nothing
+yet, because spec row dnl also fails without it while there is no dc bench.
+The run took 293 s, nearly all of it in the clean run of the spec rows that
+the tool makes for that fault.
+
+The half-width unit is planted after the build, because the shared_unit_cell
+invariant would stop the build first. The script finds the unit in the
+layout by its core position, replaces only that instance of the top cell,
+and adds the new subcircuit ahead of the top subcircuit of the netlist. The
+cell is drawn by the unit source primitive with the device row height of the
+full unit, so it keeps the outline, the ntap strip and the VDD rail of
+unit_source and only the source device is shorter. Because the schematic
+carries the same device, the macro still passes DRC, LVS and extraction, and
+only the DC transfer shows the fault. After the script had run on the built
+views, ``signoff run signoff/phase_weight.toml --only drc,lvs,pex`` passed,
+with 358 devices matched in LVS of the macro, and the extracted netlist held
+one sg13_hv_pmos of W = 1.88 µm and L = 2 µm, the source of XU0_5, beside 101
+of W = 3.76 µm. With segment 3 at 7.5 units in place of 8, the step from
+code 31 to code 32 is 0.5 units and the LSB of the endpoint fit is 62.5 / 63
+units, so a hand estimate gives a DNL of about −0.50 LSB there against the
+0.3 LSB limit. No bench has simulated it yet.
+
+The script stops with a message and exit status 1 when a view or the sizing
+is missing, when the built unit_source devices differ from the sizing, when
+no unit is on seg3, when no single unit_source instance lies at the unit's
+core position in the GDS, or when the views already hold unit_source_half.
+The kit's PCell library writes and deletes one fixed file in the temp folder
+while it is imported, so two processes that import it at the same moment
+collide. Sign-off runs the fault builds side by side, and in a first run the
+clean build of the other faults failed on that file while the script was
+importing the library. The script therefore imports it through a temp folder
+of its own.

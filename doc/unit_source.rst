@@ -71,6 +71,12 @@ The sizes come from ``build/sizing/sizing.json`` of the sizing run, and the
 source device must be a single finger. Both cells are 6.26 µm by 8.46 µm
 (52.96 µm² in the sign-off report).
 
+The mid node bar, the ntap strip and the VDD rail are placed above the taller
+of the two fingers. ``draw_sizes`` takes that height as ``top`` where a cell
+with a shorter source must keep the outline of the unit, as the half-width
+unit fault of the page Macro build command does. A ``top`` below either
+finger is refused.
+
 Unit bench
 ----------
 

@@ -106,6 +106,17 @@ def test_cells_draw_from_a_sizing_case(tmp_path):
     assert Device(8, 0.5, 2).finger == 4
 
 
+def test_device_row_keeps_the_outline_of_a_taller_unit():
+    sizes = UnitSizes.from_sizing(json.loads((CASES / "sizing_plan.json").read_text()))
+    layout = build.new_layout()
+    full = unit_source.draw_sizes(layout, sizes)
+    short = UnitSizes(Device(2, sizes.source.l), Device(4, sizes.cascode.l, 2))
+    assert unit_source.draw_sizes(layout, short, "short").bbox() != full.bbox()
+    assert unit_source.draw_sizes(layout, short, "framed", top=4).bbox() == full.bbox()
+    with pytest.raises(ValueError, match="lower than its 4"):
+        unit_source.draw_sizes(layout, sizes, "low", top=3.99)
+
+
 def test_unknown_cell_is_refused(tmp_path):
     with pytest.raises(KeyError, match="nokit_cell"):
         build.build(CASES / "sizing_plan.json", tmp_path, ["nokit_cell"])

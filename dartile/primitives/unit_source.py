@@ -64,7 +64,9 @@ def spice(sizing, name="unit_source"):
     return netlist.dummy(sizes, name) if name == "dummy" else netlist.unit_source(sizes, name)
 
 
-def draw_sizes(layout, sizes, name="unit_source", dummy=False):
+def draw_sizes(layout, sizes, name="unit_source", dummy=False, top=None):
+    """TOP, the height of the device row, defaults to the taller finger; a
+    cell that must keep another's outline passes that cell's."""
     cell = layout.create_cell(name)
     pen = Drawing(layout, cell)
     rules = kit.RULES
@@ -79,7 +81,11 @@ def draw_sizes(layout, sizes, name="unit_source", dummy=False):
     width = x_source + source_activ.width() + EDGE
     pen.place(cascode, x_cascode, 0)
     pen.place(source, x_source, 0)
-    top = max(sizes.cascode.finger, sizes.source.finger)
+    tallest = max(sizes.cascode.finger, sizes.source.finger)
+    if top is None:
+        top = tallest
+    elif top < tallest:
+        raise ValueError(f"unit cell: device row of {top} um is lower than its {tallest} um finger")
 
     # one implant over both devices, so no pSD notch is left between them
     implants = layer_boxes(layout, cascode, "pSD") + layer_boxes(layout, source, "pSD")
