@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -339,20 +340,38 @@ def row_codes(inputs):
 
 
 def read_transient(path, columns):
-    """Time, columns and VDD of a transient with its inputs, every row
-    inside physical bounds."""
+    """Time, columns and VDD of a transient with its inputs, the voltages of
+    every row inside physical bounds. Currents are bounded only where they are
+    read as DC values, because charge moves through OUT at every edge."""
     time, values = read_wrdata(path, columns)
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    check_bounds(values, row_codes(values), path)
+    voltages = {name: column for name, column in values.items() if name.startswith("v(")}
+    check_bounds(voltages, row_codes(values), path)
     return time, values, float(np.median(values["v(vdd)"]))
 
 
+def settled_values(path, values, found):
+    """The last sample of every hold, by name, inside physical bounds."""
+    held = {name: hold_values(values[name], found) for name in OP_COLUMNS}
+    check_bounds(held, [code for code, _, _ in found], path)
+    return held
+
+
 def read_op(path, code):
-    """The one operating point of a file, by vector name."""
-    scale, values = read_wrdata(path, OP_COLUMNS)
+    """The one operating point of a file, by vector name. Its inputs must
+    hold CODE: when every stepping method fails, ngspice's last resort ramps
+    the sources to their transient values at time zero, which can be another
+    code."""
+    scale, values = read_wrdata(path, DC_COLUMNS)
     if len(scale) != 1:
         raise MeasureError(f"{path}: {len(scale)} rows of op output, expected 1")
+    found = int(row_codes(values)[0])
+    held = all(min(abs(values[name][0]), abs(values[name][0] - values["v(vdd)"][0]))
+               <= HELD * values["v(vdd)"][0] for name in DECODER_INPUTS)
+    if found != code or not held:
+        raise MeasureError(f"{path}: the inputs hold code {found}"
+                           f"{'' if held else ' between the rails'}, expected {code}")
     check_bounds(values, code, path)
     return {name: float(column[0]) for name, column in values.items()}
 
@@ -600,6 +619,68 @@ def step_figures(found_steps, levels, vdd):
             "hold_error_lsb": max(errors)} | glitches | {"decoder_delay_ns": float(delay) * 1e9}
 
 
+# settling estimate
+
+# the benches' load on OUT
+LOAD_CAPACITANCE = 1e-12
+OUTPUT_NETS = re.compile(r"OUT|seg\d+")
+SETTLE_LOGS = math.log(2 * FULL_SCALE / (2 * BAND))
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def _farads(word, line):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
+    if not match or match.group(2)[:1].lower() not in SCALES:
+        raise MeasureError(f"cannot read the capacitance of {line.strip()!r}")
+    return float(match.group(1)) * SCALES[match.group(2)[:1].lower()]
+
+
+def output_wiring(path, cell="phase_weight"):
+    """Extracted capacitance from OUT and the segment nodes, taken together,
+    to every other net of CELL, in F. Coupling inside the group is left out,
+    because the conducting switches tie those nodes to OUT at full scale."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
+    if not body:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    total, seen = 0.0, False
+    for line in body.group(1).splitlines():
+        if not line[:1].lower() == "c":
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise MeasureError(f"{path}: cannot read {line.strip()!r}")
+        inside = [bool(OUTPUT_NETS.fullmatch(net)) for net in words[1:3]]
+        seen = seen or any(inside)
+        if inside[0] != inside[1]:
+            total += _farads(words[3], line)
+    if not seen:
+        raise MeasureError(f"{path}: no capacitance on OUT or a segment node")
+    return total
+
+
+def read_admittance(path):
+    """Frequency and the capacitance and resistance of OUT from the AC
+    admittance that the step bench writes at full scale."""
+    frequency, values = read_wrdata(path, ("g", "b"))
+    if len(frequency) != 1:
+        raise MeasureError(f"{path}: {len(frequency)} rows of ac output, expected 1")
+    conductance, susceptance = float(values["g"][0]), float(values["b"][0])
+    if not (conductance > 0 and susceptance > 0):
+        raise MeasureError(f"{path}: admittance {conductance:g} + j{susceptance:g} S is "
+                           f"not that of a resistor and a capacitor")
+    return susceptance / (2 * math.pi * float(frequency[0])), 1 / conductance
+
+
+def settle_estimate(resistance, capacitance, delay):
+    """Settling of a single pole to 0.5 LSB after a full-scale step, plus the
+    decoder delay, in s."""
+    return SETTLE_LOGS * resistance * capacitance + delay
+
+
 # bench entry points
 
 def dc(folder):
@@ -607,7 +688,8 @@ def dc(folder):
     time, tran, vdd = read_transient(folder / "dc_tran.txt", DC_COLUMNS)
     op = read_op(folder / "dc_op.txt", FULL_SCALE)
     found = transient_holds(time, tran, vdd, DC_CODES)
-    currents = hold_values(tran["i(vrtn)"], found)
+    held = settled_values(folder / "dc_tran.txt", tran, found)
+    currents = held["i(vrtn)"]
     figures = linearity(currents)
 
     # the operating point shows that the holds were long enough
@@ -618,7 +700,7 @@ def dc(folder):
                            f"LSB from the operating point's {op['i(vrtn)'] * 1e6:.6g} uA, "
                            f"more than {OP_AGREEMENT}")
 
-    supply = -hold_values(tran["i(vsupply)"], found)
+    supply = -held["i(vsupply)"]
     return {"dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
             "ifs_ua": figures["ifs_ua"], "idd_ua": float(np.max(supply)) * 1e6,
             "fine_up": figures["fine_up"], "monotonic": figures["monotonic"],
@@ -636,19 +718,47 @@ def step(folder):
     if not full["i(vrtn)"] > 0:
         raise MeasureError(f"I({FULL_SCALE}) of {full['i(vrtn)'] * 1e6:.4g} uA at the "
                            f"operating point gives no load resistance")
-    return figures | {"rl_ohm": full["v(out)"] / full["i(vrtn)"]}
+    resistance = full["v(out)"] / full["i(vrtn)"]
+    wiring = output_wiring(folder / "cells.spice")
+    capacitance, _ = read_admittance(folder / "step_ac.txt")
+    delay = figures["decoder_delay_ns"] * 1e-9
+    return figures | {
+        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12, "c_ac_pf": capacitance * 1e12,
+        "settle_wiring_ns": settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9,
+        "settle_ac_ns": settle_estimate(resistance, capacitance, delay) * 1e9}
 
 
 def mc(folder, limit):
     folder = Path(folder)
     time, tran, vdd = read_transient(folder / "mc_tran.txt", DC_COLUMNS)
     found = transient_holds(time, tran, vdd, MC_CODES)
-    return mc_figures(superpose(hold_values(tran["i(vrtn)"], found)), limit)
+    held = settled_values(folder / "mc_tran.txt", tran, found)
+    return mc_figures(superpose(held["i(vrtn)"]), limit)
+
+
+def superposition(folder):
+    """The transfer superposed from the mc codes against the full count of
+    the same sample, largest difference in LSB of the full count."""
+    path = Path(folder) / "superposition_tran.txt"
+    time, tran, vdd = read_transient(path, DC_COLUMNS)
+    found = transient_holds(time, tran, vdd, MC_CODES + DC_CODES)
+    currents = settled_values(path, tran, found)["i(vrtn)"]
+    superposed = superpose(currents[:len(MC_CODES)])
+    full = currents[len(MC_CODES):]
+    lsb = (full[-1] - full[0]) / FULL_SCALE
+    if not lsb > 0:
+        raise MeasureError(f"{path}: the full count does not rise")
+    return {"superposition_error_lsb": float(np.max(np.abs(superposed - full)) / lsb),
+            "dnl_full_lsb": linearity(full)["dnl_lsb"],
+            "dnl_superposed_lsb": linearity(superposed)["dnl_lsb"],
+            "inl_full_lsb": linearity(full)["inl_lsb"],
+            "inl_superposed_lsb": linearity(superposed)["inl_lsb"]}
 
 
 # command line
 
-MEASURES = {"decoder": decoder, "switch": switch, "dc": dc, "step": step, "mc": mc}
+MEASURES = {"decoder": decoder, "switch": switch, "dc": dc, "step": step, "mc": mc,
+            "superposition": superposition}
 # measures that take the DNL limit of a good sample
 LIMITED = {"mc"}
 

@@ -27,6 +27,21 @@ STEP_EDGE = 0.5e-9
 # G3_RAMP, so it crosses VDD/2 1.2 ns after the edge
 G3_START = 1.0e-9
 G3_RAMP = 0.4e-9
+# settling estimate: OUT admittance at 10 MHz, and a hand-made extracted macro
+# whose OUT and segment nodes carry 100 fF to other nets
+AC_FREQUENCY = 10e6
+AC_CAPACITANCE = 1.2e-12
+HAND_NETLIST = """* hand-made extracted macro
+.subckt phase_weight VDD VSS IREF D5 D4 D3 D2 D1 D0 OUT RTN
+X0 OUT g3 seg3 VDD sg13_hv_pmos w=2u l=0.4u
+C0 OUT VSS 20f
+C1 seg3 VDD 0.05p
+C2 VDD seg0 30e-15
+C3 OUT seg3 100f
+C4 vg VSS 1p
+.ends
+"""
+WIRING = 100e-15
 
 
 # writers of bench files
@@ -58,9 +73,10 @@ def write_quasi_static(path, codes, currents, supply=SUPPLY):
     return _write(path, ("time",) + DC_COLUMNS, rows)
 
 
-def write_op(path, current, supply=SUPPLY, out=None, iref=VCAS):
+def write_op(path, current, supply=SUPPLY, out=None, iref=VCAS, code=63):
     out = current * LOAD if out is None else out
-    return _write(path, ("v-sweep",) + OP_COLUMNS, [[0.0, VDD, iref, out, current, -supply]])
+    return _write(path, ("v-sweep",) + DC_COLUMNS,
+                  [[0.0, VDD, iref, out, current, -supply, *_bits(code)]])
 
 
 def write_dc(folder, currents, supply=SUPPLY, op_current=None):
@@ -132,7 +148,8 @@ def write_step(folder, shapes=None, op_levels=None, holds=STEP_HOLDS, codes=STEP
     levels = step_levels()
     op_levels = op_levels or levels
     for code in STEP_OPS:
-        write_op(folder / f"step_op_{code}.txt", op_levels[code] / LOAD, out=op_levels[code])
+        write_op(folder / f"step_op_{code}.txt", op_levels[code] / LOAD, out=op_levels[code],
+                 code=code)
 
     # grid: every breakpoint, 1 ns for 80 ns after each full-scale edge, 5 ns
     # elsewhere
@@ -176,6 +193,9 @@ def write_step(folder, shapes=None, op_levels=None, holds=STEP_HOLDS, codes=STEP
     rows = np.column_stack([time, np.full(len(time), VDD), np.full(len(time), VCAS), out,
                             inputs, g3])
     _write(folder / "step_tran.txt", ("time",) + STEP_COLUMNS, rows)
+    _write(folder / "step_ac.txt", ("frequency", "g", "b"),
+           [[AC_FREQUENCY, 1 / LOAD, 2 * math.pi * AC_FREQUENCY * AC_CAPACITANCE]])
+    (folder / "cells.spice").write_text(HAND_NETLIST)
     return folder
 
 
@@ -214,7 +234,7 @@ def write_cases(folder):
 
 def test_committed_cases_are_what_the_writers_give(tmp_path):
     written = write_cases(tmp_path)
-    for path in sorted(written.rglob("*.txt")):
+    for path in sorted(written.rglob("*.*")):
         relative = path.relative_to(written)
         assert (CASES / relative).read_text() == path.read_text(), relative
 
@@ -376,6 +396,25 @@ def test_false_operating_point_is_refused(tmp_path):
         measure.dc(folder)
 
 
+def test_current_outside_bounds_only_at_an_edge_passes(tmp_path):
+    folder = copy_case(tmp_path, "dc_known")
+    path = folder / "dc_tran.txt"
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index("i(vrtn)")
+    words = lines[3].split()
+    words[index] = "-1.836e-07"
+    lines[3] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    measure.dc(folder)
+
+    words = lines[4].split()
+    words[index] = "-1.836e-07"
+    lines[4] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=r"i\(vrtn\) of -0.1836 uA at code 1"):
+        measure.dc(folder)
+
+
 def test_false_operating_point_of_an_op_file_is_refused(tmp_path):
     folder = copy_case(tmp_path, "step_pole")
     _set_column(folder / "step_op_31.txt", "v(iref)", -3e15, lambda row: True)
@@ -441,7 +480,8 @@ def test_single_pole_settles_in_ln126_tau():
 def test_step_figures_and_their_order():
     figures = measure.step(CASES / "step_pole")
     assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
-                             "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm"]
+                             "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
+                                 "c_wiring_pf", "c_ac_pf", "settle_wiring_ns", "settle_ac_ns"]
     assert figures["decoder_delay_ns"] == pytest.approx(1.2)
     assert figures["rl_ohm"] == pytest.approx(LOAD)
 
@@ -640,7 +680,8 @@ def test_command_prints_every_bench(capsys):
             ("dc", (), ["dnl_lsb", "inl_lsb", "ifs_ua", "idd_ua", "fine_up", "monotonic",
                         "dnl_7_8", "dnl_31_32"]),
             ("step", (), ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
-                          "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm"]),
+                          "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
+                                 "c_wiring_pf", "c_ac_pf", "settle_wiring_ns", "settle_ac_ns"]),
             ("mc", ("--dnl-limit", "0.5"), ["good", "dnl_lsb", "inl_lsb", "dnl_7_8",
                                              "dnl_31_32", "ifs_ua"])):
         folder = {"dc": "dc_known", "step": "step_pole", "mc": "mc_linear"}[bench]
@@ -675,3 +716,108 @@ def test_command_on_a_broken_run_fails(tmp_path, capsys):
     code, out, err = _run(capsys, "dc", "--dir", str(folder))
     assert (code, out) == (1, "")
     assert "at code 36" in err
+
+
+# settling estimate against a hand calculation
+
+def test_settle_estimates_of_the_step_run(tmp_path):
+    figures = measure.step(copy_case(tmp_path, "step_pole"))
+    delay = figures["decoder_delay_ns"]
+    assert figures["rl_ohm"] == pytest.approx(LOAD, rel=1e-6)
+    assert figures["c_wiring_pf"] == pytest.approx(0.1, rel=1e-9)
+    assert figures["c_ac_pf"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["settle_wiring_ns"] == pytest.approx(
+        math.log(126) * LOAD * 1.1e-12 * 1e9 + delay, rel=1e-6)
+    assert figures["settle_ac_ns"] == pytest.approx(
+        math.log(126) * LOAD * 1.2e-12 * 1e9 + delay, rel=1e-6)
+
+
+def test_wiring_counts_only_coupling_that_leaves_the_output_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(HAND_NETLIST.replace("C0 OUT VSS 20f", "C0 VSS OUT 20f"))
+    assert measure.output_wiring(path) == pytest.approx(WIRING)
+    path.write_text(HAND_NETLIST.replace("C3 OUT seg3 100f", "C3 OUT seg3 100f\nC5 seg9 IREF 1f"))
+    assert measure.output_wiring(path) == pytest.approx(WIRING + 1e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    (HAND_NETLIST.replace("phase_weight", "other"), "no subcircuit phase_weight"),
+    (HAND_NETLIST.replace("20f", "20q"), "cannot read the capacitance"),
+    (HAND_NETLIST.replace("C1 seg3 VDD 0.05p", "C1 seg3 VDD"), "cannot read"),
+    ("\n".join(line for line in HAND_NETLIST.splitlines()
+               if not re.match(r"C[0-3] ", line)) + "\n", "no capacitance on OUT")])
+def test_unreadable_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.output_wiring(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cells.spice"):
+        measure.output_wiring(tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[AC_FREQUENCY, 2e-4, 1e-4], [2 * AC_FREQUENCY, 2e-4, 2e-4]], "2 rows"),
+    ([[AC_FREQUENCY, -2e-4, 1e-4]], "not that of a resistor"),
+    ([[AC_FREQUENCY, 2e-4, -1e-4]], "not that of a resistor")])
+def test_unusable_admittance_fails(tmp_path, rows, message):
+    path = _write(tmp_path / "step_ac.txt", ("frequency", "g", "b"), rows)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_admittance(path)
+
+
+def test_settle_estimate_is_ln126_tau_plus_delay():
+    assert measure.settle_estimate(5000.0, 1.2e-12, 0.3e-9) == pytest.approx(
+        4.8363 * 6e-9 + 0.3e-9, rel=1e-4)
+
+
+# superposition against the full count of one sample
+
+def write_superposition(folder, change=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    full = linear_currents()
+    counted = list(full)
+    for code, current in (change or {}).items():
+        counted[code] += current
+    write_quasi_static(folder / "superposition_tran.txt", MC_CODES + DC_CODES,
+                       [full[code] for code in MC_CODES] + counted)
+    return folder
+
+
+def test_superposition_of_a_linear_sample_is_exact(tmp_path):
+    figures = measure.superposition(write_superposition(tmp_path))
+    assert figures["superposition_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dnl_full_lsb"] == pytest.approx(figures["dnl_superposed_lsb"])
+
+
+@pytest.mark.parametrize("code", [21, 63])
+def test_superposition_error_is_the_largest_difference(tmp_path, code):
+    full = linear_currents()
+    lsb = (full[63] - full[0]) / 63
+    figures = measure.superposition(write_superposition(
+        tmp_path, {code: 0.02 * lsb, 40: -0.01 * lsb}))
+    shift = 0.02 * lsb / 63 if code == 63 else 0.0
+    assert figures["superposition_error_lsb"] == pytest.approx(
+        0.02 * lsb / (lsb + shift), rel=1e-6)
+
+
+def test_superposition_run_without_the_count_fails(tmp_path):
+    full = linear_currents()
+    write_quasi_static(tmp_path / "superposition_tran.txt", MC_CODES,
+                       [full[code] for code in MC_CODES])
+    with pytest.raises(MeasureError):
+        measure.superposition(tmp_path)
+
+
+@pytest.mark.parametrize("code, level, message", [
+    (0, VDD, "hold code 0, expected 31"), (31, VDD, "hold code 31 between the rails")])
+def test_operating_point_at_another_code_is_refused(tmp_path, code, level, message):
+    folder = copy_case(tmp_path, "step_pole")
+    write_op(folder / "step_op_31.txt", 155e-6, out=0.79, code=code)
+    if code == 31:
+        _set_column(folder / "step_op_31.txt", "v(d0)", 0.9 * level, lambda row: True)
+    with pytest.raises(MeasureError, match=message.replace("(", r"\(")):
+        measure.step(folder)
