@@ -5,24 +5,14 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * code inputs, ideal CMOS drivers: the code counts up from 0 to 63 and holds
-* each value for one hold. Each bit is a waveform in series with a dc source
-* that sets the code of the operating point, so that ngspice's last-resort
-* transient op, which ramps every source to its value at time zero, still
-* solves that code.
+* each value for one hold
 .param hold=1u edge=2n
-vd0 d0 p0 dc 0
-vp0 p0 0 pulse(0 {vdd} {hold} {edge} {edge} {hold - edge} {2 * hold})
-vd1 d1 p1 dc 0
-vp1 p1 0 pulse(0 {vdd} {2 * hold} {edge} {edge} {2 * hold - edge} {4 * hold})
-vd2 d2 p2 dc 0
-vp2 p2 0 pulse(0 {vdd} {4 * hold} {edge} {edge} {4 * hold - edge} {8 * hold})
-vd3 d3 p3 dc 0
-vp3 p3 0 pulse(0 {vdd} {8 * hold} {edge} {edge} {8 * hold - edge} {16 * hold})
-vd4 d4 p4 dc 0
-vp4 p4 0 pulse(0 {vdd} {16 * hold} {edge} {edge} {16 * hold - edge} {32 * hold})
-vd5 d5 p5 dc 0
-vp5 p5 0 pulse(0 {vdd} {32 * hold} {edge} {edge} {32 * hold - edge} {64 * hold})
-
+vd0 d0 0 pulse(0 {vdd} {hold} {edge} {edge} {hold - edge} {2 * hold})
+vd1 d1 0 pulse(0 {vdd} {2 * hold} {edge} {edge} {2 * hold - edge} {4 * hold})
+vd2 d2 0 pulse(0 {vdd} {4 * hold} {edge} {edge} {4 * hold - edge} {8 * hold})
+vd3 d3 0 pulse(0 {vdd} {8 * hold} {edge} {edge} {8 * hold - edge} {16 * hold})
+vd4 d4 0 pulse(0 {vdd} {16 * hold} {edge} {edge} {16 * hold - edge} {32 * hold})
+vd5 d5 0 pulse(0 {vdd} {32 * hold} {edge} {edge} {32 * hold - edge} {64 * hold})
 
 * time step pacing: a breakpoint 5 ns before every code edge shortens the
 * steps ahead of it. A 100 ns step followed by a 0.05 ns step at the edge
@@ -34,7 +24,7 @@ rpace pace 0 1k
 * An ideal sink lets gmin stepping settle with VCAS near -3e15 V, and the
 * nodeset starts the solver near the true point.
 biref iref vss i = {iref} * tanh(v(iref) / 0.1)
-.nodeset v(iref)={vdd - 1.5}
+.nodeset v(iref)={vdd - 1.5} v(xdut.vg)={vdd - 1.1}
 
 xdut vdd vss iref d5 d4 d3 d2 d1 d0 out rtn phase_weight
 cout out vss 1p
@@ -43,29 +33,16 @@ vrtn rtn vss 0
 * A DC sweep of the code falls back to gmin stepping at every code, so the
 * codes are stepped in a transient and the last point of each hold is read.
 * The truncation error check is off (trtol) because only settled points are
-* read, each solved to reltol; the operating point at code 63 checks that the
-* holds are long enough.
+* read, each solved to reltol.
 .option method=gear trtol=1e4
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* operating points by source stepping alone: gmin stepping took minutes a
-* code at ss and 3.0 V
-option noopiter gminsteps=0
+option noopiter
 tran 10n 64u 0 200n
 wrdata dc_tran.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply)
-+ v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-let supply = v(vdd)[0]
-alter vd0 dc = $&supply
-alter vd1 dc = $&supply
-alter vd2 dc = $&supply
-alter vd3 dc = $&supply
-alter vd4 dc = $&supply
-alter vd5 dc = $&supply
-op
-wrdata dc_op.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -27,7 +27,7 @@ rpace pace 0 1k
 * reference sink: 10 uA down to about 0.2 V, as a transistor sink would give;
 * the nodeset keeps gmin stepping off the false point of the mirror
 biref iref vss i = {iref} * tanh(v(iref) / 0.1)
-.nodeset v(iref)={vdd - 1.5}
+.nodeset v(iref)={vdd - 1.5} v(xdut.vg)={vdd - 1.1}
 
 xdut vdd vss iref d5 d4 d3 d2 d1 d0 out rtn phase_weight
 cout out vss 1p
@@ -40,9 +40,7 @@ vrtn rtn vss 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* operating points by source stepping alone: gmin stepping took minutes a
-* code at ss and 3.0 V
-option noopiter gminsteps=0
+option noopiter
 tran 10n 11u 0 200n
 wrdata mc_tran.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -31,7 +31,7 @@ vp0 p0 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 470n 0 470.5n {vdd}
 * An ideal sink lets gmin stepping settle with VCAS near -3e15 V, and the
 * nodeset starts the solver near the true point.
 biref iref vss i = {iref} * tanh(v(iref) / 0.1)
-.nodeset v(iref)={vdd - 1.5}
+.nodeset v(iref)={vdd - 1.5} v(xdut.vg)={vdd - 1.1}
 
 xdut vdd vss iref d5 d4 d3 d2 d1 d0 out rtn phase_weight
 cout out vss 1p
@@ -47,9 +47,7 @@ iprobe vss out dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* operating points by source stepping alone: gmin stepping took minutes a
-* code at ss and 3.0 V
-option noopiter gminsteps=0
+option noopiter
 
 * operating point of every final code, the reference of settling and glitch
 op

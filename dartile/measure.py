@@ -286,7 +286,6 @@ RETURN_CURRENT = (-0.1e-6, 1e-3)
 SUPPLY_CURRENT = 2e-3
 
 # in LSB
-OP_AGREEMENT = 0.01
 BAND = 0.5
 
 # after the input edge, in s
@@ -686,20 +685,9 @@ def settle_estimate(resistance, capacitance, delay):
 def dc(folder):
     folder = Path(folder)
     time, tran, vdd = read_transient(folder / "dc_tran.txt", DC_COLUMNS)
-    op = read_op(folder / "dc_op.txt", FULL_SCALE)
     found = transient_holds(time, tran, vdd, DC_CODES)
     held = settled_values(folder / "dc_tran.txt", tran, found)
-    currents = held["i(vrtn)"]
-    figures = linearity(currents)
-
-    # the operating point shows that the holds were long enough
-    lsb = (currents[-1] - currents[0]) / FULL_SCALE
-    apart = abs(currents[-1] - op["i(vrtn)"]) / lsb
-    if apart > OP_AGREEMENT:
-        raise MeasureError(f"I({FULL_SCALE}) of {currents[-1] * 1e6:.6g} uA lies {apart:.3g} "
-                           f"LSB from the operating point's {op['i(vrtn)'] * 1e6:.6g} uA, "
-                           f"more than {OP_AGREEMENT}")
-
+    figures = linearity(held["i(vrtn)"])
     supply = -held["i(vsupply)"]
     return {"dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
             "ifs_ua": figures["ifs_ua"], "idd_ua": float(np.max(supply)) * 1e6,

@@ -160,16 +160,17 @@ when the named check fails on what it built.
        unit_source_half, with the source W halved and rounded down to the
        10 nm grid (1.88 µm in place of 3.76 µm), in both the GDS and the
        SPICE netlist of the macro
-     - spec row dnl at the 31 to 32 carry, once the dc bench exists
+     - spec row dnl at the 31 to 32 carry
 
 The dropped strap passes every invariant, because the eight cascode gates of
 that row are still joined to each other by the straps inside the cells. Only
 their link to the VCAS spine, and so to IREF, is missing.
-``signoff run signoff/phase_weight.toml --only faults`` caught the first
-three faults. It reports half_width_unit as a fault that can catch nothing
-yet, because spec row dnl also fails without it while there is no dc bench.
-The run took 293 s, nearly all of it in the clean run of the spec rows that
-the tool makes for that fault.
+With the half-width unit planted, ``signoff sim signoff/phase_weight.toml
+dc --corner ss_typ --at vdd=3.3`` on a copy of the project gave dnl_lsb =
+0.483 LSB against the limit of 0.3 LSB, where the clean macro gives 0.0003 LSB
+(see Macro benches). In ``signoff run`` the faults check simulates row dnl at
+all 30 points on the copy, one run at a time on a 2-core machine, which makes
+it the longest fault.
 
 The half-width unit is planted after the build, because the shared_unit_cell
 invariant would stop the build first. The script finds the unit in the

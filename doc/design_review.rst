@@ -5,9 +5,8 @@ Findings R1 to R12 come from the design review of the phase-weight plan,
 made before any design work. A second reading of the plan with hand
 calculations added two cases (R13 and R14), each shown here by the shortest
 simulation named in its row. Schematic probes of the whole array with the
-self-biased mirror added R15 to R20, of which R15, R17 and R18 concern the
-mirror and are entered here, and R16, R19 and R20 come with the macro's
-benches. Each row gives the failing case, its severity, the fix and what covers it now. Where the
+self-biased mirror added R15 to R20. R15, R17 and R18 concern the mirror,
+and R16, R19 and R20 came with the macro's benches. Each row gives the failing case, its severity, the fix and what covers it now. Where the
 covering part is not built yet, the row says so and names the part, which
 stands in ``signoff/pending`` until it is built.
 
@@ -84,12 +83,19 @@ stands in ``signoff/pending`` until it is built.
      - blocks CI, halves a margin
      - Budget of about 40 ns (tt) and 48 ns (ss_wcs, 3.0 V). The settling
        figure is tested on a synthetic single-pole waveform.
-     - Not built yet (``dartile.measure`` and the step bench).
+     - ``tests/test_transfer.py``: single-pole steps settle in ln(126) τ plus
+       the delay within 1 %. The step bench on the extracted macro (row
+       settling) and its settling estimates, which put 1 pF plus the
+       extracted capacitance of OUT and the segment nodes, or the
+       capacitance of OUT from its admittance at 10 MHz, behind RL: 28.6 ns
+       and 30.0 ns against a measured 29.0 ns at tt and 3.3 V (Macro benches
+       page).
    * - R7
      - CI had no time budget.
      - blocks CI
      - Stage budget for 2 cores, and stage times printed on every run.
-     - ``make check`` and ``.ci/run`` print the time of each stage.
+     - ``make check`` and ``.ci/run`` print the time of each stage, and the
+       README records the last 2-core time of a clean clone.
    * - R8
      - The Monte Carlo cross-checks could not catch a factor of 2 in
        σ(Iu)/Iu, because the yield reads 1.000 at 0, 0.75 % and 1.5 %.
@@ -98,7 +104,10 @@ stands in ``signoff/pending`` until it is built.
        one unit. The mc bench prints the signed carry DNL, and a project row
        holds its spread.
      - The sizing test against a 200-sample ngspice Monte Carlo at tt, within
-       15 %. The mc bench and the mc_spread row are not built yet.
+       15 %. The mc bench prints dnl_31_32, and the project row mc_spread holds
+       its sigma over the 40 samples at ss_wcs and 3.0 V between 0.01453 and
+       0.0581 LSB (half and twice √15 · σ(Iu)/Iu). The 500-sample comparison
+       comes with ``make yield``, which is not built yet.
    * - R9
      - ``make yield`` emptied the sign-off report that the datasheet reads.
      - degrades the datasheet
@@ -121,8 +130,9 @@ stands in ``signoff/pending`` until it is built.
      - degrades every linearity figure
      - reltol = 1e-5 in the ``[spice]`` options of the sign-off configuration
        and in every deck that the sizing writes.
-     - The sign-off configuration. The DNL test against a hand-made transfer
-       comes with ``dartile.measure``.
+     - The sign-off configuration, which every bench run takes from signoff.
+       ``tests/test_transfer.py`` compares DNL, INL and fine_up with a
+       hand-made transfer of known errors.
    * - R12
      - Full scale is 1.42 V at res_bcs, below the 1.5 V control range that
        the plan claimed.
@@ -138,13 +148,14 @@ stands in ``signoff/pending`` until it is built.
      - blocks a binding row over mismatch
      - The sizing Monte Carlo includes the two reference units and the
        full-scale limit of 299.25 µA to 330.75 µA, and a die counts as good
-       only when it meets them. The mc bench must print ifs_ua for every
+       only when it meets them. The mc bench prints ifs_ua for every
        sample, held by a project row to the same limits.
      - The sizing yield tests. At σ(Iu)/Iu = 3 % the sizing Monte Carlo
        (20000 dies, seed 1) puts 98.0 % of dies within ±5 % of full scale,
        while monotonicity, DNL and INL each hold on at least 99.9 %, so such
-       a source is refused. The mc bench and its full-scale row are not
-       built yet (listed with the mc bench in ``signoff/pending``).
+       a source is refused. The project row mc_full_scale holds ifs_ua of
+       each of the 40 samples at ss_wcs and 3.0 V to 299.25 µA to
+       330.75 µA.
    * - R14
      - The plan offers RTN for another return potential. With RTN at 0.8 V,
        OUT reaches 2.62 V at code 63, and at 3.0 V and ss the source and
@@ -169,17 +180,28 @@ stands in ``signoff/pending`` until it is built.
      - The kick bench on the extracted mirror and 63 units (row mirror_kick):
        the total current 30 ns after a 1.0 V to 1.6 V drain step is within
        0.565 µA of its DC value at every corner at 3.0 V and 3.3 V, against
-       5 µA. The step bench of the macro is not built yet.
+       5 µA. The step bench of the macro (rows settling and hold_error).
+   * - R16
+     - With the final value taken at the end of a 150 ns hold, a step whose
+       value there is itself 0.38 LSB low reads as settled.
+     - a failing row reads as passing
+     - The final value is v(out) of an operating point of the final code in
+       the same deck, and the bench prints hold_error_lsb.
+     - ``tests/test_transfer.py``: a step with a slow tail that leaves
+       0.4 LSB at the end of its hold settles later than its single pole, and
+       hold_error_lsb reads 0.4. The step bench and the hold_error row.
    * - R17
      - With an ideal 10 µA sink on IREF, gmin stepping put VCAS near
        −3e15 V at every code at ss_wcs and 3.0 V.
      - voids runs at random corners and samples
-     - Every bench that biases from the mirror sets ``.nodeset v(vcas)=1.5``
-       on the IREF node.
+     - Every bench that biases from the mirror sets a nodeset on the IREF
+       node. The macro benches also sink IREF through a source that gives
+       no current at 0 V, as a transistor sink would.
      - The unit and kick benches, which converge at all 15 corners and both
        supplies (their unit current is 4.9999 µA to 5.0004 µA, their DC total
-       315.0 µA). The measures that refuse a false point come with the dc
-       bench.
+       315.0 µA). ``dartile.measure`` refuses any run whose VCAS or OUT lies
+       outside the rails, tested with VCAS at −3e15 V in one hold and in one
+       operating point.
    * - R18
      - With 5 pF the decoupled bias has a slow mode near 420 ns, and at
        ff_wcs and 3.0 V with 0.5 fF a unit of extra coupling the error after
@@ -191,5 +213,25 @@ stands in ``signoff/pending`` until it is built.
      - The kick bench on the extracted cells: the largest error from 100 ns
        to 300 ns after the step is 0.62 µA (0.12 LSB) with the narrow
        cascode against 1.51 µA (0.30 LSB) with the wide one, at ss_wcs and
-       ff_wcs and 3.0 V (cascode mirror page). The step bench and its
-       hold_error_lsb row are not built yet.
+       ff_wcs and 3.0 V (cascode mirror page). The step bench on the
+       extracted macro and the project row hold_error, which holds the error
+       from 100 ns after each step to the end of its hold to 0.25 LSB.
+   * - R19
+     - The dc and mc benches did not fit the CI budget, because a DC sweep
+       falls back to gmin stepping at every code.
+     - blocks CI
+     - The dc and mc benches step the code in a transient and read the end of
+       each hold, checked against an operating point at code 63. The mc
+       bench superposes 11 codes, checked once against the full count. The
+       configuration's spice init sets num_threads=1.
+     - The Macro benches page (the transient against 64 operating points,
+       within 0.0011 LSB, and the superposition check, within 0.0036 LSB),
+       and the stage times of ``.ci/run``.
+   * - R20
+     - A testbench that takes the final value at the end of the hold reports
+       far too short a settling time when the bias lines have a slow tail.
+     - a failing row reads as passing
+     - The figures are defined once, in the architecture's Specification
+       section, with the final value from an operating point.
+     - ``tests/test_transfer.py`` (the slow-tail step) and the Output
+       measures page.

@@ -21,9 +21,6 @@ Files
      - time, v(vdd), v(iref), v(out), i(vrtn), i(vsupply), v(d5) to v(d0).
        A quasi-static transient through codes 0 to 63 in order, every code
        held for the same time.
-   * - ``dc_op.txt``
-     - one operating point at code 63: the scale, v(vdd), v(iref), v(out),
-       i(vrtn), i(vsupply)
    * - ``mc_tran.txt``
      - as ``dc_tran.txt``, through codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 48
        and 56
@@ -32,8 +29,16 @@ Files
        (short), 63, 0, 7, 8, 31 and 32, code 63 held twice as long as each
        of the last five.
    * - ``step_op_K.txt``
-     - one operating point at code K, for K = 0, 63, 7, 8, 31 and 32,
-       columns as ``dc_op.txt``
+     - one operating point at code K, for K = 0, 63, 7, 8, 31 and 32: the
+       scale, v(vdd), v(iref), v(out), i(vrtn), i(vsupply), v(d5) to v(d0)
+   * - ``step_ac.txt``
+     - frequency, g and b: the admittance of OUT at code 63, from an AC
+       current into OUT at 10 MHz
+   * - ``cells.spice``
+     - the extracted netlist that signoff writes into every run folder
+   * - ``superposition_tran.txt``
+     - as ``dc_tran.txt``, through the 11 codes of the mc bench and then
+       codes 0 to 63, in one mismatch sample
 
 i(vrtn) is the output current and −i(vsupply) the supply current. A hold is
 a run of rows in which every input is within 2 % of VDD of a rail and the
@@ -85,6 +90,19 @@ Figures
    * - step
      - rl_ohm
      - v(out) / i(vrtn) of the code-63 operating point
+   * - step
+     - c_wiring_pf, settle_wiring_ns
+     - extracted capacitance from OUT and the ten segment nodes, taken
+       together, to every other net, and ln(126) · rl_ohm · (1 pF +
+       c_wiring_pf) + decoder_delay_ns
+   * - step
+     - c_ac_pf, settle_ac_ns
+     - b / (2π f) of ``step_ac.txt``, and ln(126) · rl_ohm · c_ac_pf +
+       decoder_delay_ns
+   * - superposition
+     - superposition_error_lsb
+     - largest difference between the superposed transfer and the full
+       count of the same sample, in LSB of the full count
    * - mc
      - good
      - 1 when the superposed transfer is monotonic with dnl_lsb at most the
@@ -117,13 +135,17 @@ A run is refused with an error, and prints no figure, when:
   above or an operating point file holds more than one row;
 - the holds do not carry the expected codes in order, or a hold is too short
   (see above), or a measured hold ends less than 100 ns after its edge;
-- any row of any file carries a number that is not finite, v(iref) or v(out)
-  outside −0.1 V to VDD + 0.1 V, i(vrtn) below −0.1 µA or above 1 mA, or a
-  supply current not above 0 or above 2 mA. The error names the code and the
-  value. A false operating point of the self-biased mirror puts VCAS, the
-  IREF pin, near −3e15 V and is caught here;
-- I(63) of the dc transient lies more than 0.01 LSB from i(vrtn) of the
-  code-63 operating point, which shows that the holds were too short;
+- any row of any file carries a number that is not finite, or v(iref) or
+  v(out) outside −0.1 V to VDD + 0.1 V, or a value read as DC (the last row
+  of a hold, or an operating point) carries i(vrtn) below −0.1 µA or above
+  1 mA, or a supply current not above 0 or above 2 mA. Currents inside an
+  edge are not bounded, because charge moves through OUT there. The error
+  names the code and the value. A false operating point of the self-biased
+  mirror puts VCAS, the IREF pin, near −3e15 V and is caught here;
+- the inputs of an operating point do not hold its code at the rails. When
+  every stepping method fails, ngspice's last resort ramps the sources to
+  their transient values at time zero, which gave code 0 in place of 31 in
+  one step run at ss_wcs and 3.0 V;
 - I(63) is not above I(0), V(63) is not above V(0), a changing input does not
   cross VDD/2, or v(xdut.g3) does not fall at the 31 to 32 carry.
 
@@ -137,4 +159,5 @@ transfer with known DNL and INL and one falling fine-bit step, single-pole
 steps whose settle time is ln(126) τ plus the delay, a slow tail that leaves
 0.4 LSB at the end of the hold, triangular glitches of known area, and a
 transfer that is exactly linear in the segment currents, whose superposed
-figures equal those of the full sweep.
+figures equal those of the full sweep, and a hand-made extracted netlist
+whose output nets carry 100 fF to other nets.

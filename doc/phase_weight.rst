@@ -10,8 +10,9 @@ as cells of their own: the unit source and dummy cells, the cascode mirror,
 the switch pairs, the rppd unit and load, the guard rings (in ``ring_tile``)
 and the decoder. The tiled macro is built by the tiler and router and signed
 off in drc, lvs and pex (see the pages Tiler and macro floorplan and Macro
-router). Its benches and its datasheet are not built yet and stand in
-``signoff/pending``.
+router), and its dc, step and mc benches measure the specification rows on
+the extracted macro (see Macro benches). Its datasheet is not built yet and
+stands in ``signoff/pending``.
 
 Ports
 -----

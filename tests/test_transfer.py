@@ -79,11 +79,10 @@ def write_op(path, current, supply=SUPPLY, out=None, iref=VCAS, code=63):
                   [[0.0, VDD, iref, out, current, -supply, *_bits(code)]])
 
 
-def write_dc(folder, currents, supply=SUPPLY, op_current=None):
+def write_dc(folder, currents, supply=SUPPLY):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_quasi_static(folder / "dc_tran.txt", DC_CODES, currents, supply)
-    write_op(folder / "dc_op.txt", currents[-1] if op_current is None else op_current)
     return folder
 
 
@@ -323,19 +322,6 @@ def test_transfer_needs_64_rising_currents():
         measure.transfer(np.arange(63.0))
     with pytest.raises(MeasureError, match="is not above"):
         measure.transfer(np.arange(64.0)[::-1])
-
-
-# operating point agreement
-
-@pytest.mark.parametrize("apart, fails", [(0.0099, False), (0.0101, True), (-0.0101, True)])
-def test_operating_point_agreement(tmp_path, apart, fails):
-    currents = [ideal(code) for code in DC_CODES]
-    folder = write_dc(tmp_path, currents, op_current=currents[-1] + apart * UNIT)
-    if fails:
-        with pytest.raises(MeasureError, match="LSB from the operating point"):
-            measure.dc(folder)
-    else:
-        assert measure.dc(folder)["ifs_ua"] == pytest.approx(315.1)
 
 
 # physical bounds
@@ -578,7 +564,7 @@ def test_g3_that_rises_at_the_carry_fails(tmp_path):
 # broken runs
 
 def test_missing_files_fail(tmp_path):
-    for case, name in (("dc_known", "dc_op.txt"), ("dc_known", "dc_tran.txt"),
+    for case, name in (("dc_known", "dc_tran.txt"),
                        ("mc_linear", "mc_tran.txt"), ("step_pole", "step_op_8.txt"),
                        ("step_pole", "step_tran.txt")):
         folder = copy_case(tmp_path / name, case)
@@ -587,7 +573,7 @@ def test_missing_files_fail(tmp_path):
             getattr(measure, case.split("_")[0])(folder, *((0.5,) if case == "mc_linear" else ()))
 
 
-@pytest.mark.parametrize("case, name", [("dc_known", "dc_tran.txt"), ("dc_known", "dc_op.txt"),
+@pytest.mark.parametrize("case, name", [("dc_known", "dc_tran.txt"), ("step_pole", "step_op_7.txt"),
                                         ("mc_linear", "mc_tran.txt"),
                                         ("step_pole", "step_tran.txt")])
 def test_garbled_line_fails(tmp_path, case, name):
@@ -601,12 +587,12 @@ def test_garbled_line_fails(tmp_path, case, name):
 
 
 def test_op_file_of_two_rows_fails(tmp_path):
-    folder = copy_case(tmp_path, "dc_known")
-    path = folder / "dc_op.txt"
+    folder = copy_case(tmp_path, "step_pole")
+    path = folder / "step_op_63.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines + lines[1:]) + "\n")
     with pytest.raises(MeasureError, match="2 rows of op output"):
-        measure.dc(folder)
+        measure.step(folder)
 
 
 def test_dc_run_with_fewer_holds_fails(tmp_path):
@@ -622,7 +608,6 @@ def test_dc_run_in_a_wrong_order_fails(tmp_path):
     codes[10], codes[11] = codes[11], codes[10]
     folder = tmp_path
     write_quasi_static(folder / "dc_tran.txt", codes, [ideal(code) for code in codes])
-    write_op(folder / "dc_op.txt", ideal(63))
     with pytest.raises(MeasureError, match="transient holds codes"):
         measure.dc(folder)
 

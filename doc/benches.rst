@@ -1,0 +1,190 @@
+Macro benches
+=============
+
+Three ngspice decks measure the specification rows on the extracted
+phase-weight macro, and a fourth checks once that the Monte Carlo bench may
+build its transfer by superposition. Each deck instantiates ``phase_weight``
+by name, feeds it from ``{vdd}``, ties RTN to VSS through a 0 V source
+(``vrtn``, whose current is the output current), loads OUT with 1 pF and
+sinks 10 µA from IREF. The code inputs are ideal CMOS drivers. Every deck
+writes its waveforms with wrdata, and ``python -m dartile.measure BENCH``
+computes the figures from them as the bench's ``post`` script (see Output
+measures). signoff supplies the models of each corner, the seed of each
+mismatch sample and the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 26 20
+
+   * - Bench
+     - Stimulus
+     - Prints
+     - Runs
+   * - dc (``benches/dc.sp``)
+     - codes 0 to 63 counted up, each held 1 µs
+     - dnl_lsb, inl_lsb, ifs_ua, idd_ua, fine_up, monotonic, dnl_7_8,
+       dnl_31_32
+     - every corner at 3.0 V and 3.3 V
+   * - step (``benches/step.sp``)
+     - operating points at codes 0, 7, 8, 31, 32 and 63, the admittance of
+       OUT at code 63, then 0, 63 (held 300 ns), 0, 7, 8, 31 and 32 (each
+       held 150 ns) with 0.5 ns edges and a largest step of 1 ns
+     - settle_ns, hold_error_lsb, glitch_31_32_pvs, glitch_7_8_pvs,
+       decoder_delay_ns and the settling estimates
+     - every corner at 3.0 V and 3.3 V
+   * - mc (``benches/mc.sp``)
+     - codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 48 and 56, each held 1 µs
+     - good, dnl_lsb, inl_lsb, dnl_7_8, dnl_31_32, ifs_ua
+     - 40 samples at ss_wcs and 3.0 V, 40 at 2.7 V
+   * - superposition (``benches/superposition.sp``)
+     - the mc codes, then codes 0 to 63, in one sample
+     - superposition_error_lsb
+     - by hand with ``signoff sim``, no row reads it
+
+Rows
+----
+
+The locked rows dnl, inl, full_scale, supply_current, fine_steps and
+settling hold at every corner at 3.0 V and 3.3 V, and mc_yield over the 40
+samples at ss_wcs and 3.0 V. The project adds three rows to the sign-off
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Row
+     - Limit
+     - Purpose
+   * - hold_error
+     - hold_error_lsb at most 0.25 LSB
+     - shows the slow tail of the bias lines (review rows R15 and R18) long
+       before it reaches the ±0.5 LSB settling band
+   * - mc_spread
+     - sigma of dnl_31_32 between 0.01453 and 0.0581 LSB
+     - half and twice √15 · σ(Iu)/Iu with σ(Iu)/Iu = 0.75 % from the sizing
+       report, so that a run without mismatch, or with mismatch off by a
+       factor of 2, fails (review row R8)
+   * - mc_full_scale
+     - ifs_ua of every sample from 299.25 µA to 330.75 µA
+     - holds full scale over mismatch of the two reference units, which the
+       mc figures hide by dividing by each sample's own LSB (review row R13)
+
+The bounds of mc_spread are checked against the sizing report by
+``tests/test_signoff_rows.py``.
+
+Reference sink
+--------------
+
+With an ideal 10 µA sink, gmin stepping can settle the self-biased mirror with
+VCAS near −3e15 V. The benches therefore sink IREF through a behavioural
+source, i = 10 µA · tanh(v(iref) / 0.1 V), which gives 10 µA within 2e-13 at
+every valid VCAS (above 1.4 V) and, like a transistor sink, no current at
+0 V, so the only consistent solution is the true one. The deck also sets
+``.nodeset v(iref)={vdd - 1.5}``. The measures refuse any run whose VCAS or
+OUT lies outside the rails (see Output measures).
+
+Solving the DC transfer
+-----------------------
+
+A DC sweep of the code does not suit this macro. At every code ngspice's
+Newton iteration fails from the previous point, because the decoder inputs
+jump by VDD, and falls back to gmin stepping from scratch. On the netlist with
+wire resistance a 64-code sweep at tt took 312 s with the KLU solver and
+stopped at code 56, and 64 separate operating points with gmin stepping took
+170 s on the capacitance-only netlist.
+
+The dc and mc benches therefore step the code in a transient and read the
+last point of each 1 µs hold. Only those settled points are read, each solved
+to reltol, so the truncation error check is turned off (``trtol=1e4``) and
+the step is limited to 200 ns. A breakpoint 5 ns before every code edge
+(source ``vpace``) shortens the steps ahead of it. Without it, a 100 ns step
+followed by a 0.05 ns step at the edge ended runs with "timestep too small"
+at VCAS, at random codes and corners.
+
+Against 64 operating points at tt and 3.3 V, one a code, the transient values
+lie within 0.0011 LSB at every code, and its DNL and INL (0.00029 and
+0.0018 LSB) are within 0.0001 and 0.0009 LSB of theirs. The largest
+difference is at code 63, because what is left of each step's slow tail adds
+up along the count. An operating point at code 63 at the end of every run was
+tried as a check of the holds, and dropped, because on the netlist with the
+half-width unit at ss and 3.3 V every stepping method failed there and voided
+the run.
+
+Operating points skip the plain Newton iteration (``option noopiter``),
+which never converges from zero on this netlist, and start with gmin
+stepping. The deck sets nodesets on IREF and VG. Source stepping alone was
+tried and failed at ss_wcs and 3.3 V. When every method fails, ngspice's last
+resort ramps the sources to their transient values at time zero, which once
+gave code 0 where the step bench asked for code 31. Each code input of the
+step bench is therefore a waveform source in series with a dc source that
+sets the code of the operating point, and the measure refuses an operating
+point whose inputs do not hold its code.
+
+Every run uses reltol = 1e-5 (the ``[spice]`` options of the configuration),
+gear integration and one thread (``set num_threads=1`` in the configuration's
+spice init). A dc run took 32 s and a step run 44 s on one core at tt,
+measured alone.
+
+Extraction
+----------
+
+The macro is extracted with capacitance only (``parasitics = "c"``). The
+netlist with wire resistance has 9,642 resistors and 4,294 equations, and each
+Newton iteration factors it in about 10 ms, against 0.4 ms without them. The
+resistance does not matter here. By hand, a drain track of a few tens of
+ohms in front of about 0.1 pF gives a time constant of a few picoseconds, and
+at tt and 3.3 V the codes 0
+to 55 of the resistive netlist gave DNL 0.00008 LSB and INL 0.00029 LSB,
+against 0.00012 and 0.00050 LSB without resistance (full scale of 56 codes,
+because that sweep stopped at code 56). The unit current was 0.085 % higher
+with resistance, which moves full scale by 0.27 µA.
+
+Settling estimate
+-----------------
+
+The step bench compares its rising settle time with a single pole, ln(126)
+times the time constant plus the decoder delay. RL is v(out) / i(vrtn) at
+code 63. The capacitance is taken two ways: 1 pF plus the extracted
+capacitance from OUT and the ten segment nodes to every other net
+(c_wiring_pf), and the capacitance of OUT from its admittance at 10 MHz
+(c_ac_pf), which includes the devices. At 10 kHz the admittance reads
+2.24 pF, because the slow mode of the bias lines moves the unit currents, and
+it falls to 1.23 pF above 3 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Run (``signoff sim signoff/phase_weight.toml step``)
+     - RL (Ω)
+     - c_wiring_pf
+     - c_ac_pf
+     - estimates (ns)
+     - settle_rise_ns
+   * - ``--corner tt --at vdd=3.3``
+     - 4998.9
+     - 0.169
+     - 1.229
+     - 28.6, 30.0
+     - 29.0
+   * - ``--corner ss_wcs --at vdd=3.0``
+     - 5484.8
+     - 0.169
+     - 1.280
+     - 31.4, 34.3
+     - 34.9
+
+Both estimates lie within 20 % of the bench figure, as the architecture asks
+(within 2 % and 4 % at tt).
+
+Superposition check
+-------------------
+
+The mc bench superposes 11 codes. In one deck and one sample, the
+superposition bench walks through those codes and then counts 0 to 63, and
+its measure gives the largest difference between the two transfers. With
+``signoff sim signoff/phase_weight.toml superposition --corner ss_wcs --at
+vdd=3.0 --samples 2`` the difference was 0.0035 and 0.0036 LSB, within the
+0.01 LSB that the architecture asks, and DNL read 0.0186 and 0.0780 LSB from
+the full counts against 0.0185 and 0.0780 LSB superposed.

@@ -46,9 +46,9 @@ is signed off. Everything not yet met or not yet built is listed in
 | `dartile/invariants.py` | the checks that every build runs |
 | `dartile/__main__.py` | `python -m dartile build` |
 | `dartile/floorplan.py` | the floorplan picture drawn from the built GDS |
-| `dartile/measure.py` | figures computed from bench data (decoder pattern, skew and crossing, switch drop and off current) |
+| `dartile/measure.py` | figures computed from bench data: decoder pattern, skew and crossing, switch drop and off current, and the DC transfer, settling, glitch and Monte Carlo figures of the macro |
 | `specs/` | the phase-weight and gain-weight configurations |
-| `benches/` | ngspice decks run by `signoff` |
+| `benches/` | ngspice decks run by `signoff`: the primitives' benches and the macro's dc, step, mc and superposition benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference pages |
 | `tests/` | tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
