@@ -4,41 +4,30 @@ phase-weight macro, full-scale steps and the major carries
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* code inputs, ideal CMOS drivers with 0.5 ns edges: 0, then 63 at 20 ns held
-* 300 ns, then 0, 7, 8, 31 and 32, each held 150 ns. Each bit is a waveform in
-* series with a dc source that sets the code of an operating point, so that
-* ngspice's last-resort transient op, which ramps every source to its value
-* at time zero, still solves that code.
-vd5 d5 p5 dc 0
-vp5 p5 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 920n 0 920.5n {vdd})
-vd4 d4 p4 dc 0
-vp4 p4 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 770n 0 770.5n {vdd}
-+ 920n {vdd} 920.5n 0)
-vd3 d3 p3 dc 0
-vp3 p3 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 620n 0 620.5n {vdd}
-+ 920n {vdd} 920.5n 0)
-vd2 d2 p2 dc 0
-vp2 p2 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 470n 0 470.5n {vdd}
-+ 620n {vdd} 620.5n 0 770n 0 770.5n {vdd} 920n {vdd} 920.5n 0)
-vd1 d1 p1 dc 0
-vp1 p1 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 470n 0 470.5n {vdd}
-+ 620n {vdd} 620.5n 0 770n 0 770.5n {vdd} 920n {vdd} 920.5n 0)
-vd0 d0 p0 dc 0
-vp0 p0 0 pwl(0n 0 20n 0 20.5n {vdd} 320n {vdd} 320.5n 0 470n 0 470.5n {vdd}
-+ 620n {vdd} 620.5n 0 770n 0 770.5n {vdd} 920n {vdd} 920.5n 0)
+* code inputs, ideal CMOS drivers. The first transient holds 0, 63, 7, 8, 31
+* and 32 for one hold each and gives the DC value of every final code. The
+* waveforms are then replaced for the steps: 0, then 63 at 20 ns held 300 ns,
+* then 0, 7, 8, 31 and 32, each held 150 ns, with 0.5 ns edges.
+.param hold=3u edge=2n
+vd5 d5 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {2*hold} {vdd} {2*hold + edge} 0 {5*hold} 0 {5*hold + edge} {vdd})
+vd4 d4 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {2*hold} {vdd} {2*hold + edge} 0 {4*hold} 0 {4*hold + edge} {vdd} {5*hold} {vdd} {5*hold + edge} 0)
+vd3 d3 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {2*hold} {vdd} {2*hold + edge} 0 {3*hold} 0 {3*hold + edge} {vdd} {5*hold} {vdd} {5*hold + edge} 0)
+vd2 d2 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {3*hold} {vdd} {3*hold + edge} 0 {4*hold} 0 {4*hold + edge} {vdd} {5*hold} {vdd} {5*hold + edge} 0)
+vd1 d1 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {3*hold} {vdd} {3*hold + edge} 0 {4*hold} 0 {4*hold + edge} {vdd} {5*hold} {vdd} {5*hold + edge} 0)
+vd0 d0 0 pwl(0 0 {1*hold} 0 {1*hold + edge} {vdd} {3*hold} {vdd} {3*hold + edge} 0 {4*hold} 0 {4*hold + edge} {vdd} {5*hold} {vdd} {5*hold + edge} 0)
 
-* reference sink: 10 uA down to about 0.2 V, as a transistor sink would give.
-* An ideal sink lets gmin stepping settle with VCAS near -3e15 V, and the
-* nodeset starts the solver near the true point.
+* time step pacing before every code edge of the first transient, as in the
+* dc bench
+vpace pace 0 pwl(0 0 {hold - 5n} 1 {hold} 0) r=0
+rpace pace 0 1k
+
+* reference sink and nodesets, as in the dc bench
 biref iref vss i = {iref} * tanh(v(iref) / 0.1)
 .nodeset v(iref)={vdd - 1.5} v(xdut.vg)={vdd - 1.1}
 
 xdut vdd vss iref d5 d4 d3 d2 d1 d0 out rtn phase_weight
 cout out vss 1p
 vrtn rtn vss 0
-
-* ac probe of OUT for the settling estimate, no current at DC
-iprobe vss out dc 0 ac 1
 
 * gear: the trapezoidal rule rings on the stiff edges
 .option method=gear
@@ -49,42 +38,25 @@ set wr_vecnames
 option numdgt=9
 option noopiter
 
-* operating point of every final code, the reference of settling and glitch
-op
-wrdata step_op_0.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply)
+* DC value of every final code, the reference of settling and glitch. Only
+* settled points are read, so the truncation error check is off, as in the
+* dc bench. Operating points of codes 31 and 32 by gmin and source stepping
+* failed at ss and 3.0 V, and ngspice's transient fallback left them 1.5 LSB
+* off.
+option trtol=1e4
+tran 10n 18u 0 100n
+wrdata step_dc.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-set supply = "$&v(vdd)"
-set txt = ".txt"
-foreach code 7 8 31 32 63
-  let level = $supply * ($code - 2 * floor($code / 2))
-  alter vd0 dc = $&level
-  let level = $supply * (floor($code / 2) - 2 * floor($code / 4))
-  alter vd1 dc = $&level
-  let level = $supply * (floor($code / 4) - 2 * floor($code / 8))
-  alter vd2 dc = $&level
-  let level = $supply * (floor($code / 8) - 2 * floor($code / 16))
-  alter vd3 dc = $&level
-  let level = $supply * (floor($code / 16) - 2 * floor($code / 32))
-  alter vd4 dc = $&level
-  let level = $supply * (floor($code / 32) - 2 * floor($code / 64))
-  alter vd5 dc = $&level
-  op
-  wrdata step_op_$code$txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-end
 
-* admittance of OUT at full scale, above the slow mode of the bias lines
-ac lin 1 10meg 10meg
-let admittance = 1 / v(out)
-let g = real(admittance)
-let b = imag(admittance)
-wrdata step_ac.txt g b
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
-
+* the steps, with the truncation error check back at its default
+let supply = v(vdd)[0]
+alter vd5 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 920e-9 0 920.5e-9 $&supply ]
+alter vd4 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 770e-9 0 770.5e-9 $&supply 920e-9 $&supply 920.5e-9 0 ]
+alter vd3 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 620e-9 0 620.5e-9 $&supply 920e-9 $&supply 920.5e-9 0 ]
+alter vd2 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 470e-9 0 470.5e-9 $&supply 620e-9 $&supply 620.5e-9 0 770e-9 0 770.5e-9 $&supply 920e-9 $&supply 920.5e-9 0 ]
+alter vd1 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 470e-9 0 470.5e-9 $&supply 620e-9 $&supply 620.5e-9 0 770e-9 0 770.5e-9 $&supply 920e-9 $&supply 920.5e-9 0 ]
+alter vd0 pwl = [ 0 0 20e-9 0 20.5e-9 $&supply 320e-9 $&supply 320.5e-9 0 470e-9 0 470.5e-9 $&supply 620e-9 $&supply 620.5e-9 0 770e-9 0 770.5e-9 $&supply 920e-9 $&supply 920.5e-9 0 ]
+option trtol=7
 tran 0.1n 1070n 0 1n
 wrdata step_tran.txt v(vdd) v(iref) v(out) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.g3)
 .endc

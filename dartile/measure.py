@@ -274,7 +274,7 @@ STEP_CODES = (0, FULL_SCALE, 0, 7, 8, 31, 32)
 # the first hold only sets code 0 before the full-scale step, so its length
 # is left unchecked
 STEP_WEIGHTS = (None, 2, 1, 1, 1, 1, 1)
-STEP_OPS = (0, FULL_SCALE, 7, 8, 31, 32)
+STEP_DC_CODES = (0, FULL_SCALE, 7, 8, 31, 32)
 RISE = (0, FULL_SCALE)
 FALL = (FULL_SCALE, 0)
 HELD_STEPS = (RISE, FALL, (7, 8), (31, 32))
@@ -355,24 +355,6 @@ def settled_values(path, values, found):
     held = {name: hold_values(values[name], found) for name in OP_COLUMNS}
     check_bounds(held, [code for code, _, _ in found], path)
     return held
-
-
-def read_op(path, code):
-    """The one operating point of a file, by vector name. Its inputs must
-    hold CODE: when every stepping method fails, ngspice's last resort ramps
-    the sources to their transient values at time zero, which can be another
-    code."""
-    scale, values = read_wrdata(path, DC_COLUMNS)
-    if len(scale) != 1:
-        raise MeasureError(f"{path}: {len(scale)} rows of op output, expected 1")
-    found = int(row_codes(values)[0])
-    held = all(min(abs(values[name][0]), abs(values[name][0] - values["v(vdd)"][0]))
-               <= HELD * values["v(vdd)"][0] for name in DECODER_INPUTS)
-    if found != code or not held:
-        raise MeasureError(f"{path}: the inputs hold code {found}"
-                           f"{'' if held else ' between the rails'}, expected {code}")
-    check_bounds(values, code, path)
-    return {name: float(column[0]) for name, column in values.items()}
 
 
 def hold_values(values, found):
@@ -661,19 +643,6 @@ def output_wiring(path, cell="phase_weight"):
     return total
 
 
-def read_admittance(path):
-    """Frequency and the capacitance and resistance of OUT from the AC
-    admittance that the step bench writes at full scale."""
-    frequency, values = read_wrdata(path, ("g", "b"))
-    if len(frequency) != 1:
-        raise MeasureError(f"{path}: {len(frequency)} rows of ac output, expected 1")
-    conductance, susceptance = float(values["g"][0]), float(values["b"][0])
-    if not (conductance > 0 and susceptance > 0):
-        raise MeasureError(f"{path}: admittance {conductance:g} + j{susceptance:g} S is "
-                           f"not that of a resistor and a capacitor")
-    return susceptance / (2 * math.pi * float(frequency[0])), 1 / conductance
-
-
 def settle_estimate(resistance, capacitance, delay):
     """Settling of a single pole to 0.5 LSB after a full-scale step, plus the
     decoder delay, in s."""
@@ -697,23 +666,25 @@ def dc(folder):
 
 def step(folder):
     folder = Path(folder)
-    ops = {code: read_op(folder / f"step_op_{code}.txt", code) for code in STEP_OPS}
+    path = folder / "step_dc.txt"
+    time, values, vdd = read_transient(path, DC_COLUMNS)
+    found = transient_holds(time, values, vdd, STEP_DC_CODES)
+    held = settled_values(path, values, found)
+    levels = {code: float(level) for code, level in zip(STEP_DC_CODES, held["v(out)"])}
+    full = dict(zip(STEP_DC_CODES, held["i(vrtn)"]))[FULL_SCALE]
+    if not full > 0:
+        raise MeasureError(f"{path}: I({FULL_SCALE}) of {full * 1e6:.4g} uA gives no load "
+                           f"resistance")
+
     time, tran, vdd = read_transient(folder / "step_tran.txt", STEP_COLUMNS)
     found = transient_holds(time, tran, vdd, STEP_CODES, STEP_WEIGHTS)
-    figures = step_figures(steps(time, tran, found, vdd),
-                           {code: op["v(out)"] for code, op in ops.items()}, vdd)
-    full = ops[FULL_SCALE]
-    if not full["i(vrtn)"] > 0:
-        raise MeasureError(f"I({FULL_SCALE}) of {full['i(vrtn)'] * 1e6:.4g} uA at the "
-                           f"operating point gives no load resistance")
-    resistance = full["v(out)"] / full["i(vrtn)"]
+    figures = step_figures(steps(time, tran, found, vdd), levels, vdd)
+    resistance = levels[FULL_SCALE] / full
     wiring = output_wiring(folder / "cells.spice")
-    capacitance, _ = read_admittance(folder / "step_ac.txt")
     delay = figures["decoder_delay_ns"] * 1e-9
     return figures | {
-        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12, "c_ac_pf": capacitance * 1e12,
-        "settle_wiring_ns": settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9,
-        "settle_ac_ns": settle_estimate(resistance, capacitance, delay) * 1e9}
+        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12,
+        "settle_estimate_ns": settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9}
 
 
 def mc(folder, limit):

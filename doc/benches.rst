@@ -26,11 +26,11 @@ mismatch sample and the extracted netlist.
        dnl_31_32
      - every corner at 3.0 V and 3.3 V
    * - step (``benches/step.sp``)
-     - operating points at codes 0, 7, 8, 31, 32 and 63, the admittance of
-       OUT at code 63, then 0, 63 (held 300 ns), 0, 7, 8, 31 and 32 (each
-       held 150 ns) with 0.5 ns edges and a largest step of 1 ns
+          - codes 0, 63, 7, 8, 31 and 32, each held 3 µs, for their DC values,
+       then a second transient: 0, 63 (held 300 ns), 0, 7, 8, 31 and 32
+       (each held 150 ns) with 0.5 ns edges and a largest step of 1 ns
      - settle_ns, hold_error_lsb, glitch_31_32_pvs, glitch_7_8_pvs,
-       decoder_delay_ns and the settling estimates
+       decoder_delay_ns and the settling estimate
      - every corner at 3.0 V and 3.3 V
    * - mc (``benches/mc.sp``)
      - codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 48 and 56, each held 1 µs
@@ -95,7 +95,8 @@ stopped at code 56, and 64 separate operating points with gmin stepping took
 170 s on the capacitance-only netlist.
 
 The dc and mc benches therefore step the code in a transient and read the
-last point of each 1 µs hold. Only those settled points are read, each solved
+last point of each 1 µs hold, and the step bench takes the DC value of each
+final code the same way, from 3 µs holds in a first transient of its own. Only those settled points are read, each solved
 to reltol, so the truncation error check is turned off (``trtol=1e4``) and
 the step is limited to 200 ns. A breakpoint 5 ns before every code edge
 (source ``vpace``) shortens the steps ahead of it. Without it, a 100 ns step
@@ -111,20 +112,24 @@ tried as a check of the holds, and dropped, because on the netlist with the
 half-width unit at ss and 3.3 V every stepping method failed there and voided
 the run.
 
-Operating points skip the plain Newton iteration (``option noopiter``),
-which never converges from zero on this netlist, and start with gmin
-stepping. The deck sets nodesets on IREF and VG. Source stepping alone was
-tried and failed at ss_wcs and 3.3 V. When every method fails, ngspice's last
-resort ramps the sources to their transient values at time zero, which once
-gave code 0 where the step bench asked for code 31. Each code input of the
-step bench is therefore a waveform source in series with a dc source that
-sets the code of the operating point, and the measure refuses an operating
-point whose inputs do not hold its code.
+The only operating point that a bench solves is the start of each transient,
+at code 0. It skips the plain Newton iteration (``option noopiter``), which
+never converges from zero on this netlist, and starts with gmin stepping from
+nodesets on IREF and VG. The architecture asks for an operating point of
+every final code of the step bench. That was built and dropped: at ss and
+3.0 V the operating points of codes 31 and 32 failed in gmin stepping and in
+source stepping, and ngspice's last resort, a transient of its own, either
+failed too or gave 147 µA for code 31 where the DC value is 155 µA. Source
+stepping alone solved those codes but failed at code 0 at ss_wcs and 3.3 V.
+The transient holds give the DC value at every corner, within 0.0011 LSB of
+the operating points where both exist (see above).
 
 Every run uses reltol = 1e-5 (the ``[spice]`` options of the configuration),
 gear integration and one thread (``set num_threads=1`` in the configuration's
-spice init). A dc run took 32 s and a step run 44 s on one core at tt,
-measured alone.
+spice init). ``signoff sim signoff/phase_weight.toml dc --corner tt --at
+vdd=3.3`` took 52.1 s of wall time and 52.2 s of user time, so a run keeps to
+one core. Alone on the machine, a dc run took 32 s and a step run 44 s at
+tt.
 
 Extraction
 ----------
@@ -132,10 +137,9 @@ Extraction
 The macro is extracted with capacitance only (``parasitics = "c"``). The
 netlist with wire resistance has 9,642 resistors and 4,294 equations, and each
 Newton iteration factors it in about 10 ms, against 0.4 ms without them. The
-resistance does not matter here. By hand, a drain track of a few tens of
-ohms in front of about 0.1 pF gives a time constant of a few picoseconds, and
-at tt and 3.3 V the codes 0
-to 55 of the resistive netlist gave DNL 0.00008 LSB and INL 0.00029 LSB,
+resistance does not matter here. A drain track of a few tens of ohms in front
+of about 0.1 pF gives a time constant of a few picoseconds, and at tt and
+3.3 V the codes 0 to 55 of the resistive netlist gave DNL 0.00008 LSB and INL 0.00029 LSB,
 against 0.00012 and 0.00050 LSB without resistance (full scale of 56 codes,
 because that sweep stopped at code 56). The unit current was 0.085 % higher
 with resistance, which moves full scale by 0.27 µA.
@@ -144,39 +148,38 @@ Settling estimate
 -----------------
 
 The step bench compares its rising settle time with a single pole, ln(126)
-times the time constant plus the decoder delay. RL is v(out) / i(vrtn) at
-code 63. The capacitance is taken two ways: 1 pF plus the extracted
-capacitance from OUT and the ten segment nodes to every other net
-(c_wiring_pf), and the capacitance of OUT from its admittance at 10 MHz
-(c_ac_pf), which includes the devices. At 10 kHz the admittance reads
-2.24 pF, because the slow mode of the bias lines moves the unit currents, and
-it falls to 1.23 pF above 3 MHz.
+times the time constant plus the measured decoder delay (settle_estimate_ns).
+RL is v(out) / i(vrtn) of the DC value at code 63, and the capacitance is
+1 pF plus the extracted capacitance from OUT and the ten segment nodes, taken
+together, to every other net (c_wiring_pf). The device capacitances are left
+out, and the estimate still lies within 2 % at tt and 10 % at ss_wcs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 34 14 14 19 19
 
    * - Run (``signoff sim signoff/phase_weight.toml step``)
      - RL (Ω)
      - c_wiring_pf
-     - c_ac_pf
-     - estimates (ns)
+     - settle_estimate_ns
      - settle_rise_ns
    * - ``--corner tt --at vdd=3.3``
      - 4998.9
      - 0.169
-     - 1.229
-     - 28.6, 30.0
+     - 28.6
      - 29.0
    * - ``--corner ss_wcs --at vdd=3.0``
      - 5484.8
      - 0.169
-     - 1.280
-     - 31.4, 34.3
+     - 31.4
      - 34.9
 
-Both estimates lie within 20 % of the bench figure, as the architecture asks
-(within 2 % and 4 % at tt).
+The step bench of commit 56477e8 also measured the capacitance of OUT from its
+admittance at 10 MHz at code 63, which includes the devices: 1.229 pF at tt
+and 3.3 V and 1.280 pF at ss_wcs and 3.0 V, for estimates of 30.0 ns and
+34.3 ns. At 10 kHz the admittance reads 2.24 pF, because the slow mode of the
+bias lines moves the unit currents, and it falls to 1.23 pF above 3 MHz. It
+needed an operating point at code 63 and was dropped with the others.
 
 Superposition check
 -------------------

@@ -185,8 +185,10 @@ stands in ``signoff/pending`` until it is built.
      - With the final value taken at the end of a 150 ns hold, a step whose
        value there is itself 0.38 LSB low reads as settled.
      - a failing row reads as passing
-     - The final value is v(out) of an operating point of the final code in
-       the same deck, and the bench prints hold_error_lsb.
+     - The final value is the DC value of the final code in the same deck, at
+       the end of a 3 µs hold of its own (operating points of some codes
+       failed at ss and 3.0 V, see Macro benches), and the bench prints
+       hold_error_lsb.
      - ``tests/test_transfer.py``: a step with a slow tail that leaves
        0.4 LSB at the end of its hold settles later than its single pole, and
        hold_error_lsb reads 0.4. The step bench and the hold_error row.
@@ -221,7 +223,7 @@ stands in ``signoff/pending`` until it is built.
        falls back to gmin stepping at every code.
      - blocks CI
      - The dc and mc benches step the code in a transient and read the end of
-       each hold, checked against an operating point at code 63. The mc
+       each hold, checked once against 64 operating points. The mc
        bench superposes 11 codes, checked once against the full count. The
        configuration's spice init sets num_threads=1.
      - The Macro benches page (the transient against 64 operating points,
@@ -232,6 +234,7 @@ stands in ``signoff/pending`` until it is built.
        far too short a settling time when the bias lines have a slow tail.
      - a failing row reads as passing
      - The figures are defined once, in the architecture's Specification
-       section, with the final value from an operating point.
+       section. The step bench takes the final value from its own DC holds,
+       not from the end of the step's hold.
      - ``tests/test_transfer.py`` (the slow-tail step) and the Output
        measures page.

@@ -28,12 +28,10 @@ Files
      - time, v(vdd), v(iref), v(out), v(d5) to v(d0), v(xdut.g3). Codes 0
        (short), 63, 0, 7, 8, 31 and 32, code 63 held twice as long as each
        of the last five.
-   * - ``step_op_K.txt``
-     - one operating point at code K, for K = 0, 63, 7, 8, 31 and 32: the
-       scale, v(vdd), v(iref), v(out), i(vrtn), i(vsupply), v(d5) to v(d0)
-   * - ``step_ac.txt``
-     - frequency, g and b: the admittance of OUT at code 63, from an AC
-       current into OUT at 10 MHz
+      * - ``step_dc.txt``
+     - as ``dc_tran.txt``, through codes 0, 63, 7, 8, 31 and 32, each held
+       for the same time; the last row of each hold is the DC value of that
+       code
    * - ``cells.spice``
      - the extracted netlist that signoff writes into every run folder
    * - ``superposition_tran.txt``
@@ -89,16 +87,12 @@ Figures
      - from the 31 to 32 edge to the VDD/2 fall of v(xdut.g3)
    * - step
      - rl_ohm
-     - v(out) / i(vrtn) of the code-63 operating point
-   * - step
-     - c_wiring_pf, settle_wiring_ns
+          - v(out) / i(vrtn) of the DC value at code 63
+      * - step
+     - c_wiring_pf, settle_estimate_ns
      - extracted capacitance from OUT and the ten segment nodes, taken
        together, to every other net, and ln(126) · rl_ohm · (1 pF +
        c_wiring_pf) + decoder_delay_ns
-   * - step
-     - c_ac_pf, settle_ac_ns
-     - b / (2π f) of ``step_ac.txt``, and ln(126) · rl_ohm · c_ac_pf +
-       decoder_delay_ns
    * - superposition
      - superposition_error_lsb
      - largest difference between the superposed transfer and the full
@@ -112,8 +106,8 @@ Figures
      - as for dc, from the superposed transfer
 
 The input edge is the earliest VDD/2 crossing of the input bits that change.
-The DC value of a code is v(out) of its operating point, and the LSB in volts
-is (V(63) − V(0)) / 63 of the operating points. The settling instant is
+The DC value of a code is v(out) at the end of its hold in ``step_dc.txt``,
+and the LSB in volts is (V(63) − V(0)) / 63 of those values. The settling instant is
 interpolated linearly onto the band edge. When v(out) is still outside the
 band at the end of the hold, the settle time is the whole hold after the
 edge, so the row fails rather than reading short. The glitch area is exact
@@ -132,20 +126,17 @@ Refused runs
 A run is refused with an error, and prints no figure, when:
 
 - a file is missing, a line does not parse, the columns differ from those
-  above or an operating point file holds more than one row;
+    above;
 - the holds do not carry the expected codes in order, or a hold is too short
   (see above), or a measured hold ends less than 100 ns after its edge;
 - any row of any file carries a number that is not finite, or v(iref) or
   v(out) outside −0.1 V to VDD + 0.1 V, or a value read as DC (the last row
-  of a hold, or an operating point) carries i(vrtn) below −0.1 µA or above
+    of a hold) carries i(vrtn) below −0.1 µA or above
   1 mA, or a supply current not above 0 or above 2 mA. Currents inside an
   edge are not bounded, because charge moves through OUT there. The error
   names the code and the value. A false operating point of the self-biased
   mirror puts VCAS, the IREF pin, near −3e15 V and is caught here;
-- the inputs of an operating point do not hold its code at the rails. When
-  every stepping method fails, ngspice's last resort ramps the sources to
-  their transient values at time zero, which gave code 0 in place of 31 in
-  one step run at ss_wcs and 3.0 V;
+
 - I(63) is not above I(0), V(63) is not above V(0), a changing input does not
   cross VDD/2, or v(xdut.g3) does not fall at the 31 to 32 carry.
 

@@ -8,7 +8,7 @@ import pytest
 
 from dartile import measure
 from dartile.measure import (DC_CODES, DC_COLUMNS, MC_CODES, OP_COLUMNS, STEP_CODES,
-                             STEP_COLUMNS, STEP_OPS, MeasureError)
+                             STEP_COLUMNS, STEP_DC_CODES, MeasureError)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 VDD = 3.3
@@ -27,10 +27,8 @@ STEP_EDGE = 0.5e-9
 # G3_RAMP, so it crosses VDD/2 1.2 ns after the edge
 G3_START = 1.0e-9
 G3_RAMP = 0.4e-9
-# settling estimate: OUT admittance at 10 MHz, and a hand-made extracted macro
-# whose OUT and segment nodes carry 100 fF to other nets
-AC_FREQUENCY = 10e6
-AC_CAPACITANCE = 1.2e-12
+# settling estimate: a hand-made extracted macro whose OUT and segment nodes
+# carry 100 fF to other nets
 HAND_NETLIST = """* hand-made extracted macro
 .subckt phase_weight VDD VSS IREF D5 D4 D3 D2 D1 D0 OUT RTN
 X0 OUT g3 seg3 VDD sg13_hv_pmos w=2u l=0.4u
@@ -71,12 +69,6 @@ def write_quasi_static(path, codes, currents, supply=SUPPLY):
         for time in (start, (index + 1) * DC_HOLD):
             rows.append([time, VDD, VCAS, current * LOAD, current, -draw, *_bits(code)])
     return _write(path, ("time",) + DC_COLUMNS, rows)
-
-
-def write_op(path, current, supply=SUPPLY, out=None, iref=VCAS, code=63):
-    out = current * LOAD if out is None else out
-    return _write(path, ("v-sweep",) + DC_COLUMNS,
-                  [[0.0, VDD, iref, out, current, -supply, *_bits(code)]])
 
 
 def write_dc(folder, currents, supply=SUPPLY):
@@ -120,7 +112,7 @@ def vertices(*points):
 
 
 def step_levels(shift=None):
-    levels = {code: ideal(code) * LOAD for code in STEP_OPS}
+    levels = {code: ideal(code) * LOAD for code in STEP_DC_CODES}
     for code, volts in (shift or {}).items():
         levels[code] += volts
     return levels
@@ -146,9 +138,8 @@ def write_step(folder, shapes=None, op_levels=None, holds=STEP_HOLDS, codes=STEP
     folder.mkdir(parents=True, exist_ok=True)
     levels = step_levels()
     op_levels = op_levels or levels
-    for code in STEP_OPS:
-        write_op(folder / f"step_op_{code}.txt", op_levels[code] / LOAD, out=op_levels[code],
-                 code=code)
+    write_quasi_static(folder / "step_dc.txt", STEP_DC_CODES,
+                       [op_levels[code] / LOAD for code in STEP_DC_CODES])
 
     # grid: every breakpoint, 1 ns for 80 ns after each full-scale edge, 5 ns
     # elsewhere
@@ -192,8 +183,6 @@ def write_step(folder, shapes=None, op_levels=None, holds=STEP_HOLDS, codes=STEP
     rows = np.column_stack([time, np.full(len(time), VDD), np.full(len(time), VCAS), out,
                             inputs, g3])
     _write(folder / "step_tran.txt", ("time",) + STEP_COLUMNS, rows)
-    _write(folder / "step_ac.txt", ("frequency", "g", "b"),
-           [[AC_FREQUENCY, 1 / LOAD, 2 * math.pi * AC_FREQUENCY * AC_CAPACITANCE]])
     (folder / "cells.spice").write_text(HAND_NETLIST)
     return folder
 
@@ -403,8 +392,8 @@ def test_current_outside_bounds_only_at_an_edge_passes(tmp_path):
 
 def test_false_operating_point_of_an_op_file_is_refused(tmp_path):
     folder = copy_case(tmp_path, "step_pole")
-    _set_column(folder / "step_op_31.txt", "v(iref)", -3e15, lambda row: True)
-    with pytest.raises(MeasureError, match=r"step_op_31.txt: v\(iref\) of -3e\+15 V at code 31"):
+    _set_column(folder / "step_dc.txt", "v(iref)", -3e15, lambda row: _code_of(row) == 31)
+    with pytest.raises(MeasureError, match=r"step_dc.txt: v\(iref\) of -3e\+15 V at code 31"):
         measure.step(folder)
 
 
@@ -467,7 +456,7 @@ def test_step_figures_and_their_order():
     figures = measure.step(CASES / "step_pole")
     assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
                              "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
-                                 "c_wiring_pf", "c_ac_pf", "settle_wiring_ns", "settle_ac_ns"]
+                                 "c_wiring_pf", "settle_estimate_ns"]
     assert figures["decoder_delay_ns"] == pytest.approx(1.2)
     assert figures["rl_ohm"] == pytest.approx(LOAD)
 
@@ -565,7 +554,7 @@ def test_g3_that_rises_at_the_carry_fails(tmp_path):
 
 def test_missing_files_fail(tmp_path):
     for case, name in (("dc_known", "dc_tran.txt"),
-                       ("mc_linear", "mc_tran.txt"), ("step_pole", "step_op_8.txt"),
+                       ("mc_linear", "mc_tran.txt"), ("step_pole", "step_dc.txt"),
                        ("step_pole", "step_tran.txt")):
         folder = copy_case(tmp_path / name, case)
         (folder / name).unlink()
@@ -573,7 +562,7 @@ def test_missing_files_fail(tmp_path):
             getattr(measure, case.split("_")[0])(folder, *((0.5,) if case == "mc_linear" else ()))
 
 
-@pytest.mark.parametrize("case, name", [("dc_known", "dc_tran.txt"), ("step_pole", "step_op_7.txt"),
+@pytest.mark.parametrize("case, name", [("dc_known", "dc_tran.txt"), ("step_pole", "step_dc.txt"),
                                         ("mc_linear", "mc_tran.txt"),
                                         ("step_pole", "step_tran.txt")])
 def test_garbled_line_fails(tmp_path, case, name):
@@ -584,15 +573,6 @@ def test_garbled_line_fails(tmp_path, case, name):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match=rf"{name}:2: cannot read"):
         getattr(measure, case.split("_")[0])(folder, *((0.5,) if case == "mc_linear" else ()))
-
-
-def test_op_file_of_two_rows_fails(tmp_path):
-    folder = copy_case(tmp_path, "step_pole")
-    path = folder / "step_op_63.txt"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines + lines[1:]) + "\n")
-    with pytest.raises(MeasureError, match="2 rows of op output"):
-        measure.step(folder)
 
 
 def test_dc_run_with_fewer_holds_fails(tmp_path):
@@ -648,8 +628,11 @@ def test_hold_shorter_than_the_glitch_window_fails(tmp_path):
 
 def test_step_with_no_full_scale_swing_fails(tmp_path):
     folder = write_step(tmp_path, op_levels=step_levels({63: -ideal(63) * LOAD}))
-    with pytest.raises(MeasureError, match="is not above"):
+    with pytest.raises(MeasureError, match="gives no load resistance"):
         measure.step(folder)
+    levels = step_levels()
+    with pytest.raises(MeasureError, match="is not above"):
+        measure.step_figures({}, {0: levels[63], 63: levels[0]}, VDD)
 
 
 # command line
@@ -666,7 +649,7 @@ def test_command_prints_every_bench(capsys):
                         "dnl_7_8", "dnl_31_32"]),
             ("step", (), ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
                           "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
-                                 "c_wiring_pf", "c_ac_pf", "settle_wiring_ns", "settle_ac_ns"]),
+                                 "c_wiring_pf", "settle_estimate_ns"]),
             ("mc", ("--dnl-limit", "0.5"), ["good", "dnl_lsb", "inl_lsb", "dnl_7_8",
                                              "dnl_31_32", "ifs_ua"])):
         folder = {"dc": "dc_known", "step": "step_pole", "mc": "mc_linear"}[bench]
@@ -705,16 +688,12 @@ def test_command_on_a_broken_run_fails(tmp_path, capsys):
 
 # settling estimate against a hand calculation
 
-def test_settle_estimates_of_the_step_run(tmp_path):
+def test_settle_estimate_of_the_step_run(tmp_path):
     figures = measure.step(copy_case(tmp_path, "step_pole"))
-    delay = figures["decoder_delay_ns"]
     assert figures["rl_ohm"] == pytest.approx(LOAD, rel=1e-6)
     assert figures["c_wiring_pf"] == pytest.approx(0.1, rel=1e-9)
-    assert figures["c_ac_pf"] == pytest.approx(1.2, rel=1e-6)
-    assert figures["settle_wiring_ns"] == pytest.approx(
-        math.log(126) * LOAD * 1.1e-12 * 1e9 + delay, rel=1e-6)
-    assert figures["settle_ac_ns"] == pytest.approx(
-        math.log(126) * LOAD * 1.2e-12 * 1e9 + delay, rel=1e-6)
+    assert figures["settle_estimate_ns"] == pytest.approx(
+        math.log(126) * LOAD * 1.1e-12 * 1e9 + figures["decoder_delay_ns"], rel=1e-6)
 
 
 def test_wiring_counts_only_coupling_that_leaves_the_output_nets(tmp_path):
@@ -741,16 +720,6 @@ def test_unreadable_netlist_fails(tmp_path, text, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="cells.spice"):
         measure.output_wiring(tmp_path / "cells.spice")
-
-
-@pytest.mark.parametrize("rows, message", [
-    ([[AC_FREQUENCY, 2e-4, 1e-4], [2 * AC_FREQUENCY, 2e-4, 2e-4]], "2 rows"),
-    ([[AC_FREQUENCY, -2e-4, 1e-4]], "not that of a resistor"),
-    ([[AC_FREQUENCY, 2e-4, -1e-4]], "not that of a resistor")])
-def test_unusable_admittance_fails(tmp_path, rows, message):
-    path = _write(tmp_path / "step_ac.txt", ("frequency", "g", "b"), rows)
-    with pytest.raises(MeasureError, match=message):
-        measure.read_admittance(path)
 
 
 def test_settle_estimate_is_ln126_tau_plus_delay():
@@ -795,14 +764,3 @@ def test_superposition_run_without_the_count_fails(tmp_path):
                        [full[code] for code in MC_CODES])
     with pytest.raises(MeasureError):
         measure.superposition(tmp_path)
-
-
-@pytest.mark.parametrize("code, level, message", [
-    (0, VDD, "hold code 0, expected 31"), (31, VDD, "hold code 31 between the rails")])
-def test_operating_point_at_another_code_is_refused(tmp_path, code, level, message):
-    folder = copy_case(tmp_path, "step_pole")
-    write_op(folder / "step_op_31.txt", 155e-6, out=0.79, code=code)
-    if code == 31:
-        _set_column(folder / "step_op_31.txt", "v(d0)", 0.9 * level, lambda row: True)
-    with pytest.raises(MeasureError, match=message.replace("(", r"\(")):
-        measure.step(folder)
