@@ -39,7 +39,7 @@ mismatch sample and the extracted netlist.
    * - superposition (``benches/superposition.sp``)
      - the mc codes, then codes 0 to 63, in one sample
      - superposition_error_lsb
-     - by hand with ``signoff sim``, no row reads it
+     - once with ``signoff sim``; no row reads it
 
 Rows
 ----

@@ -59,3 +59,79 @@ the results of the build and of sign-off. Macro router gives the tracks, the
 channels, the supply trunks and the wire widths. Macro build command gives
 the command line, its outputs and errors, the make targets and the planted
 faults.
+
+Results
+-------
+
+The extracted macro meets every row of the specification. The figures below
+are the worst over the 15 corners at 3.0 V and 3.3 V, or over the 40
+mismatch samples at ss_wcs, from the spec stage of ``signoff run
+signoff/phase_weight.toml`` at commit 4a489f4. The benches and the figures
+are described on the pages Macro benches and Output measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 20 34
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dnl
+     - at most 0.3 LSB
+     - 0.00042 LSB
+     - ff_wcs, 3.0 V
+   * - inl
+     - at most 0.5 LSB
+     - 0.0032 LSB
+     - ff_wcs, 3.0 V
+   * - full_scale
+     - 299.25 µA to 330.75 µA
+     - 314.99 µA to 315.04 µA
+     - over all corners
+   * - settling
+     - at most 100 ns
+     - 38.0 ns
+     - ff_wcs, 3.0 V
+   * - supply_current
+     - at most 400 µA
+     - 330.06 µA
+     - ff_bcs, 3.3 V
+   * - mc_yield
+     - at least 0.95
+     - 1 (40 of 40)
+     - ss_wcs, 3.0 V
+   * - fine_steps
+     - 1
+     - 1
+     - every corner
+   * - hold_error (project)
+     - at most 0.25 LSB
+     - 0.241 LSB
+     - ff_wcs, 3.0 V
+   * - mc_spread (project)
+     - 0.01453 LSB to 0.0581 LSB
+     - 0.0284 LSB
+     - ss_wcs, 3.0 V, sigma of 40 samples
+   * - mc_full_scale (project)
+     - 299.25 µA to 330.75 µA
+     - 311.63 µA to 318.14 µA
+     - ss_wcs, 3.0 V, every sample
+   * - area (stretch)
+     - at most 20,000 µm²
+     - 17,308 µm²
+     - bounding box
+   * - glitch_31_32 (stretch)
+     - none
+     - 1.4 pV·s to 22.6 pV·s
+     - largest at ff_wcs, 3.0 V
+   * - mc_yield_2v7 (stretch)
+     - at least 0.95
+     - 1 (40 of 40)
+     - ss_wcs, 2.7 V
+
+The hold error is the tightest margin. At ff_wcs and 3.0 V the output is
+still 0.24 LSB from its DC value 100 ns after the full-scale step, which is
+the slow tail of the decoupled bias lines (design review rows R15 and R18).
+The spread of the carry DNL, 0.0284 LSB, lies within 3 % of √15 · σ(Iu)/Iu =
+0.0291 LSB from the sizing report.

@@ -57,9 +57,12 @@ is signed off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone under `taskset -c 0,1` with an
-empty HOME, was 463 s: 28 s of packages, 61 s of unit tests, 21 s of `make`
-(the sizing, the cells and both macros), 4 s of view tests and 349 s of
-`signoff run`, most of it the 30 runs each of the decoder and kick benches.
-DRC, LVS and extraction of the macro and the primitives took 102 s of it, and
-the three faults 19 s.
+2-core time, `bash .ci/run` on a clean clone of commit 4a489f4 under
+`taskset -c 2,3` with an empty HOME, was 2938 s: 26 s of packages, 66 s of
+unit tests, 21 s of `make` (the sizing, the cells and both macros), 10 s of
+view tests and 2815 s of `signoff run`, which ended in SIGNOFF PASS. Of the
+sign-off, DRC, LVS and extraction took about 90 s, the specification rows
+1869 s (30 runs each of the dc, step, decoder and kick benches and 80 mc
+samples) and the four faults 945 s, nearly all of it the half-width fault's
+30 dc runs, one at a time. Another clean-clone run on cores 0 and 1 shared the
+machine for the first 38 minutes.
