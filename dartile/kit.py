@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -184,7 +185,16 @@ def load_pcells():
             raise KitError(f"PCell library path missing: {path}")
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit writes each preprocessed module to a fixed name in the temporary
+    # folder and removes it after import, so concurrent builds need one each
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="dartile-pcells-") as own:
+        tempfile.tempdir = own
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     _pcells_loaded = True
 
 
