@@ -140,7 +140,6 @@ def guard_ring(design, layout, top):
     origin_x, origin_y = design.origin
     enclosed = (origin_x, origin_y, origin_x + (design.columns + 2) * pitch_x,
                 origin_y + (design.rows + 2) * pitch_y)
-    worst = 0.0
     for kind, ring in zip(("ntap", "ptap"), design.rings):
         inner = ring.inner
         left, bottom, right, top_edge = enclosed
@@ -150,12 +149,11 @@ def guard_ring(design, layout, top):
                                         f"not enclose ({left:g}, {bottom:g}; {right:g}, "
                                         f"{top_edge:g})")
         try:
-            stretches = rings.check_ring(layout, cell, ring)
+            rings.check_ring(layout, cell, ring)
         except rings.RingError as error:
             raise InvariantError(check, f"{kind} ring ({ring.net}): {error}") from None
-        worst = max(worst, *stretches.values())
         enclosed = (ring.outer.left, ring.outer.bottom, ring.outer.right, ring.outer.top)
-    return {"ring_contact_stretch_um": worst}
+    return {"rings": len(design.rings)}
 
 
 def _number(text, check, what):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from dartile import kit
-from dartile.primitives.decoder import PHASE_WEIGHT, SEGMENTS, thermometer
+from dartile.primitives.decoder import PHASE_WEIGHT
 
 
 class MeasureError(RuntimeError):
@@ -72,8 +72,12 @@ def edge_skew(time, lines, level):
 
 # decoder
 
-DECODER_LINES = tuple(f"v({kind}{segment})" for segment in range(SEGMENTS)
-                      for kind in ("g", "gb"))
+def decoder_lines(segmentation=PHASE_WEIGHT):
+    return tuple(f"v({kind}{segment})" for segment in range(segmentation.segments)
+                 for kind in ("g", "gb"))
+
+
+DECODER_LINES = decoder_lines()
 DECODER_INPUTS = tuple(f"v(d{bit})" for bit in (5, 4, 3, 2, 1, 0))
 DECODER_CODES = tuple(range(64))
 TRANSIENT_CODES = (0, 63, 0, 7, 8, 7, 31, 32, 31)
@@ -84,24 +88,25 @@ HELD = 0.02
 HOLD_SPREAD = 0.10
 
 
-def intended(code, vdd):
-    """Rail of each gate line at CODE, in DECODER_LINES order: G is low and
+def intended(code, vdd, segmentation=PHASE_WEIGHT):
+    """Rail of each gate line at CODE, in decoder_lines() order: G is low and
     GB high while the segment is on."""
     levels = []
-    for on in thermometer(code):
+    for on in segmentation.on(code):
         levels += [0.0, vdd] if on else [vdd, 0.0]
     return np.array(levels)
 
 
-def pattern_ok(levels, codes, vdd):
+def pattern_ok(levels, codes, vdd, segmentation=PHASE_WEIGHT):
     """1 when every row of LEVELS lies within RAIL_TOLERANCE of VDD of the
     rails intended at its code, else 0."""
     levels = np.asarray(levels)
-    if levels.shape != (len(codes), len(DECODER_LINES)):
-        raise MeasureError(f"{levels.shape[0]} rows of {levels.shape[1:]} levels "
-                           f"for {len(codes)} codes")
+    lines = len(decoder_lines(segmentation))
+    if levels.ndim != 2 or levels.shape != (len(codes), lines):
+        raise MeasureError(f"levels of shape {levels.shape} for {len(codes)} codes of "
+                           f"{lines} lines")
     for row, code in zip(levels, codes):
-        if np.any(np.abs(row - intended(code, vdd)) > RAIL_TOLERANCE * vdd):
+        if np.any(np.abs(row - intended(code, vdd, segmentation)) > RAIL_TOLERANCE * vdd):
             return 0
     return 1
 
@@ -156,16 +161,18 @@ def transitions(found):
 
 
 def worst_skew(time, tran, found, vdd):
-    """Largest edge skew over the carries, in s; every carry must be there."""
+    """Largest edge skew over the carries, in s; every carry must be there once."""
+    carries = [(before, after, window) for before, after, window in transitions(found)
+               if (before, after) in CARRIES]
+    pairs = [(before, after) for before, after, _ in carries]
+    if sorted(pairs) != sorted(CARRIES):
+        raise MeasureError(f"carries {pairs} found, expected each of {list(CARRIES)} once")
     skews = []
-    for before, after, window in transitions(found):
-        if (before, after) in CARRIES:
-            changed = intended(before, vdd) != intended(after, vdd)
-            lines = {name: tran[name][window]
-                     for name, flag in zip(DECODER_LINES, changed) if flag}
-            skews.append(edge_skew(time[window], lines, vdd / 2))
-    if len(skews) != len(CARRIES):
-        raise MeasureError(f"{len(skews)} carries found, expected {len(CARRIES)}")
+    for before, after, window in carries:
+        changed = intended(before, vdd) != intended(after, vdd)
+        lines = {name: tran[name][window]
+                 for name, flag in zip(DECODER_LINES, changed) if flag}
+        skews.append(edge_skew(time[window], lines, vdd / 2))
     return max(skews)
 
 
@@ -173,7 +180,7 @@ def highest_crossing(time, tran, found):
     """Highest G/GB crossing voltage of any segment in any transition."""
     highest = None
     for _, _, window in transitions(found):
-        for segment in range(SEGMENTS):
+        for segment in range(PHASE_WEIGHT.segments):
             voltage = crossing(time[window], tran[f"v(g{segment})"][window],
                                tran[f"v(gb{segment})"][window])
             if voltage is not None:
@@ -649,6 +656,14 @@ def settle_estimate(resistance, capacitance, delay):
     return SETTLE_LOGS * resistance * capacitance + delay
 
 
+def estimate_ratio(estimate, measured):
+    """The settling estimate over the measured rising settle time."""
+    if not measured > 0:
+        raise MeasureError(f"a rising settle time of {measured:.4g} ns leaves nothing to "
+                           "compare the estimate with")
+    return estimate / measured
+
+
 # bench entry points
 
 def dc(folder):
@@ -682,9 +697,10 @@ def step(folder):
     resistance = levels[FULL_SCALE] / full
     wiring = output_wiring(folder / "cells.spice")
     delay = figures["decoder_delay_ns"] * 1e-9
+    estimate = settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9
     return figures | {
-        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12,
-        "settle_estimate_ns": settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9}
+        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12, "settle_estimate_ns": estimate,
+        "settle_estimate_ratio": estimate_ratio(estimate, figures["settle_rise_ns"])}
 
 
 def mc(folder, limit):

@@ -27,6 +27,7 @@ TABLE_STEP = 0.01
 FINE_STEP = 0.002
 SWITCH_STEP = 0.0005
 SWITCH_WIDTHS = tuple(float(w) for w in range(1, 17))
+SEARCH_WINDOWS = 10
 
 # layout grid and kit limits, um
 GRID = 0.01
@@ -172,10 +173,15 @@ def read_output(folder, vectors, what):
     return path, scale, columns
 
 
-def read_sweep(folder, vectors):
+def read_sweep(folder, vectors, first, last, step):
+    """Scale and vectors of a sweep from FIRST to LAST; a sweep that stops
+    short, or starts elsewhere, is refused."""
     path, scale, columns = read_output(folder, vectors, "sweep")
     if len(scale) < 2:
         raise SizingError(f"{path}: {len(scale)} rows of sweep output")
+    for end, expected, found in (("starts", first, scale[0]), ("ends", last, scale[-1])):
+        if abs(found - expected) > step / 2:
+            raise SizingError(f"{path}: the sweep {end} at {found:g} V, not {expected:g} V")
     return scale, columns
 
 
@@ -200,8 +206,9 @@ def gate_sweeps(corner, vdd, probes, step):
     return deck(f"gate sweep {corner}", corner, sources, instances, analysis, vectors), vectors
 
 
-def curves(folder, probes, vectors):
-    gate, data = read_sweep(folder, vectors)
+def curves(folder, probes, vectors, vdd, step):
+    """Curves of a gate sweep from VDD down to 0 in STEP."""
+    gate, data = read_sweep(folder, vectors, vdd, 0.0, step)
     order = np.argsort(-gate)
     result = {}
     for name, (_device, source, *_rest) in probes.items():
@@ -248,7 +255,7 @@ def tables(out, vdd):
 
     result = {}
     for corner, (_text, folder) in zip(CORNERS, jobs):
-        swept = curves(folder, probes, vectors)
+        swept = curves(folder, probes, vectors, vdd, TABLE_STEP)
         result[corner] = {probes[name][0].l: curve for name, curve in swept.items()}
         with open(out / f"gmid_{corner}.csv", "w", newline="") as stream:
             writer = csv.writer(stream)
@@ -305,7 +312,9 @@ def linearity(currents):
     return np.all(steps > 0, axis=1), np.max(np.abs(dnl), axis=1), np.max(np.abs(inl), axis=1)
 
 
-def yield_fractions(sigma, weights, unary_msbs, reference_units, dies=DIES, seed=SEED):
+def die_currents(sigma, weights, unary_msbs, reference_units, dies=DIES, seed=SEED):
+    """Output current of every code on each die, in units of the nominal unit
+    current, with every unit and the reference units drawn at SIGMA."""
     if reference_units < 1:
         raise SizingError(f"the mirror needs at least one reference unit, not {reference_units}")
     matrix = code_matrix(weights, unary_msbs)
@@ -318,8 +327,21 @@ def yield_fractions(sigma, weights, unary_msbs, reference_units, dies=DIES, seed
     # summed by segment and without BLAS, which would take every core for no gain
     first = np.concatenate([[0], np.cumsum(weights)[:-1]]).astype(int)
     segments = np.add.reduceat(unit, first, axis=1)
-    currents = np.einsum("ds,cs->dc", segments, matrix[:, first])
-    full_scale = currents[:, -1] / units
+    return np.einsum("ds,cs->dc", segments, matrix[:, first])
+
+
+def carry_dnl(sigma, weights, unary_msbs, reference_units, code, dies, seed=SEED):
+    """Signed DNL from CODE - 1 to CODE on each die, in LSB."""
+    currents = die_currents(sigma, weights, unary_msbs, reference_units, dies, seed)
+    if not 1 <= code < currents.shape[1]:
+        raise SizingError(f"no step into code {code} of a {currents.shape[1]}-code transfer")
+    lsb = (currents[:, -1] - currents[:, 0]) / (currents.shape[1] - 1)
+    return (currents[:, code] - currents[:, code - 1]) / lsb - 1
+
+
+def yield_fractions(sigma, weights, unary_msbs, reference_units, dies=DIES, seed=SEED):
+    currents = die_currents(sigma, weights, unary_msbs, reference_units, dies, seed)
+    full_scale = currents[:, -1] / (currents.shape[1] - 1)
     monotonic, dnl, inl = linearity(currents)
     checks = {"monotonic": monotonic,
               "dnl": dnl <= LINEARITY_LIMIT,
@@ -353,9 +375,7 @@ def switch_sources(out, name, vdd, vout, loads, corner="ss"):
     text = text.replace(".control", "\n".join(lines) + "\n.control", 1)
     folder = out / "runs" / name
     kit.run_ngspice(text, folder)
-    drain, data = read_sweep(folder, vectors)
-    if abs(drain[-1] - vout) > SWITCH_STEP:
-        raise SizingError(f"{folder}: the OUT sweep ends at {drain[-1]:g} V, not {vout:g} V")
+    drain, data = read_sweep(folder, vectors, 0.0, vout, SWITCH_STEP)
     return drain, {index: data[vector] for index, vector in enumerate(vectors)}
 
 
@@ -395,7 +415,7 @@ def size_switch(out, vdd, vout, current):
     # the guess holds the answer and the search rarely moves it
     guess = snap(first * (coarse[first] - target + SWITCH_DROP_TARGET) / SWITCH_DROP_TARGET,
                  up=True)
-    for attempt in range(10):
+    for attempt in range(SEARCH_WINDOWS):
         widths = [round(guess + GRID * k, 2) for k in range(-10, 11)
                   if guess + GRID * k >= W_MIN - 1e-9]
         highest, _floor = highest_sources(
@@ -410,7 +430,7 @@ def size_switch(out, vdd, vout, current):
         if width > widths[0] or widths[0] <= W_MIN:
             return width, values[width], target
         guess = round(guess - 20 * GRID, 2)
-    raise SizingError("the switch width search did not settle in 10 windows")
+    raise SizingError(f"the switch width search did not settle in {SEARCH_WINDOWS} windows")
 
 
 def worst(values):
@@ -452,7 +472,7 @@ def room(vout, vdd_min, spec):
 # unit monte carlo
 
 def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
-                     samples=UNIT_SAMPLES, runs=UNIT_RUNS, seed=UNIT_SEED):
+                     samples=UNIT_SAMPLES, runs=UNIT_RUNS, seed=UNIT_SEED, corner="tt_mismatch"):
     """Output current of independent source and cascode pairs, tt with kit mismatch.
 
     The kit draws mismatch with agauss when the deck is read, so every
@@ -468,7 +488,7 @@ def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
             instances[f"c{index}"] = ("d", "gc", f"m{index}", "vdd", cascode)
         sources = {"vdd": vdd, "gs": vdd - vsg_source, "gc": vdd - vcas_drop, "d": vdrain}
         names = [probe(f"c{index}", "ids") for index in range(count)]
-        text = deck("unit monte carlo tt", "tt_mismatch", sources, instances, "op", names,
+        text = deck("unit monte carlo tt", corner, sources, instances, "op", names,
                     options=[f"seed={seed + run}"])
         jobs.append((text, out / "runs" / f"unit_mc{run}"))
         vectors.append(names)
@@ -478,8 +498,16 @@ def unit_monte_carlo(out, source, cascode, vdd, vsg_source, vcas_drop, vdrain,
     for (_text, folder), names in zip(jobs, vectors):
         _x, data = read_op(folder, names)
         values += [abs(data[name]) for name in names]
-    values = np.array(values)
-    if len(values) != samples or len(np.unique(values)) != samples or values.std() == 0:
+    return distinct(np.array(values), samples)
+
+
+def distinct(values, samples):
+    """VALUES, which must be SAMPLES different numbers; equal samples mean
+    that the run drew no mismatch."""
+    if len(values) != samples or samples < 2:
+        raise SizingError(f"{len(values)} unit Monte Carlo samples, expected {samples} "
+                          "and at least 2")
+    if len(np.unique(values)) != samples:
         raise SizingError("the unit Monte Carlo samples are not all distinct")
     return values
 
@@ -542,7 +570,8 @@ def size(spec, out):
     text, vectors = gate_sweeps("ss", vdd_min, body, TABLE_STEP)
     folder = out / "runs" / "cascode_ss"
     kit.run_ngspice(text, folder)
-    width = width_for_vdsat(curves(folder, body, vectors)["k"], TABLE_W, current, CASCODE_VDSAT)
+    width = width_for_vdsat(curves(folder, body, vectors, vdd_min, TABLE_STEP)["k"], TABLE_W,
+                            current, CASCODE_VDSAT)
     cascode = Device(max(W_MIN, snap(width, up=True)), CASCODE_L)
 
     # final operating points
@@ -612,7 +641,7 @@ def source_points(out, name, vdd, probes, current):
         jobs.append((text, out / "runs" / f"{name}_{corner}"))
     run_all(jobs)
     return {corner: {key: operating_point(curve, current)
-                     for key, curve in curves(folder, probes, vectors).items()}
+                     for key, curve in curves(folder, probes, vectors, vdd, FINE_STEP).items()}
             for corner, (_text, folder) in zip(CORNERS, jobs)}
 
 

@@ -26,7 +26,7 @@ mismatch sample and the extracted netlist.
        dnl_31_32
      - every corner at 3.0 V and 3.3 V
    * - step (``benches/step.sp``)
-          - codes 0, 63, 7, 8, 31 and 32, each held 3 µs, for their DC values,
+     - codes 0, 63, 7, 8, 31 and 32, each held 3 µs, for their DC values,
        then a second transient: 0, 63 (held 300 ns), 0, 7, 8, 31 and 32
        (each held 150 ns) with 0.5 ns edges and a largest step of 1 ns
      - settle_ns, hold_error_lsb, glitch_31_32_pvs, glitch_7_8_pvs,
@@ -39,39 +39,53 @@ mismatch sample and the extracted netlist.
    * - superposition (``benches/superposition.sp``)
      - the mc codes, then codes 0 to 63, in one sample
      - superposition_error_lsb
-     - once with ``signoff sim``; no row reads it
+     - 2 samples at ss_wcs and 3.0 V
 
 Rows
 ----
 
 The locked rows dnl, inl, full_scale, supply_current, fine_steps and
 settling hold at every corner at 3.0 V and 3.3 V, and mc_yield over the 40
-samples at ss_wcs and 3.0 V. The project adds three rows to the sign-off
+samples at ss_wcs and 3.0 V. The project adds five rows to the sign-off
 configuration.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 60
+   :widths: 20 24 56
 
    * - Row
      - Limit
      - Purpose
    * - hold_error
-     - hold_error_lsb at most 0.25 LSB
+     - hold_error_lsb at most 0.25 LSB, every corner
      - shows the slow tail of the bias lines (review rows R15 and R18) long
        before it reaches the ±0.5 LSB settling band
+   * - settle_estimate
+     - settle_estimate_ratio from 0.8 to 1.2, tt at 3.0 V and 3.3 V
+     - holds the bench's rising settle time to the single-pole estimate from
+       the extracted capacitance, so that a bench that drifts by a factor of
+       2 fails (review rows R6 and R26)
    * - mc_spread
-     - sigma of dnl_31_32 between 0.01453 and 0.0581 LSB
-     - half and twice √15 · σ(Iu)/Iu with σ(Iu)/Iu = 0.75 % from the sizing
-       report, so that a run without mismatch, or with mismatch off by a
-       factor of 2, fails (review row R8)
+     - sigma of dnl_31_32 from 0.02034 to 0.04067 LSB over the 40 samples
+     - 0.7 and 1.4 times √15 · σ(Iu)/Iu with σ(Iu)/Iu = 0.75 % from the
+       sizing report, about three standard errors of a 40-sample sigma, so
+       that a run without mismatch, or with mismatch halved or doubled,
+       fails (review rows R8 and R22)
    * - mc_full_scale
      - ifs_ua of every sample from 299.25 µA to 330.75 µA
      - holds full scale over mismatch of the two reference units, which the
        mc figures hide by dividing by each sample's own LSB (review row R13)
+   * - superposition_error
+     - superposition_error_lsb at most 0.01 LSB in each of 2 samples at
+       ss_wcs and 3.0 V
+     - holds the mc bench's superposed transfer to the full count of the
+       same sample (review rows R19 and R26)
 
-The bounds of mc_spread are checked against the sizing report by
-``tests/test_signoff_rows.py``.
+``tests/test_signoff_rows.py`` checks the bounds of mc_spread against the
+sizing report, reads the bounds of mc_full_scale from the locked full_scale
+row, and draws 40 arrays of the segmented transfer with the unit mismatch
+scaled by 0.5, 0.7, 1, 1.3 and 2. Only the halved and the doubled draws fall
+outside the mc_spread bounds.
 
 Reference sink
 --------------
@@ -87,49 +101,40 @@ OUT lies outside the rails (see Output measures).
 Solving the DC transfer
 -----------------------
 
-A DC sweep of the code does not suit this macro. At every code ngspice's
-Newton iteration fails from the previous point, because the decoder inputs
-jump by VDD, and falls back to gmin stepping from scratch. On the netlist with
-wire resistance a 64-code sweep at tt took 312 s with the KLU solver and
-stopped at code 56, and 64 separate operating points with gmin stepping took
-170 s on the capacitance-only netlist.
-
-The dc and mc benches therefore step the code in a transient and read the
-last point of each 1 µs hold, and the step bench takes the DC value of each
-final code the same way, from 3 µs holds in a first transient of its own. Only those settled points are read, each solved
-to reltol, so the truncation error check is turned off (``trtol=1e4``) and
-the step is limited to 200 ns. A breakpoint 5 ns before every code edge
-(source ``vpace``) shortens the steps ahead of it. Without it, a 100 ns step
-followed by a 0.05 ns step at the edge ended runs with "timestep too small"
-at VCAS, at random codes and corners.
+The code is stepped in a transient rather than swept in DC. At every code
+of a DC sweep ngspice's Newton iteration fails from the previous point,
+because the decoder inputs jump by VDD, and falls back to gmin stepping from
+scratch, which costs minutes a run and fails at some codes and corners
+(review row R19). The dc and mc benches read the last point of each 1 µs
+hold, and the step bench takes the DC value of each final code the same way,
+from 3 µs holds in a first transient of its own. Only those settled points
+are read, each solved to reltol, so the truncation error check is turned off
+(``trtol=1e4``) and the step is limited to 200 ns. A breakpoint 5 ns before
+every code edge (source ``vpace``) shortens the steps ahead of it, because a
+100 ns step followed by a 0.05 ns step at the edge ends runs with "timestep
+too small" at VCAS.
 
 Against 64 operating points at tt and 3.3 V, one a code, the transient values
 lie within 0.0011 LSB at every code, and its DNL and INL (0.00029 and
-0.0018 LSB) are within 0.0001 and 0.0009 LSB of theirs. The largest
-difference is at code 63, because what is left of each step's slow tail adds
-up along the count. An operating point at code 63 at the end of every run was
-tried as a check of the holds, and dropped, because on the netlist with the
-half-width unit at ss and 3.3 V every stepping method failed there and voided
-the run.
+0.0018 LSB) are within 0.0001 and 0.0009 LSB of theirs (runs of commit
+bc56641). The largest difference is at code 63, because what is left of each
+step's slow tail adds up along the count.
 
 The only operating point that a bench solves is the start of each transient,
 at code 0. It skips the plain Newton iteration (``option noopiter``), which
 never converges from zero on this netlist, and starts with gmin stepping from
-nodesets on IREF and VG. The architecture asks for an operating point of
-every final code of the step bench. That was built and dropped: at ss and
-3.0 V the operating points of codes 31 and 32 failed in gmin stepping and in
-source stepping, and ngspice's last resort, a transient of its own, either
-failed too or gave 147 µA for code 31 where the DC value is 155 µA. Source
-stepping alone solved those codes but failed at code 0 at ss_wcs and 3.3 V.
-The transient holds give the DC value at every corner, within 0.0011 LSB of
-the operating points where both exist (see above).
+nodesets on IREF and VG. The architecture takes the final value of the step
+bench from an operating point of each code. At ss and 3.0 V the operating
+points of codes 31 and 32 fail in gmin and in source stepping, and ngspice's
+own transient fallback gives 147 µA for code 31 where the DC value is
+155 µA, so the step bench reads its DC values from the holds of its first
+transient instead.
 
 Every run uses reltol = 1e-5 (the ``[spice]`` options of the configuration),
 gear integration and one thread (``set num_threads=1`` in the configuration's
 spice init). ``signoff sim signoff/phase_weight.toml dc --corner tt --at
 vdd=3.3`` took 52.1 s of wall time and 52.2 s of user time, so a run keeps to
-one core. Alone on the machine, a dc run took 32 s and a step run 44 s at
-tt.
+one core.
 
 Extraction
 ----------

@@ -28,7 +28,7 @@ Files
      - time, v(vdd), v(iref), v(out), v(d5) to v(d0), v(xdut.g3). Codes 0
        (short), 63, 0, 7, 8, 31 and 32, code 63 held twice as long as each
        of the last five.
-      * - ``step_dc.txt``
+   * - ``step_dc.txt``
      - as ``dc_tran.txt``, through codes 0, 63, 7, 8, 31 and 32, each held
        for the same time; the last row of each hold is the DC value of that
        code
@@ -87,12 +87,16 @@ Figures
      - from the 31 to 32 edge to the VDD/2 fall of v(xdut.g3)
    * - step
      - rl_ohm
-          - v(out) / i(vrtn) of the DC value at code 63
-      * - step
+     - v(out) / i(vrtn) of the DC value at code 63
+   * - step
      - c_wiring_pf, settle_estimate_ns
      - extracted capacitance from OUT and the ten segment nodes, taken
        together, to every other net, and ln(126) · rl_ohm · (1 pF +
        c_wiring_pf) + decoder_delay_ns
+   * - step
+     - settle_estimate_ratio
+     - settle_estimate_ns / settle_rise_ns; a rising settle time of zero or
+       less refuses the run
    * - superposition
      - superposition_error_lsb
      - largest difference between the superposed transfer and the full
@@ -125,18 +129,18 @@ Refused runs
 
 A run is refused with an error, and prints no figure, when:
 
-- a file is missing, a line does not parse, the columns differ from those
-    above;
+- a file is missing, a line does not parse, or the columns differ from
+  those above;
+- time does not increase from row to row, or VDD is at or below 0 V;
 - the holds do not carry the expected codes in order, or a hold is too short
   (see above), or a measured hold ends less than 100 ns after its edge;
 - any row of any file carries a number that is not finite, or v(iref) or
   v(out) outside −0.1 V to VDD + 0.1 V, or a value read as DC (the last row
-    of a hold) carries i(vrtn) below −0.1 µA or above
-  1 mA, or a supply current not above 0 or above 2 mA. Currents inside an
-  edge are not bounded, because charge moves through OUT there. The error
-  names the code and the value. A false operating point of the self-biased
-  mirror puts VCAS, the IREF pin, near −3e15 V and is caught here;
-
+  of a hold) carries i(vrtn) below −0.1 µA or above 1 mA, or a supply
+  current not above 0 or above 2 mA. Currents inside an edge are not
+  bounded, because charge moves through OUT there. The error names the code
+  and the value. A false operating point of the self-biased mirror puts
+  VCAS, the IREF pin, near −3e15 V and is caught here;
 - I(63) is not above I(0), V(63) is not above V(0), a changing input does not
   cross VDD/2, or v(xdut.g3) does not fall at the 31 to 32 carry.
 

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from dartile import build, kit, measure, netlist
@@ -21,7 +22,6 @@ HOLD = 4.0
 
 # (resolution, unary MSBs): both ends of the loader's ranges and the two shipped ones
 SHAPES = ((2, 0), (2, 1), (3, 1), (6, 3), (9, 3))
-RAIL_TOLERANCE = 0.10
 
 
 def sizing_for(resolution, unary_msbs):
@@ -367,50 +367,42 @@ def dc_deck(text, segmentation, vdd):
         ".endc", ".end", ""])
 
 
-def dc_misses(codes, levels, segmentation, vdd):
-    """(code, line) of every gate line more than RAIL_TOLERANCE of VDD off its rail."""
-    misses = []
-    for index, code in enumerate(codes):
-        for segment, on in enumerate(segmentation.on(int(round(code)))):
-            for line, rail in ((f"v(g{segment})", 0.0 if on else vdd),
-                               (f"v(gb{segment})", vdd if on else 0.0)):
-                if abs(levels[line][index] - rail) > RAIL_TOLERANCE * vdd:
-                    misses.append((int(round(code)), line))
-    return misses
-
-
 def ideal_levels(segmentation, vdd):
+    """Codes and gate line levels, one row a code, in measure.decoder_lines() order."""
     codes = list(range(2 ** segmentation.resolution))
-    levels = {}
-    for segment in range(segmentation.segments):
-        on = [segmentation.on(code)[segment] for code in codes]
-        levels[f"v(g{segment})"] = [0.0 if flag else vdd for flag in on]
-        levels[f"v(gb{segment})"] = [vdd if flag else 0.0 for flag in on]
-    return codes, levels
+    return codes, np.array([measure.intended(code, vdd, segmentation) for code in codes])
 
 
 def test_dc_check_sees_a_swapped_pair_and_a_level_just_off():
     segmentation = Segmentation.from_sizing(GAIN)
+    lines = measure.decoder_lines(segmentation)
     codes, levels = ideal_levels(segmentation, 3.3)
-    assert dc_misses(codes, levels, segmentation, 3.3) == []
-    levels["v(g1)"], levels["v(gb1)"] = levels["v(gb1)"], levels["v(g1)"]
-    assert {line for _, line in dc_misses(codes, levels, segmentation, 3.3)} == {
-        "v(g1)", "v(gb1)"}
+    assert measure.pattern_ok(levels, codes, 3.3, segmentation) == 1
+    g1, gb1 = lines.index("v(g1)"), lines.index("v(gb1)")
+    levels[:, [g1, gb1]] = levels[:, [gb1, g1]]
+    assert measure.pattern_ok(levels, codes, 3.3, segmentation) == 0
+    for fraction, ok in ((0.91, 1), (0.89, 0)):
+        codes, levels = ideal_levels(segmentation, 3.3)
+        levels[0, lines.index("v(g0)")] = 3.3 * fraction
+        assert measure.pattern_ok(levels, codes, 3.3, segmentation) == ok
+
+
+def test_dc_check_of_a_wrong_line_count_fails():
+    segmentation = Segmentation.from_sizing(GAIN)
     codes, levels = ideal_levels(segmentation, 3.3)
-    levels["v(g0)"][0] = 3.3 * 0.91
-    assert dc_misses(codes, levels, segmentation, 3.3) == []
-    levels["v(g0)"][0] = 3.3 * 0.89
-    assert dc_misses(codes, levels, segmentation, 3.3) == [(0, "v(g0)")]
+    with pytest.raises(measure.MeasureError, match="levels of shape"):
+        measure.pattern_ok(levels[:, :-2], codes, 3.3, segmentation)
 
 
 @pytest.mark.parametrize("vdd", [3.0, 3.3])
 def test_gain_weight_dc_at_tt(tmp_path, vdd):
     segmentation = Segmentation.from_sizing(GAIN)
     kit.run_ngspice(dc_deck(decoder.spice(GAIN), segmentation, vdd), tmp_path)
-    names = [f"v({kind}{s})" for s in range(segmentation.segments) for kind in ("g", "gb")]
+    names = measure.decoder_lines(segmentation)
     codes, levels = kit.read_wrdata(tmp_path / "decoder_dc.txt", names)
     assert [round(code, 6) for code in codes] == list(range(8))
-    assert dc_misses(codes, levels, segmentation, vdd) == []
+    rows = np.array([levels[name] for name in names]).T
+    assert measure.pattern_ok(rows, range(8), vdd, segmentation) == 1
 
 
 # bench deck

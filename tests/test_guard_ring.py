@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 INNER = db.DBox(0, 0, 20, 20)
 OUTER = INNER.enlarged(1, 1)
-HALF = kit.RULES["cont"] / 2
 
 
 def _drawn(kind=guard_ring.ntap_ring, inner=INNER, **options):
@@ -30,21 +29,6 @@ def _cut(layout, cell, layer, box):
     cell.shapes(index).insert(region)
 
 
-def _contacts(bottom=None, top=None, left=None, right=None):
-    """Contact boxes on the middle line of OUTER, from centres along each side."""
-    default = [-0.5 + step for step in range(0, 21, 2)] + [20.5]
-    middle = {"bottom": -0.5, "top": 20.5, "left": -0.5, "right": 20.5}
-    boxes = []
-    for side, centres in (("bottom", bottom), ("top", top), ("left", left), ("right", right)):
-        for position in default if centres is None else centres:
-            if side in ("bottom", "top"):
-                x, y = position, middle[side]
-            else:
-                x, y = middle[side], position
-            boxes.append(db.DBox(x - HALF, y - HALF, x + HALF, y + HALF))
-    return boxes
-
-
 # closed loop
 
 @pytest.mark.parametrize("kind", [guard_ring.ntap_ring, guard_ring.ptap_ring])
@@ -52,8 +36,7 @@ def test_drawn_ring_passes(kind):
     layout, cell, ring = _drawn(kind)
     assert ring.outer == OUTER
     assert ring.width == 1.0
-    stretches = guard_ring.check_ring(layout, cell, ring)
-    assert max(stretches.values()) < guard_ring.CONTACT_PITCH
+    guard_ring.check_ring(layout, cell, ring)
 
 
 def test_gap_in_one_side_fails():
@@ -121,65 +104,6 @@ def test_loop_round_a_smaller_box_fails():
     region = guard_ring.ring_region(layout, cell, "Activ", ring)
     with pytest.raises(RingError, match="does not enclose"):
         guard_ring.closed_loop(region, INNER)
-
-
-# contact reach
-
-def test_contacts_at_the_reach_pass():
-    bottom = [-0.5, 5.66, 11.82, 17.98, 20.5]
-    stretches = guard_ring.check_contacts(_contacts(bottom=bottom), INNER, OUTER)
-    assert stretches["bottom"] == pytest.approx(6.0)
-    assert stretches["top"] == pytest.approx(2 - 0.16)
-
-
-def test_contacts_just_past_the_reach_fail():
-    bottom = [-0.5, 5.67, 11.82, 17.98, 20.5]
-    with pytest.raises(RingError, match="6.01 um .* bottom side"):
-        guard_ring.check_contacts(_contacts(bottom=bottom), INNER, OUTER)
-
-
-@pytest.mark.parametrize("wide, narrow", [("bottom", "top"), ("top", "bottom")])
-def test_worst_side_is_named_in_either_order(wide, narrow):
-    sides = {wide: [-0.5, 5.67, 11.83, 17.99, 20.5], narrow: [-0.5, 3.5, 7.5, 11.5, 15.5, 20.5]}
-    with pytest.raises(RingError, match=f"6.01 um .* {wide} side"):
-        guard_ring.check_contacts(_contacts(**sides), INNER, OUTER)
-    stretches = guard_ring.contact_stretches(_contacts(**sides), INNER, OUTER)
-    assert stretches[wide] > stretches[narrow]
-
-
-@pytest.mark.parametrize("centres, run", [
-    ([5.09, 11.0, 17.0, 20.5], 6.01),
-    ([-0.5, 3.0, 9.0, 14.91], 6.01),
-    ([5.08, 11.0, 17.0, 20.5], 6.0),
-])
-def test_ends_of_a_side_are_reached(centres, run):
-    # no contact in the left corners from the bottom and top sides
-    away = [3.0, 9.0, 15.0, 20.5]
-    contacts = _contacts(left=centres, bottom=away, top=away)
-    stretches = guard_ring.contact_stretches(contacts, INNER, OUTER)
-    assert stretches["left"] == pytest.approx(run)
-    if run > guard_ring.LATCHUP_REACH:
-        with pytest.raises(RingError, match="left side"):
-            guard_ring.check_contacts(contacts, INNER, OUTER)
-    else:
-        guard_ring.check_contacts(contacts, INNER, OUTER)
-
-
-def test_side_without_contacts_fails():
-    with pytest.raises(RingError, match="right side has no contact"):
-        guard_ring.contact_stretches(
-            _contacts(right=[], bottom=[3.0, 9.0, 15.0], top=[3.0, 9.0, 15.0]), INNER, OUTER)
-
-
-def test_no_contacts_fail():
-    with pytest.raises(RingError, match="no contact"):
-        guard_ring.check_contacts([], INNER, OUTER)
-
-
-def test_sparse_contacts_in_a_drawn_ring_fail():
-    layout, cell, ring = _drawn(pitch=30.0)
-    with pytest.raises(RingError, match="LU.c, LU.d"):
-        guard_ring.check_ring(layout, cell, ring)
 
 
 # drawing inputs
@@ -253,12 +177,11 @@ def test_tile_pins_are_labelled_on_metal():
 
 
 @pytest.mark.built
-def test_tile_rings_are_closed_and_contacted():
+def test_tile_rings_are_closed():
     layout, cell, rings = _built()
     assert [ring.net for ring in rings] == ["VDD", "VSS"]
     for ring in rings:
-        stretches = guard_ring.check_ring(layout, cell, ring)
-        assert max(stretches.values()) <= guard_ring.CONTACT_PITCH
+        guard_ring.check_ring(layout, cell, ring)
 
 
 @pytest.mark.built

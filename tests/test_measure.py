@@ -247,6 +247,72 @@ def test_garbled_run_line_fails(tmp_path, capsys):
     assert "decoder_tran.txt:21: cannot read" in _fails(capsys, tmp_path)
 
 
+def _edit_rows(path, change):
+    """Rewrite every data row of PATH through CHANGE (list of floats, row number)."""
+    lines = path.read_text().splitlines()
+    rows = []
+    for number, line in enumerate(lines[1:]):
+        values = [float(word) for word in line.split()]
+        rows.append(" ".join(f"{value:.12e}" for value in change(values, number)))
+    path.write_text("\n".join(lines[:1] + rows) + "\n")
+
+
+@pytest.mark.parametrize("shift", [0.0, -1e-12])
+def test_time_that_does_not_increase_fails(tmp_path, capsys, shift):
+    path = write_run(tmp_path) / "decoder_tran.txt"
+    times = [float(line.split()[0]) for line in path.read_text().splitlines()[1:]]
+    _edit_rows(path, lambda row, number: [times[number - 1] + shift] + row[1:]
+               if number == 10 else row)
+    assert "time does not increase" in _fails(capsys, tmp_path)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -3.3])
+def test_vdd_at_or_below_zero_fails(tmp_path, capsys, vdd):
+    path = write_run(tmp_path) / "decoder_tran.txt"
+    _edit_rows(path, lambda row, number: row[:1] + [vdd] + row[2:])
+    assert f"VDD of {vdd}" in _fails(capsys, tmp_path)
+
+
+def test_no_pair_that_crosses_fails(tmp_path):
+    # every G held low and every GB high through the whole transient
+    folder = write_run(tmp_path)
+    time, tran = measure.read_wrdata(folder / "decoder_tran.txt",
+                                     ("v(vdd)",) + DECODER_INPUTS + DECODER_LINES)
+    found = measure.transient_holds(time, tran, VDD)
+    for name in DECODER_LINES:
+        tran[name] = np.full(len(time), 0.0 if name.startswith("v(g") and "gb" not in name
+                             else VDD)
+    with pytest.raises(MeasureError, match="no complementary pair crosses"):
+        measure.highest_crossing(time, tran, found)
+
+
+def _holds_of(tmp_path):
+    folder = write_run(tmp_path)
+    time, tran = measure.read_wrdata(folder / "decoder_tran.txt",
+                                     ("v(vdd)",) + DECODER_INPUTS + DECODER_LINES)
+    return time, tran, measure.transient_holds(time, tran, VDD)
+
+
+def test_every_carry_once_gives_a_skew(tmp_path):
+    time, tran, found = _holds_of(tmp_path)
+    assert measure.worst_skew(time, tran, found, VDD) == pytest.approx(0.15e-9)
+
+
+@pytest.mark.parametrize("change", ["drop_last", "drop_first_carry", "repeat"])
+def test_wrong_carry_count_fails(tmp_path, change):
+    time, tran, found = _holds_of(tmp_path)
+    if change == "drop_last":
+        found = found[:-1]
+    elif change == "drop_first_carry":
+        found = found[:3] + found[5:]
+    else:
+        # 31 to 32 once more after the last hold
+        code, first, last = found[-2]
+        found = found + [(code, first, last)]
+    with pytest.raises(MeasureError, match="carries .* found, expected each of"):
+        measure.worst_skew(time, tran, found, VDD)
+
+
 def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["decoder"]) == 2

@@ -3,12 +3,16 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from dartile import sizing
 
 ROOT = Path(__file__).parent.parent
 CONFIG = ROOT / "signoff" / "phase_weight.toml"
 LIMITS = ROOT / "signoff" / "phase_weight.limits.toml"
 SIZING = ROOT / "build" / "sizing" / "sizing.json"
+PHASE_WEIGHTS = (8, 8, 8, 8, 8, 8, 8, 4, 2, 1)
 
 
 def rows():
@@ -16,13 +20,39 @@ def rows():
             for row in tomllib.loads(path.read_text())["spec"]}
 
 
+def inside(row, value):
+    return row["min"] <= value <= row["max"]
+
+
+def built_sigma():
+    return json.loads(SIZING.read_text())["sigma_iu"]
+
+
 @pytest.mark.built
 def test_mc_spread_bounds_follow_the_sizing():
-    expected = math.sqrt(15) * json.loads(SIZING.read_text())["sigma_iu"]
+    expected = math.sqrt(15) * built_sigma()
     row = rows()["mc_spread"]
     assert row["statistic"] == "sigma"
-    assert row["min"] == pytest.approx(expected / 2, abs=1e-5)
-    assert row["max"] == pytest.approx(expected * 2, abs=1e-5)
+    assert row["min"] == pytest.approx(0.7 * expected, abs=1e-5)
+    assert row["max"] == pytest.approx(1.4 * expected, abs=1e-5)
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("scale, passes", [(0.69, False), (0.71, True), (1.39, True),
+                                           (1.41, False)])
+def test_mc_spread_just_inside_and_past_each_bound(scale, passes):
+    assert inside(rows()["mc_spread"], scale * math.sqrt(15) * built_sigma()) == passes
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("scale, passes", [(0.5, False), (0.7, True), (1.0, True),
+                                           (1.3, True), (2.0, False)])
+def test_mc_spread_of_a_drawn_array(scale, passes):
+    # 40 arrays of the segmented transfer with the sizing's unit mismatch
+    # scaled, one fixed seed, read as the row reads the mc bench
+    row = rows()["mc_spread"]
+    dnl = sizing.carry_dnl(scale * built_sigma(), PHASE_WEIGHTS, 3, 2, 32, row["samples"])
+    assert inside(row, float(np.std(dnl, ddof=1))) == passes
 
 
 def test_mc_rows_share_the_runs_of_the_yield_row():
@@ -34,5 +64,6 @@ def test_mc_rows_share_the_runs_of_the_yield_row():
 
 def test_full_scale_bounds_of_the_samples_equal_the_row():
     found = rows()
-    assert (found["mc_full_scale"]["min"], found["mc_full_scale"]["max"]) == (299.25, 330.75)
+    assert (found["mc_full_scale"]["min"], found["mc_full_scale"]["max"]) == (
+        found["full_scale"]["min"], found["full_scale"]["max"])
     assert "statistic" not in found["mc_full_scale"]

@@ -85,16 +85,47 @@ def test_crossing():
         sizing.crossing(values, -1.0)
 
 
+IDS = "@n.xa.nsg13_hv_pmos[ids]"
+
+
+def write_sweep(folder, points):
+    rows = "".join(f" {value:.6f} {1e-6 * (index + 1):g}\n" for index, value in enumerate(points))
+    (folder / "out.txt").write_text(f" v-sweep {IDS}\n" + rows)
+
+
 def test_sweep_output_missing_fails(tmp_path):
     with pytest.raises(SizingError, match="no sweep output"):
-        sizing.read_sweep(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"])
+        sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
 
 
 def test_sweep_output_wrong_columns_fails(tmp_path):
     (tmp_path / "out.txt").write_text(
         " v-sweep @n.xb.nsg13_hv_pmos[ids]\n 0 1e-6\n 1 2e-6\n")
     with pytest.raises(SizingError, match="unexpected columns"):
-        sizing.read_sweep(tmp_path, ["@n.xa.nsg13_hv_pmos[ids]"])
+        sizing.read_sweep(tmp_path, [IDS], 0.0, 1.0, 1.0)
+
+
+def test_sweep_of_one_row_fails(tmp_path):
+    write_sweep(tmp_path, [3.3])
+    with pytest.raises(SizingError, match="1 rows of sweep output"):
+        sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
+
+
+@pytest.mark.parametrize("last, ends", [(0.0049, True), (0.0051, False)])
+def test_sweep_that_ends_early_fails(tmp_path, last, ends):
+    write_sweep(tmp_path, [3.3, 1.0, last])
+    if ends:
+        scale, columns = sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
+        assert list(scale) == [3.3, 1.0, last] and len(columns[IDS]) == 3
+    else:
+        with pytest.raises(SizingError, match="the sweep ends at 0.0051 V, not 0 V"):
+            sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
+
+
+def test_sweep_that_starts_elsewhere_fails(tmp_path):
+    write_sweep(tmp_path, [0.0, 0.5, 1.82])
+    with pytest.raises(SizingError, match="the sweep starts at 0 V, not 3.3 V"):
+        sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
 
 
 # transfer and yield
@@ -201,6 +232,43 @@ def test_smallest_width_either_order():
     assert sizing.smallest_width({5.46: 1.92, 5.45: 1.9200001}, 1.92) == 5.46
 
 
+def fake_switch(monkeypatch, coarse_answer, fine_answer, target=1.91):
+    """Switch drops that meet TARGET from COARSE_ANSWER um in the coarse
+    sweep and from FINE_ANSWER um in the fine windows, and the windows asked for."""
+    windows = []
+
+    def highest_sources(_out, name, _vdd, _vout, loads):
+        answer = fine_answer if name.startswith("switch_fine") else coarse_answer
+        if name.startswith("switch_fine"):
+            windows.append(name)
+        return ([target - 0.001 if device.w >= answer - 1e-9 else target + 0.01
+                 for device, _current in loads], [0.0] * len(loads))
+
+    monkeypatch.setattr(sizing, "switch_target", lambda *args: target)
+    monkeypatch.setattr(sizing, "highest_sources", highest_sources)
+    return windows
+
+
+def test_switch_search_on_the_first_window(monkeypatch):
+    windows = fake_switch(monkeypatch, 8.0, 7.87)
+    assert sizing.size_switch(None, 3.0, 1.82, 40e-6)[0] == 7.87
+    assert windows == ["switch_fine0"]
+
+
+@pytest.mark.parametrize("fine, found", [(9.80, True), (9.90, False)])
+def test_switch_search_within_and_past_its_windows(monkeypatch, fine, found):
+    # the first window runs from 7.82 to 8.02 um and each next one 0.2 um up,
+    # so 9.80 um lies in the last window allowed and 9.90 um past it
+    windows = fake_switch(monkeypatch, 8.0, fine)
+    if found:
+        assert sizing.size_switch(None, 3.0, 1.82, 40e-6)[0] == fine
+        assert len(windows) == sizing.SEARCH_WINDOWS
+    else:
+        with pytest.raises(SizingError, match="did not settle in 10 windows"):
+            sizing.size_switch(None, 3.0, 1.82, 40e-6)
+        assert len(windows) == sizing.SEARCH_WINDOWS
+
+
 def test_smallest_width_none_fails():
     with pytest.raises(SizingError, match="no switch width"):
         sizing.smallest_width({1.0: 2.3, 2.0: float("inf")}, 1.92)
@@ -233,6 +301,26 @@ def test_reference_mismatch_alone_misses_full_scale():
         assert fractions[name] >= 0.999
     assert 0.95 < fractions["full_scale"] < 0.99
     assert fractions["all"] < sizing.YIELD_TARGET
+
+
+def test_carry_dnl_without_mismatch_is_zero():
+    assert np.allclose(sizing.carry_dnl(0.0, PHASE_WEIGHTS, 3, 2, 32, dies=5), 0.0)
+
+
+def test_carry_dnl_spread_against_the_unit_count():
+    # the 31 to 32 carry swaps 8 units for 7, so its sigma is sqrt(15) sigma(Iu)
+    # less a little for the LSB taken from the same units
+    dnl = sizing.carry_dnl(0.01, PHASE_WEIGHTS, 3, 2, 32, dies=20000)
+    assert dnl.std() == pytest.approx(math.sqrt(15) * 0.01, rel=0.03)
+    assert abs(dnl.mean()) < 0.002
+    small = sizing.carry_dnl(0.01, PHASE_WEIGHTS, 3, 2, 4, dies=20000)
+    assert small.std() == pytest.approx(math.sqrt(7) * 0.01, rel=0.03)
+
+
+@pytest.mark.parametrize("code", [0, 64])
+def test_carry_dnl_outside_the_codes_fails(code):
+    with pytest.raises(SizingError, match=f"no step into code {code}"):
+        sizing.carry_dnl(0.01, PHASE_WEIGHTS, 3, 2, code, dies=5)
 
 
 def test_yield_needs_reference_units():
@@ -351,6 +439,32 @@ def test_output_line_by_hand(sized):
     # 315 uA + 5 % into 5 kOhm at 286 over 260 Ohm/sq
     _spec, result, _out = sized
     assert result["vout_worst_v"] == pytest.approx(330.75e-6 * 5e3 * 286 / 260, rel=0.002)
+
+
+def test_distinct_samples_pass():
+    values = np.array([5.01e-6, 4.98e-6, 5.00e-6])
+    assert sizing.distinct(values, 3) is values
+
+
+@pytest.mark.parametrize("values, samples, message", [
+    ([5.0e-6, 5.0e-6, 5.0e-6], 3, "not all distinct"),
+    ([5.01e-6, 4.98e-6, 5.01e-6], 3, "not all distinct"),
+    ([5.01e-6, 4.98e-6], 3, "2 unit Monte Carlo samples, expected 3"),
+    ([5.01e-6], 1, "at least 2")])
+def test_equal_or_missing_samples_fail(values, samples, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.distinct(np.array(values), samples)
+
+
+@pytest.mark.slow
+def test_unit_monte_carlo_without_mismatch_fails(sized, tmp_path):
+    # the same deck at the tt corner draws no mismatch, so every unit is equal
+    _spec, result, _out = sized
+    source = Device(result["source"]["w_um"], result["source"]["l_um"])
+    cascode = Device(result["cascode"]["w_um"], result["cascode"]["l_um"])
+    with pytest.raises(SizingError, match="not all distinct"):
+        sizing.unit_monte_carlo(tmp_path, source, cascode, 3.3, result["vsg_source_v"]["tt"],
+                                result["vcas_drop_v"], 1.9, samples=8, runs=2, corner="tt")
 
 
 def test_op_output_with_two_rows_fails(tmp_path):

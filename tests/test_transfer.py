@@ -456,7 +456,7 @@ def test_step_figures_and_their_order():
     figures = measure.step(CASES / "step_pole")
     assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
                              "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
-                                 "c_wiring_pf", "settle_estimate_ns"]
+                             "c_wiring_pf", "settle_estimate_ns", "settle_estimate_ratio"]
     assert figures["decoder_delay_ns"] == pytest.approx(1.2)
     assert figures["rl_ohm"] == pytest.approx(LOAD)
 
@@ -599,6 +599,40 @@ def test_dc_run_with_a_short_hold_fails(tmp_path):
         measure.dc(folder)
 
 
+@pytest.mark.parametrize("short, passes", [(0.09, True), (0.11, False)])
+def test_dc_hold_either_side_of_the_spread_limit(tmp_path, short, passes):
+    # every hold but the first lasts DC_HOLD - DC_EDGE, the median
+    folder = write_dc(tmp_path, [ideal(code) for code in DC_CODES])
+    end = 41 * DC_HOLD
+    _set_column(folder / "dc_tran.txt", "time", end - short * (DC_HOLD - DC_EDGE),
+                lambda row: row[0] == pytest.approx(end))
+    if passes:
+        assert measure.dc(folder)["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match=r"hold 40 \(code 40\) lasts"):
+            measure.dc(folder)
+
+
+@pytest.mark.parametrize("time", [40e-6, 39e-6])
+def test_dc_time_that_does_not_increase_fails(tmp_path, time):
+    # the row at 40.01 us, where code 20 starts, moved to or before the one at 40 us
+    folder = write_dc(tmp_path, [ideal(code) for code in DC_CODES])
+    _set_column(folder / "dc_tran.txt", "time", time,
+                lambda row: row[0] == pytest.approx(40e-6 + DC_EDGE))
+    with pytest.raises(MeasureError, match="time does not increase"):
+        measure.dc(folder)
+
+
+@pytest.mark.parametrize("case, name", [("dc_known", "dc_tran.txt"),
+                                        ("step_pole", "step_tran.txt")])
+@pytest.mark.parametrize("vdd", [0.0, -0.1])
+def test_vdd_at_or_below_zero_fails(tmp_path, case, name, vdd):
+    folder = copy_case(tmp_path, case)
+    _set_column(folder / name, "v(vdd)", vdd, lambda row: row[0] > 0)
+    with pytest.raises(MeasureError, match=f"VDD of {vdd:g} V"):
+        getattr(measure, case.split("_")[0])(folder)
+
+
 def test_mc_run_in_a_wrong_order_fails(tmp_path):
     codes = list(MC_CODES)
     codes[3], codes[4] = codes[4], codes[3]
@@ -649,7 +683,7 @@ def test_command_prints_every_bench(capsys):
                         "dnl_7_8", "dnl_31_32"]),
             ("step", (), ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
                           "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
-                                 "c_wiring_pf", "settle_estimate_ns"]),
+                          "c_wiring_pf", "settle_estimate_ns", "settle_estimate_ratio"]),
             ("mc", ("--dnl-limit", "0.5"), ["good", "dnl_lsb", "inl_lsb", "dnl_7_8",
                                              "dnl_31_32", "ifs_ua"])):
         folder = {"dc": "dc_known", "step": "step_pole", "mc": "mc_linear"}[bench]
@@ -694,6 +728,8 @@ def test_settle_estimate_of_the_step_run(tmp_path):
     assert figures["c_wiring_pf"] == pytest.approx(0.1, rel=1e-9)
     assert figures["settle_estimate_ns"] == pytest.approx(
         math.log(126) * LOAD * 1.1e-12 * 1e9 + figures["decoder_delay_ns"], rel=1e-6)
+    assert figures["settle_estimate_ratio"] == pytest.approx(
+        figures["settle_estimate_ns"] / figures["settle_rise_ns"], rel=1e-12)
 
 
 def test_wiring_counts_only_coupling_that_leaves_the_output_nets(tmp_path):
@@ -720,6 +756,17 @@ def test_unreadable_netlist_fails(tmp_path, text, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError, match="cells.spice"):
         measure.output_wiring(tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("estimate, measured, ratio", [(24.0, 30.0, 0.8), (36.0, 30.0, 1.2)])
+def test_estimate_ratio_either_side(estimate, measured, ratio):
+    assert measure.estimate_ratio(estimate, measured) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("measured", [0.0, -1.0, float("nan")])
+def test_estimate_ratio_without_a_settle_time_fails(measured):
+    with pytest.raises(MeasureError, match="nothing to compare"):
+        measure.estimate_ratio(28.6, measured)
 
 
 def test_settle_estimate_is_ln126_tau_plus_delay():

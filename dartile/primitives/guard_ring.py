@@ -9,7 +9,6 @@ from dartile.primitives.geometry import Drawing, layer_boxes, pin_boxes
 
 TIE_WIDTH = kit.RULES["tap_width"]
 CONTACT_PITCH = 1.0
-LATCHUP_REACH = 6.0
 
 # what ntap1 and ptap1 draw around their Activ
 NBULAY_ENCLOSURE = 0.24
@@ -143,46 +142,6 @@ def closed_loop(region, inner, dbu=0.001, name="ring"):
     return True
 
 
-def _sides(inner, outer):
-    return {
-        "bottom": (db.DBox(outer.left, outer.bottom, outer.right, inner.bottom), 0),
-        "top": (db.DBox(outer.left, inner.top, outer.right, outer.top), 0),
-        "left": (db.DBox(outer.left, outer.bottom, inner.left, outer.top), 1),
-        "right": (db.DBox(inner.right, outer.bottom, outer.right, outer.top), 1),
-    }
-
-
-def contact_stretches(contacts, inner, outer):
-    """The longest run of tie Activ without a contact along each side, in um.
-
-    CONTACTS are boxes in um. Each side runs the full outer length of the
-    ring, corners included, and a run is measured from contact edge to contact
-    edge or from a contact edge to the end of the side.
-    """
-    stretches = {}
-    for side, (strip, axis) in _sides(inner, outer).items():
-        spans = sorted(
-            ((box.left, box.right) if axis == 0 else (box.bottom, box.top))
-            for box in contacts if strip.contains(box.center()))
-        if not spans:
-            raise RingError(f"ring {side} side has no contact")
-        start, end = ((strip.left, strip.right) if axis == 0 else (strip.bottom, strip.top))
-        edges = [start] + [edge for span in spans for edge in span] + [end]
-        runs = [edges[i + 1] - edges[i] for i in range(0, len(edges), 2)]
-        stretches[side] = round(max(runs), 6)
-    return stretches
-
-
-def check_contacts(contacts, inner, outer, reach=LATCHUP_REACH, name="ring"):
-    """Raise RingError if tie Activ runs more than REACH past a contact on any side."""
-    stretches = contact_stretches(contacts, inner, outer)
-    side, worst = max(stretches.items(), key=lambda item: item[1])
-    if worst > reach + 1e-6:
-        raise RingError(f"{name}: {worst:g} um of tie Activ without a contact on the "
-                        f"{side} side, more than {reach:g} um (LU.c, LU.d)")
-    return stretches
-
-
 def ring_region(layout, cell, layer, ring):
     """LAYER of CELL, flattened, inside the ring's footprint."""
     index = layout.find_layer(*kit.LAYERS[layer])
@@ -193,13 +152,11 @@ def ring_region(layout, cell, layer, ring):
 
 
 def check_ring(layout, cell, ring):
-    """Activ and Metal1 closed round the ring's inner box, contacts within reach."""
+    """Activ and Metal1 closed round the ring's inner box. The contacts along
+    the ring are left to the kit's latch-up rules LU.c and LU.d."""
     for layer in ("Activ", "Metal1"):
         closed_loop(ring_region(layout, cell, layer, ring), ring.inner, layout.dbu,
                     f"{ring.net} ring {layer}")
-    contacts = [polygon.bbox().to_dtype(layout.dbu)
-                for polygon in ring_region(layout, cell, "Cont", ring).each()]
-    return check_contacts(contacts, ring.inner, ring.outer, name=f"{ring.net} ring")
 
 
 # test tile
