@@ -157,42 +157,46 @@ times the time constant plus the measured decoder delay (settle_estimate_ns).
 RL is v(out) / i(vrtn) of the DC value at code 63, and the capacitance is
 1 pF plus the extracted capacitance from OUT and the ten segment nodes, taken
 together, to every other net (c_wiring_pf). The device capacitances are left
-out, and the estimate still lies within 2 % at tt and 10 % at ss_wcs.
+out, so the estimate reads low by a few percent at tt and by about 10 % at
+ss_wcs, where the switches leave saturation earlier. The row settle_estimate
+holds the ratio of the two (settle_estimate_ratio) from 0.8 to 1.2 at tt.
+The figures below are from ``signoff run signoff/phase_weight.toml`` of
+commit 6eba406.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 19 19
+   :widths: 22 14 14 18 16 16
 
-   * - Run (``signoff sim signoff/phase_weight.toml step``)
+   * - Corner
      - RL (Ω)
      - c_wiring_pf
      - settle_estimate_ns
      - settle_rise_ns
-   * - ``--corner tt --at vdd=3.3``
+     - ratio
+   * - tt, 3.0 V
      - 4998.9
      - 0.169
-     - 28.6
-     - 29.0
-   * - ``--corner ss_wcs --at vdd=3.0``
+     - 28.58
+     - 30.20
+     - 0.946
+   * - tt, 3.3 V
+     - 4998.9
+     - 0.169
+     - 28.56
+     - 29.03
+     - 0.984
+   * - ss_wcs, 3.0 V (no row)
      - 5484.8
      - 0.169
-     - 31.4
-     - 34.9
-
-The step bench of commit 56477e8 also measured the capacitance of OUT from its
-admittance at 10 MHz at code 63, which includes the devices: 1.229 pF at tt
-and 3.3 V and 1.280 pF at ss_wcs and 3.0 V, for estimates of 30.0 ns and
-34.3 ns. At 10 kHz the admittance reads 2.24 pF, because the slow mode of the
-bias lines moves the unit currents, and it falls to 1.23 pF above 3 MHz. It
-needed an operating point at code 63 and was dropped with the others.
+     - 31.36
+     - 34.92
+     - 0.898
 
 Superposition check
 -------------------
 
 The mc bench superposes 11 codes. In one deck and one sample, the
 superposition bench walks through those codes and then counts 0 to 63, and
-its measure gives the largest difference between the two transfers. With
-``signoff sim signoff/phase_weight.toml superposition --corner ss_wcs --at
-vdd=3.0 --samples 2`` the difference was 0.0035 and 0.0036 LSB, within the
-0.01 LSB that the architecture asks, and DNL read 0.0186 and 0.0780 LSB from
-the full counts against 0.0185 and 0.0780 LSB superposed.
+its measure gives the largest difference between the two transfers. In the
+same run the row superposition_error read 0.0035 and 0.0036 LSB in its two
+samples at ss_wcs and 3.0 V, against 0.01 LSB.

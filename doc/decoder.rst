@@ -302,8 +302,10 @@ transient holds the codes 0, 63, 0, 7, 8, 7, 31, 32 and 31 for 4 ns each, with
 0.2 ns input edges, so that both carries are crossed in both directions and
 every pair switches both ways at the full-scale steps. The deck writes both
 with wrdata, and ``dartile.measure decoder`` reads them from the run folder.
-A missing file, a short file or a line that does not parse stops it with an
-error.
+A missing file, a short file, a line that does not parse, time that does not
+increase, a VDD at or below 0 V, a transient whose holds miss one of the four
+carries or repeat one, and a transient in which no G and GB pair crosses
+each stop it with an error.
 
 .. list-table::
    :header-rows: 1
@@ -328,8 +330,8 @@ transient is about 9 s and the DC sweep about 2 s.
 The bench and its measures are written for the phase-weight decoder. The
 gain-weight decoder has no bench in the sign-off configuration yet. Its
 schematic is swept through the 8 codes in a DC analysis at tt, at 3.0 V and
-3.3 V, by a unit test that requires every gate line within 10% of VDD of its
-intended rail
+3.3 V, by a unit test that applies the bench's pattern check
+(``measure.pattern_ok`` with the gain-weight segmentation) to every gate line
 (``.venv/bin/python -m pytest tests/test_decoder.py -k gain_weight_dc``).
 
 Results

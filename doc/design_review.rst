@@ -6,9 +6,13 @@ made before any design work. A second reading of the plan with hand
 calculations added two cases (R13 and R14), each shown here by the shortest
 simulation named in its row. Schematic probes of the whole array with the
 self-biased mirror added R15 to R20. R15, R17 and R18 concern the mirror,
-and R16, R19 and R20 came with the macro's benches. Each row gives the failing case, its severity, the fix and what covers it now. Where the
-covering part is not built yet, the row says so and names the part, which
-stands in ``signoff/pending`` until it is built.
+and R16, R19 and R20 came with the macro's benches. The review of the
+signed-off macro at its first release candidate added R21 to R33, of which
+R22, R23, R26 and R33 are mended here. R21, R24, R25 and R27 to R32 stand
+for the issues that build what they ask, and are not in this table yet. Each
+row gives the failing case, its severity, the fix and what covers it now.
+Where the covering part is not built yet, the row says so and names the
+part, which stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +37,11 @@ stands in ``signoff/pending`` until it is built.
        at most 1 µm apart.
      - ``signoff run`` drc of ``unit_source``, ``dummy``,
        ``cascode_mirror``, ``switch_pair_8`` to ``switch_pair_1``,
-       ``rppd_unit``, ``rppd_load``, ``ring_tile`` and ``decoder``. The
-       contact reach check of the guard rings is tested at 6.00 µm and
-       6.01 µm. The macro carries an ntap ring round the array's well and a
-       ptap ring round everything, and passes drc, and the guard ring
-       invariant checks both rings in every build.
+       ``rppd_unit``, ``rppd_load``, ``ring_tile`` and ``decoder``, which
+       judges the contacts along each tie by LU.c and LU.d. The macro
+       carries an ntap ring round the array's well and a ptap ring round
+       everything, and passes drc, and the guard ring invariant checks that
+       both rings are closed in every build.
    * - R2
      - ``make check`` read files before they were built, and ``make`` built a
        datasheet that needs the sign-off report.
@@ -85,11 +89,10 @@ stands in ``signoff/pending`` until it is built.
        figure is tested on a synthetic single-pole waveform.
      - ``tests/test_transfer.py``: single-pole steps settle in ln(126) τ plus
        the delay within 1 %. The step bench on the extracted macro (row
-       settling) and its settling estimates, which put 1 pF plus the
-       extracted capacitance of OUT and the segment nodes, or the
-       capacitance of OUT from its admittance at 10 MHz, behind RL: 28.6 ns
-       and 30.0 ns against a measured 29.0 ns at tt and 3.3 V (Macro benches
-       page).
+       settling) and its settling estimate, which puts 1 pF plus the
+       extracted capacitance of OUT and the segment nodes behind RL, held
+       to the measured rising settle time at tt within 20 % by the project
+       row settle_estimate (R26).
    * - R7
      - CI had no time budget.
      - blocks CI
@@ -104,10 +107,11 @@ stands in ``signoff/pending`` until it is built.
        one unit. The mc bench prints the signed carry DNL, and a project row
        holds its spread.
      - The sizing test against a 200-sample ngspice Monte Carlo at tt, within
-       15 %. The mc bench prints dnl_31_32, and the project row mc_spread holds
-       its sigma over the 40 samples at ss_wcs and 3.0 V between 0.01453 and
-       0.0581 LSB (half and twice √15 · σ(Iu)/Iu). The 500-sample comparison
-       comes with ``make yield``, which is not built yet.
+       15 %, and a sizing test that refuses equal samples from a run without
+       mismatch. The mc bench prints dnl_31_32, and the project row mc_spread
+       holds its sigma over the 40 samples at ss_wcs and 3.0 V (R22). The
+       500-sample comparison comes with ``make yield``, which is not built
+       yet.
    * - R9
      - ``make yield`` emptied the sign-off report that the datasheet reads.
      - degrades the datasheet
@@ -227,8 +231,8 @@ stands in ``signoff/pending`` until it is built.
        bench superposes 11 codes, checked once against the full count. The
        configuration's spice init sets num_threads=1.
      - The Macro benches page (the transient against 64 operating points,
-       within 0.0011 LSB, and the superposition check, within 0.0036 LSB),
-       and the stage times of ``.ci/run``.
+       within 0.0011 LSB), the project row superposition_error (R26), and the
+       stage times of ``.ci/run``.
    * - R20
      - A testbench that takes the final value at the end of the hold reports
        far too short a settling time when the bias lines have a slow tail.
@@ -238,3 +242,46 @@ stands in ``signoff/pending`` until it is built.
        not from the end of the step's hold.
      - ``tests/test_transfer.py`` (the slow-tail step) and the Output
        measures page.
+   * - R22
+     - mc_spread had bounds of exactly half and twice √15 · σ(Iu)/Iu, and
+       with fixed seeds a doubled σ reads about 0.0568 LSB against the
+       0.0581 LSB bound, so it passes.
+     - a required cross-check cannot fail
+     - Bounds at 0.7 and 1.4 times √15 · σ(Iu)/Iu, 0.02034 and 0.04067 LSB
+       with σ(Iu)/Iu = 0.75 %, about three standard errors of a 40-sample
+       sigma.
+     - ``tests/test_signoff_rows.py``: the bounds against the sizing report,
+       spreads at 0.69 and 1.41 times fail and at 0.71 and 1.39 times pass,
+       and 40 drawn arrays of the segmented transfer fail the row with σ
+       halved or doubled and pass it at 0.7, 1 and 1.3 times. The row
+       mc_spread in ``signoff run``.
+   * - R23
+     - The guard ring invariant also checked how far tie Activ runs past a
+       contact, which the kit's latch-up rules LU.c and LU.d judge in
+       signoff's DRC of every layout.
+     - repeats a sign-off check
+     - The invariant keeps the closed-loop check of Activ and Metal1 only.
+     - ``tests/test_guard_ring.py`` and ``tests/test_invariants.py`` (gaps,
+       a Metal1 cut, a corner touch, a bar across the hole, a missing
+       layer), the guard_ring_gap fault, and signoff's drc for the contacts.
+   * - R26
+     - superposition_error_lsb and the settling estimate were printed, but
+       no row or test held them, so a bench could drift by a factor of 2
+       and still pass.
+     - a required cross-check can drift
+     - The project row superposition_error holds the superposed transfer to
+       the full count within 0.01 LSB in 2 samples at ss_wcs and 3.0 V. The
+       step bench prints settle_estimate_ratio, and the project row
+       settle_estimate holds it from 0.8 to 1.2 at tt, 3.0 V and 3.3 V.
+     - The rows superposition_error and settle_estimate in ``signoff run``,
+       and the ratio's tests in ``tests/test_transfer.py``.
+   * - R33
+     - The kit's PCell loader writes each preprocessed module to a fixed
+       name in the temporary folder and removes it after import, so the
+       guard_ring_gap fault's build, run beside the missing_dummy_row build,
+       stopped with FileNotFoundError and read as not caught.
+     - fails CI at random
+     - ``kit.load_pcells`` points the temporary folder at one of its own for
+       the kit's import.
+     - ``tests/test_kit.py``: eight loads started at once all draw a ptap1
+       cell, and a load opens no module file in the shared temporary folder.

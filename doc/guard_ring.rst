@@ -58,12 +58,10 @@ Checks
 ``closed_loop(region, inner)`` passes when the merged region is exactly one
 polygon with exactly one hole and the hole contains the inner box. Polygons
 that touch only at a corner count as separate pieces. ``check_ring`` applies
-it to the Activ and the Metal1 inside a ring's footprint and then checks the
-contacts. Along each side, counted over the full outer length with the
-corners, no run of tie Activ without a contact may exceed 6 µm, measured from
-contact edge to contact edge and from the last contact to the end of the
-side (LU.c, LU.d). Each check raises ``RingError`` with the net, the layer and
-the side that failed.
+it to the Activ and the Metal1 inside a ring's footprint and raises
+``RingError`` with the net and the layer that failed. The contacts along a
+ring are judged by the kit's latch-up rules LU.c and LU.d in signoff's DRC of
+every layout, so the ring check leaves them out.
 
 Ring tile
 ---------

@@ -12,9 +12,8 @@ the table below and stops at the first failure by raising
 ``check`` attribute, and its message starts with ``invariant <check>:``. The
 build must let the exception propagate, so that a failure stops it with that
 message. When every check passes, ``run`` returns a small dict of
-figures (units, dummies, segments, the largest contact stretch of the rings,
-the worst unary centroid offset in pitches, and the number of devices and of
-device kinds).
+figures (units, dummies, segments, rings, the worst unary centroid offset
+in pitches, and the number of devices and of device kinds).
 
 Checks
 ------
@@ -46,7 +45,7 @@ Checks
      - the design has an ntap ring on VDD and a ptap ring on VSS, in that
        order, the first encloses the grid and the second the first, and each
        passes ``guard_ring.check_ring`` (one closed loop of Activ and of
-       Metal1 round its inner box, no tie Activ more than 6 µm past a contact)
+       Metal1 round its inner box)
      - ``ptap ring (VSS): VSS ring Activ: 0 holes, not one``
    * - centroid
      - the mean of the grid centres of each segment of weight 2 or more

@@ -66,7 +66,7 @@ Results
 The extracted macro meets every row of the specification. The figures below
 are the worst over the 15 corners at 3.0 V and 3.3 V, or over the 40
 mismatch samples at ss_wcs, from the spec stage of ``signoff run
-signoff/phase_weight.toml`` at commit 4a489f4. The benches and the figures
+signoff/phase_weight.toml`` at commit 6eba406. The benches and the figures
 are described on the pages Macro benches and Output measures.
 
 .. list-table::
@@ -109,14 +109,22 @@ are described on the pages Macro benches and Output measures.
      - at most 0.25 LSB
      - 0.241 LSB
      - ff_wcs, 3.0 V
+   * - settle_estimate (project)
+     - ratio 0.8 to 1.2
+     - 0.946
+     - tt, 3.0 V
    * - mc_spread (project)
-     - 0.01453 LSB to 0.0581 LSB
+     - 0.02034 LSB to 0.04067 LSB
      - 0.0284 LSB
      - ss_wcs, 3.0 V, sigma of 40 samples
    * - mc_full_scale (project)
      - 299.25 µA to 330.75 µA
      - 311.63 µA to 318.14 µA
      - ss_wcs, 3.0 V, every sample
+   * - superposition_error (project)
+     - at most 0.01 LSB
+     - 0.0036 LSB
+     - ss_wcs, 3.0 V, 2 samples
    * - area (stretch)
      - at most 20,000 µm²
      - 17,308 µm²

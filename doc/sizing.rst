@@ -78,6 +78,10 @@ full scale          299.25 µA to 330.75 µA (315 µA ±5 %)
 
 The yield target is 99.9 % of dies.
 
+The same draw gives the signed DNL at one carry of every die
+(``carry_dnl``), from which the tests of the mc_spread row take the spread of
+dnl_31_32 over 40 arrays.
+
 Selection rule
 ~~~~~~~~~~~~~~
 
@@ -224,7 +228,13 @@ at the chosen sizes, at tt with the kit's mismatch library. The 200 units are
 independent instances in four runs with fixed seeds, with the source gate at
 the tt VSG, the cascode gate at ``vcas_drop`` below 3.3 V and the drain at
 ``vout_worst``. The spread must be within 15 % of the formula, and every
-sample must differ from every other.
+sample must differ from every other, so that a run without mismatch stops
+the sizing.
+
+Every sweep must start and end within half a step of its set values, so
+that a sweep that ngspice stops early is refused rather than read as a
+shorter curve. The switch width search moves its 21-width window at most
+10 times before it stops with an error.
 
 The switch rule is tested on two more loads. With 2 kΩ, OUT at full code is
 0.73 V, the switch stays in saturation, its source rises 0.80 V above OUT and
