@@ -57,12 +57,12 @@ is signed off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 4a489f4 under
-`taskset -c 2,3` with an empty HOME, was 2938 s: 26 s of packages, 66 s of
-unit tests, 21 s of `make` (the sizing, the cells and both macros), 10 s of
-view tests and 2815 s of `signoff run`, which ended in SIGNOFF PASS. Of the
+2-core time, `bash .ci/run` on a clean clone of commit 02a5a77 under
+`taskset -c 0,1` with an empty HOME, was 2893 s: 27 s of packages, 60 s of
+unit tests, 18 s of `make` (the sizing, the cells and both macros), 7 s of
+view tests and 2781 s of `signoff run`, which ended in SIGNOFF PASS. Of the
 sign-off, DRC, LVS and extraction took about 90 s, the specification rows
-1869 s (30 runs each of the dc, step, decoder and kick benches and 80 mc
-samples) and the four faults 945 s, nearly all of it the half-width fault's
-30 dc runs, one at a time. Another clean-clone run on cores 0 and 1 shared the
-machine for the first 38 minutes.
+1799 s (30 runs each of the dc, step, decoder and kick benches, 80 mc samples
+and 2 superposition samples) and the four faults 980 s, nearly all of it the
+half-width fault's 30 dc runs, one at a time. A second clean clone of the
+same commit ran at the same time on cores 2 and 3 and passed in 2864 s.
