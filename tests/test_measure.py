@@ -273,24 +273,20 @@ def test_vdd_at_or_below_zero_fails(tmp_path, capsys, vdd):
     assert f"VDD of {vdd}" in _fails(capsys, tmp_path)
 
 
-def test_no_pair_that_crosses_fails(tmp_path):
-    # every G held low and every GB high through the whole transient
-    folder = write_run(tmp_path)
-    time, tran = measure.read_wrdata(folder / "decoder_tran.txt",
-                                     ("v(vdd)",) + DECODER_INPUTS + DECODER_LINES)
-    found = measure.transient_holds(time, tran, VDD)
-    for name in DECODER_LINES:
-        tran[name] = np.full(len(time), 0.0 if name.startswith("v(g") and "gb" not in name
-                             else VDD)
-    with pytest.raises(MeasureError, match="no complementary pair crosses"):
-        measure.highest_crossing(time, tran, found)
-
-
 def _holds_of(tmp_path):
     folder = write_run(tmp_path)
     time, tran = measure.read_wrdata(folder / "decoder_tran.txt",
                                      ("v(vdd)",) + DECODER_INPUTS + DECODER_LINES)
     return time, tran, measure.transient_holds(time, tran, VDD)
+
+
+def test_no_pair_that_crosses_fails(tmp_path):
+    # every G held low and every GB high through the whole transient
+    time, tran, found = _holds_of(tmp_path)
+    for name in DECODER_LINES:
+        tran[name] = np.full(len(time), VDD if name.startswith("v(gb") else 0.0)
+    with pytest.raises(MeasureError, match="no complementary pair crosses"):
+        measure.highest_crossing(time, tran, found)
 
 
 def test_every_carry_once_gives_a_skew(tmp_path):
