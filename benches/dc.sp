@@ -35,6 +35,7 @@ vrtn rtn vss 0
 * The truncation error check is off (trtol) because only settled points are
 * read, each solved to reltol.
 .option method=gear trtol=1e4
+.option klu
 
 .control
 set wr_singlescale

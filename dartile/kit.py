@@ -146,6 +146,8 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
 
 # rules the primitives draw to, in um
@@ -169,6 +171,7 @@ RULES = {
     "nwell_enclose_activ_tgo": 0.62,
     "tap_width": 1.0,
     "via2": 0.19,
+    "via3": 0.19,
 }
 
 _pcells_loaded = False

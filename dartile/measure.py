@@ -281,7 +281,7 @@ STEP_CODES = (0, FULL_SCALE, 0, 7, 8, 31, 32)
 # the first hold only sets code 0 before the full-scale step, so its length
 # is left unchecked
 STEP_WEIGHTS = (None, 2, 1, 1, 1, 1, 1)
-STEP_DC_CODES = (0, FULL_SCALE, 7, 8, 31, 32)
+STEP_DC_CODES = (0, 7, 8, 31, 32, FULL_SCALE)
 RISE = (0, FULL_SCALE)
 FALL = (FULL_SCALE, 0)
 HELD_STEPS = (RISE, FALL, (7, 8), (31, 32))

@@ -14,9 +14,14 @@ VIA_PAD = 0.29
 M2_PAD_LENGTH = 0.50
 CONFLICT = TRACK_WIDTH + 0.30 - 1e-6
 
-# drain tap of a unit: Metal1 out of the drain bar to a via stack
-DRAIN_VIA_Y = -1.90
-DRAIN_PAD = (-2.045, unit_source.DRAIN_BAR[1])
+# drain tap of a unit: Metal1 down out of the drain bar and across to a via
+# stack, below the cell's outline and one Metal1 space above the rail of the
+# row below, so that the tap runs far from the VG strap
+DRAIN_VIA_Y = -2.30
+DRAIN_PAD = (-2.45, -2.15)
+# Metal3 over the VG and VCAS straps of each row, one Metal3 space above the
+# drain tap's landing pad
+SHIELD = (-1.94, -0.45)
 SLOT_FIRST = 0.55
 SLOT_PITCH = 0.60
 SLOT_LAST = 5.60
@@ -29,14 +34,15 @@ class RouterError(ValueError):
 @dataclass(frozen=True)
 class Terminal:
     """A channel connection: a Metal3 line from the net's track to END (y),
-    with a via2 there when VIA2 is set. A 'via1' terminal drops from the
-    track onto Metal1 instead."""
+    with a via2 there when VIA2 is set. Above UPPER the line continues on
+    Metal4. A 'via1' terminal drops from the track onto Metal1 instead."""
     net: str
     x: float
     side: str
     end: float = 0.0
     via2: bool = False
     kind: str = "metal3"
+    upper: float | None = None
 
 
 @dataclass
@@ -119,7 +125,14 @@ def draw_channel(pen, channel, top):
             pen.via1(terminal.x, y)
             continue
         low, high = sorted((y, terminal.end))
-        pen.box("Metal3", terminal.x - half, low - half, terminal.x + half, high + half)
+        if terminal.upper is not None and high > terminal.upper:
+            pen.box("Metal3", terminal.x - half, low - half, terminal.x + half,
+                    terminal.upper + half)
+            pen.via3(terminal.x, terminal.upper)
+            pen.box("Metal4", terminal.x - half, terminal.upper - half, terminal.x + half,
+                    high + half)
+        else:
+            pen.box("Metal3", terminal.x - half, low - half, terminal.x + half, high + half)
         if terminal.via2:
             pen.via2(terminal.x, terminal.end)
 
@@ -171,15 +184,18 @@ def slot_x(slot):
 
 def drain_tap(pen, x0, y0, drain, slot):
     """Metal1 from the unit's drain bar at cell origin (x0, y0) to a via stack
-    in SLOT, with Metal2 and Metal3 landing pads."""
+    in SLOT up to the Metal4 drain line, with Metal2 and Metal3 landing pads."""
     x = x0 + slot_x(slot)
     pad = VIA_PAD / 2
+    pen.box("Metal1", drain.left, y0 + DRAIN_PAD[0], drain.right, drain.top)
     pen.box("Metal1", min(drain.left, x - pad), y0 + DRAIN_PAD[0],
             max(drain.right, x + pad), y0 + DRAIN_PAD[1])
     y = y0 + DRAIN_VIA_Y
     pen.via1(x, y)
     pen.box("Metal2", x - M2_PAD_LENGTH / 2, y - pad, x + M2_PAD_LENGTH / 2, y + pad)
     pen.via2(x, y)
+    pen.box("Metal3", x - M2_PAD_LENGTH / 2, y - pad, x + M2_PAD_LENGTH / 2, y + pad)
+    pen.via3(x, y)
     return x, y
 
 
@@ -247,6 +263,18 @@ def array_wires(plan, pen):
             pen.box("Metal2", x - half, y - half, core_left + 0.10, y + half)
             pen.via2(x, y)
             plan.strap_y[net].append(y)
+
+    # vdd shield over the bias straps, under the drain lines
+    tie_x = (ntap.inner.right + ntap.outer.right) / 2
+    for row in range(design.rows):
+        _, y0 = plan.cell_origin((row, 0))
+        bottom, top = y0 + SHIELD[0], y0 + SHIELD[1]
+        pen.box("Metal3", core_left, bottom, tie_x + VIA_PAD / 2, top)
+        middle = (bottom + top) / 2
+        pen.via2(tie_x, middle)
+        pen.box("Metal2", tie_x - VIA_PAD / 2, middle - M2_PAD_LENGTH / 2, tie_x + VIA_PAD / 2,
+                middle + M2_PAD_LENGTH / 2)
+        pen.via1(tie_x, middle)
 
 
 def bias_wires(plan, pen):

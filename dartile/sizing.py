@@ -47,6 +47,10 @@ SATURATION_MARGIN = 0.10
 # VCAS puts the source this far above its budget line, to cover the gap
 # between VDSAT taken at |VDS| 0.5 V and VDSAT at the operating point
 BIAS_ALLOWANCE = 0.05
+# the source margin falls about 0.3 mV/K, 0.031 V from 27 C to 125 C at ss_bcs
+# and 3.0 V; VCAS moves down by one more segment of the level-shift string,
+# 6.6 kOhm at 10 uA, which the cascode gives up
+TEMPERATURE_ALLOWANCE = 0.066
 VDD_STRETCH = 2.7
 FULL_SCALE_TOLERANCE = 0.05
 
@@ -446,7 +450,9 @@ def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretc
              cascode_vdsat + SATURATION_MARGIN, "ngspice ss + margin"),
             (f"source VDSAT + {SATURATION_MARGIN:.2f} V",
              source_vdsat + SATURATION_MARGIN, "ngspice ss + margin"),
-            ("bias allowance on the source", BIAS_ALLOWANCE, "VCAS design point")]
+            ("bias allowance on the source", BIAS_ALLOWANCE, "VCAS design point"),
+            ("temperature allowance on the source", TEMPERATURE_ALLOWANCE,
+             "margin lost to 125 C, one string segment")]
     total = sum(value for _name, value, _from in rows)
     budget = {"rows": rows, "total": total,
               "margin_min": vdd_min - total, "margin_stretch": vdd_stretch - total,
@@ -460,7 +466,7 @@ def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretc
 def room(vout, vdd_min, spec):
     """Stop early when OUT at full code leaves less than the switch, cascode and
     source need at the least, before any sweep is run."""
-    least = SWITCH_DROP_MAX + 2 * SATURATION_MARGIN + BIAS_ALLOWANCE
+    least = SWITCH_DROP_MAX + 2 * SATURATION_MARGIN + BIAS_ALLOWANCE + TEMPERATURE_ALLOWANCE
     if vout + least > vdd_min:
         raise SizingError(
             f"headroom does not close: OUT at full code reaches {vout:.2f} V "
@@ -552,7 +558,8 @@ def size(spec, out):
                                                     spec.unary_msbs, reference_units)})
     chosen = smallest_passing(candidates)
     source = chosen["device"]
-    source_drop = chosen["ss"]["vdsat"] + SATURATION_MARGIN + BIAS_ALLOWANCE
+    source_drop = chosen["ss"]["vdsat"] + SATURATION_MARGIN + BIAS_ALLOWANCE \
+        + TEMPERATURE_ALLOWANCE
 
     # switches
     unary_weight = weights[0]
@@ -753,7 +760,8 @@ def report(spec, result, candidates, chosen, budget, mismatch, elapsed):
 
     text += ["Bias for testbenches", table(["figure", "V", "from"], [
         ["vcas_drop", f"{result['vcas_drop_v']:.3f}",
-         f"source VDSAT(ss) + {SATURATION_MARGIN + BIAS_ALLOWANCE:.2f} V + cascode VSG "
+         f"source VDSAT(ss) + {SATURATION_MARGIN + BIAS_ALLOWANCE + TEMPERATURE_ALLOWANCE:.3f} V "
+         "+ cascode VSG "
          "at ss with body effect"],
         ["vout_worst", f"{result['vout_worst_v'] + result['switch_drop_v']:.3f}",
          "OUT at full code + switch drop"]]), "",

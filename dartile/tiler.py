@@ -257,11 +257,11 @@ def place_periphery(plan, pen):
         x0, y0 = plan.cell_origin((row, column))
         key = (column, net)
         tops[key] = max(tops.get(key, -1e9), y0 + router.DRAIN_VIA_Y)
+    drain_top = router.snap(ntap.outer.bottom - CHANNEL_GAP)
     for (column, net), y in sorted(tops.items()):
         x0, _ = plan.cell_origin((0, column))
         terminals.append(router.Terminal(net, router.snap(x0 + router.slot_x(slots[(column, net)])),
-                                         "top", y))
-    drain_top = router.snap(ntap.outer.bottom - CHANNEL_GAP)
+                                         "top", y, upper=drain_top))
     spare = [router.Terminal("VSS", plan.x_vss, "bottom", kind="via1")]
 
     # switch row in segment order; it is moved right in steps until the

@@ -24,14 +24,16 @@ mismatch sample and the extracted netlist.
      - codes 0 to 63 counted up, each held 1 µs
      - dnl_lsb, inl_lsb, ifs_ua, idd_ua, fine_up, monotonic, dnl_7_8,
        dnl_31_32
-     - every corner at 3.0 V and 3.3 V
+     - every corner at 3.0 V and 3.3 V, and ss_wcs and ff_wcs at 3.0 V,
+       −40 °C and 125 °C
    * - step (``benches/step.sp``)
      - codes 0, 63, 7, 8, 31 and 32, each held 3 µs, for their DC values,
        then a second transient: 0, 63 (held 300 ns), 0, 7, 8, 31 and 32
        (each held 150 ns) with 0.5 ns edges and a largest step of 1 ns
      - settle_ns, hold_error_lsb, glitch_31_32_pvs, glitch_7_8_pvs,
        decoder_delay_ns and the settling estimate
-     - every corner at 3.0 V and 3.3 V
+     - every corner at 3.0 V and 3.3 V, and ss_wcs and ff_wcs at 3.0 V,
+       −40 °C and 125 °C
    * - mc (``benches/mc.sp``)
      - codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 48 and 56, each held 1 µs
      - good, dnl_lsb, inl_lsb, dnl_7_8, dnl_31_32, ifs_ua
@@ -46,8 +48,8 @@ Rows
 
 The locked rows dnl, inl, full_scale, supply_current, fine_steps and
 settling hold at every corner at 3.0 V and 3.3 V, and mc_yield over the 40
-samples at ss_wcs and 3.0 V. The project adds five rows to the sign-off
-configuration.
+samples at ss_wcs and 3.0 V. The project adds the rows below to the sign-off
+configuration, and the temperature rows of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +59,15 @@ configuration.
      - Limit
      - Purpose
    * - hold_error
-     - hold_error_lsb at most 0.25 LSB, every corner
-     - shows the slow tail of the bias lines (review rows R15 and R18) long
-       before it reaches the ±0.5 LSB settling band
+     - hold_error_lsb at most 0.15 LSB, every corner
+     - shows the slow tail of the bias lines (review rows R15, R18 and R25)
+       long before it reaches the ±0.5 LSB settling band. The row was
+       0.25 LSB until the shield over the row straps (see Cascode mirror).
+   * - dnl_ss_typ
+     - dnl_lsb at most 0.3 LSB at ss_typ and 3.3 V
+     - one point of the locked dnl row, which the half_width_unit fault
+       fails (0.483 LSB), so that the fault runs one dc run in place of 30
+       (review row R28)
    * - settle_estimate
      - settle_estimate_ratio from 0.8 to 1.2, tt at 3.0 V and 3.3 V
      - holds the bench's rising settle time to the single-pole estimate from
@@ -87,6 +95,21 @@ row, and draws 40 arrays of the segmented transfer with the unit mismatch
 scaled by 0.5, 0.7, 1, 1.3 and 2. Only the halved and the doubled draws fall
 outside the mc_spread bounds.
 
+Temperature rows
+----------------
+
+The corners of the specification are at 27 °C. The project repeats the
+binding rows at −40 °C and 125 °C and 3.0 V, each with the limit of its row
+at 27 °C (review row R25). The dc rows (dnl, inl, full_scale,
+supply_current and fine_steps) and the step rows (settling and hold_error)
+run at ss_wcs and ff_wcs, where the slow corner settles slowest and the fast
+corner carries the largest bias tail. The unit rows (unit_current,
+unit_source_margin and unit_cascode_margin) run at ss_bcs and ss_wcs, the
+lowest and the highest level-shift resistance at the slow corner. Each
+temperature row is named after its row with ``_temp`` appended, and
+``tests/test_signoff_rows.py`` checks that every one holds the figure and
+limits of its row.
+
 Reference sink
 --------------
 
@@ -107,9 +130,14 @@ because the decoder inputs jump by VDD, and falls back to gmin stepping from
 scratch, which costs minutes a run and fails at some codes and corners
 (review row R19). The dc and mc benches read the last point of each 1 µs
 hold, and the step bench takes the DC value of each final code the same way,
-from 3 µs holds in a first transient of its own. Only those settled points
-are read, each solved to reltol, so the truncation error check is turned off
-(``trtol=1e4``) and the step is limited to 200 ns. A breakpoint 5 ns before
+from 3 µs holds in a first transient of its own. The dc and mc benches read
+only those settled points, each solved to reltol, so their truncation error
+check is turned off (``trtol=1e4``) and the step is limited to 200 ns. The
+step bench keeps the check at its default in both transients. With it off,
+its first transient stopped with "timestep too small" at IREF at ff_wcs,
+−40 °C and 3.0 V in the signed-off macro, and at ff_bcs, −40 °C and 3.0 V
+after the shield. With the default it runs at every point, and costs about
+20 s more a run. A breakpoint 5 ns before
 every code edge (source ``vpace``) shortens the steps ahead of it, because a
 100 ns step followed by a 0.05 ns step at the edge ends runs with "timestep
 too small" at VCAS.
@@ -132,9 +160,68 @@ transient instead.
 
 Every run uses reltol = 1e-5 (the ``[spice]`` options of the configuration),
 gear integration and one thread (``set num_threads=1`` in the configuration's
-spice init). ``signoff sim signoff/phase_weight.toml dc --corner tt --at
+spice init). The dc, step, mc and superposition decks select the KLU sparse
+solver (``.option klu``). At tt and 3.3 V and at ff_wcs, 125 °C and 3.0 V, with
+two samples for mc and superposition, it changed no LSB figure by more than
+4e-8 LSB and no other figure by more than 5e-5 of its value (the decoder
+delay, by 16 fs), and it cut the CPU time of those runs by 10 % to 25 %.
+The decoder bench keeps the default solver, because with KLU its operating
+point at tt failed in gmin and source stepping and took 81 s in place of
+11 s. ``signoff sim signoff/phase_weight.toml dc --corner tt --at
 vdd=3.3`` took 52.1 s of wall time and 52.2 s of user time, so a run keeps to
 one core.
+
+Holds
+-----
+
+Each hold must end with the bias tail of its edge settled. A hold is
+shortened only where the bench's figures stay within 0.005 LSB of a 3 µs
+hold at the tail's worst point, ff_wcs, 125 °C and 3.0 V (review rows R27
+and R28). The table gives the largest change of any LSB figure of the bench
+against a 3 µs hold there, on the layout with the shield, from
+``signoff sim`` decks with only the hold changed (two samples for mc and
+superposition). Full scale is counted in LSB of 5 µA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Bench
+     - 1 µs
+     - 0.7 µs
+     - 0.5 µs
+     - CPU at 1 µs and 3 µs
+   * - dc
+     - 0.0012 (inl)
+     - 0.0026 (inl)
+     - 0.0046 (inl)
+     - 29 s, 40 s
+   * - mc
+     - 0.0050 (inl)
+     - 0.0094 (inl)
+     - 0.0114 (inl)
+     - 7 s, 10 s
+   * - superposition
+     - 0.0053 (superposition_error)
+     - 0.0112
+     - 0.0178
+     - 37 s, 46 s
+
+Below about 1 µs the holds save little, because about 78 % of a dc run's
+time points lie within 100 ns after an edge or in the 5 ns before it. The
+0.5 µs hold of the dc bench saved 5 % against 1 µs. No hold was shortened.
+The mc bench's 1 µs hold stays within 0.005 LSB only just (0.00497 LSB of
+INL in one sample), and at the mc rows' own point, ss_wcs and 27 °C, the
+tail is smaller. The superposition bench holds its codes as long as the mc
+bench, so that its row sees what the mc bench's hold leaves too.
+
+In the step bench's second transient the glitch figures depend on the holds
+before each carry. With every code of that transient held 3 µs at ff_wcs,
+125 °C and 3.0 V, glitch_31_32_pvs read 0.45 pV·s and glitch_7_8_pvs
+0.46 pV·s, against 17.3 pV·s and 7.9 pV·s with the bench's 150 ns holds,
+while settle_ns, hold_error_lsb and the decoder delay stayed the same
+within 0.011 ns and 1e-5 LSB. What the bench prints as glitch is therefore
+mostly the tail of the earlier steps, and it carries no limit.
 
 Extraction
 ----------

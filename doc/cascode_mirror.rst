@@ -58,8 +58,8 @@ Devices
      - 2
      - VDD, VG, VCAS, drain on VG
    * - level shift
-     - rppd, w = 1 µm, l = 25.27 µm
-     - 6 in series
+     - rppd, w = 1 µm, l = 26.68 µm
+     - 7 in series
      - VG to VCAS, bulk VSS
    * - VG decoupling
      - sg13_hv_pmos, W = 72 µm (4 × 18 µm), L = 8.5 µm
@@ -70,14 +70,17 @@ Devices
      - 2
      - gate VCAS, source, drain and bulk VDD
 
-The string totals 39.4 kΩ at res_typ. Its value is the sizing's
+The string totals 48.5 kΩ at res_typ. Its value is the sizing's
 ``vcas_drop`` less the VSG of the source device at ss, divided by 10 µA, so
 that VCAS sits where the headroom budget puts it at ss and 3.0 V. The
+seventh segment is the sizing's temperature allowance. Before it, the
+source margin fell by about 0.3 mV/K to 0.092 V at ss_bcs, 125 °C and 3.0 V,
+below the 0.1 V row, while the cascode kept at least 0.337 V. The
 decoupling gate area is 1,224 µm² a line, 5.1 pF at 4.2 fF/µm². An ac
 simulation of one device at tt with 1.1 V VSG gives 2.60 pF against 2.57 pF
 from its area, and the test of the mirror holds the two within 5 %.
 
-The cell is 39.0 µm by 123.6 µm (4,822 µm² in the sign-off report). The
+The cell is 39.0 µm by 124.8 µm (4,877 µm² in the sign-off report). The
 reference pair sits at the bottom of one N-well that also holds the four
 decoupling rows above it. Each row has its own contacted ntap strip along its
 top edge, so that no P+ Activ lies more than 19 µm from a tie. The string
@@ -86,15 +89,17 @@ lies below the well on the substrate with its ptap strip.
 Cascode width
 -------------
 
-The unit cascode is a single finger of 3.05 µm, sized for VDSAT 0.20 V at ss,
-in place of the earlier three fingers of 2.81 µm (8.43 µm, VDSAT 0.15 V).
+The unit cascode is a single finger sized for VDSAT 0.20 V at ss, in place of
+the earlier three fingers of 2.81 µm (8.43 µm, VDSAT 0.15 V). It was 3.05 µm
+wide, and is 3.09 µm since the temperature allowance lowered its source by
+0.066 V, which raises its threshold through the body effect.
 With 5 pF on each line the decoupled bias recovers with a slow mode near
 420 ns (design review row R18), so what is left of each kick must stay well
 inside the ±0.5 LSB band. The kick is proportional to the cascode overlap
 capacitance, so the narrow cascode cuts it at its source, where 10 pF on each
 line would have cost about 2,300 µm² more. The narrow cascode costs 0.05 V of
-headroom, and the budget still closes with 0.34 V at 3.0 V and 0.04 V at
-2.7 V.
+headroom. The budget closed with 0.34 V at 3.0 V and 0.04 V at 2.7 V at
+the time, and closes with 0.276 V at 3.0 V since the temperature allowance.
 
 The kick bench below, run on the extracted cells with each cascode
 (``signoff sim signoff/phase_weight.toml kick --corner C --at vdd=V``), gave:
@@ -124,6 +129,79 @@ The kick bench below, run on the extracted cells with each cascode
 
 The 8.43 µm figures come from a scratch copy of the project whose sizing
 report had the old cascode, and were not run at the other corners.
+
+Bias tail
+---------
+
+A full-scale step from code 0 to 63 raises every segment node by about 0.6 V.
+The charge that this couples into VG and VCAS can leave only through the
+reference pair, so the output current after the step is low by an error that
+decays with the slow mode of the two decoupled lines, about 500 ns at ff_wcs
+and 125 °C. Between the codes of the count, the units that turn on and those
+that turn off move in opposite directions and their charges cancel, so only
+the 0 to 63 step shows the tail. At ff_wcs, 125 °C and 3.0 V the error after
+it read −0.140, −0.128, −0.117 and −0.100 LSB at 100, 150, 200 and 290 ns,
+while the errors after the 7 to 8 and 31 to 32 carries stayed below
+0.01 LSB.
+
+The step bench's hold error was 0.2515 LSB at ff_wcs, 125 °C and 3.0 V in
+the signed-off macro, against the 0.25 LSB row. The attempts below were each
+built and run with ``signoff sim signoff/phase_weight.toml step --corner
+ff_wcs --at vdd=3.0 --at temp=125`` on the extracted macro, each from a copy
+of the project with one change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Attempt
+     - Hold error (LSB)
+     - Outcome
+   * - signed-off macro, 6 string segments
+     - 0.2515
+     - the starting point
+   * - 7 string segments (temperature allowance)
+     - 0.2463
+     - kept, for the source margin at 125 °C
+   * - cascode sized for VDSAT 0.25 V at ss (1.64 µm)
+     - 0.2270
+     - not kept: the longer string grows the macro to 18,173 µm²
+   * - cascode sized for VDSAT 0.30 V at ss (1.04 µm)
+     - 0.2205
+     - not kept: 18,802 µm², and the cascode margin falls to 0.157 V at
+       ff_wcs and 125 °C
+   * - decoupling split 3 rows on VG, 1 on VCAS
+     - 0.2477
+     - not kept: the same charge leaves through the same pair
+   * - decoupling split 1 row on VG, 3 on VCAS
+     - not run
+     - the mirror's layout stopped the build (its VG spine did not reach the
+       height of the lowest VG strap)
+   * - extracted coupling from the segment nodes to VG removed from the
+       netlist (a study, not a layout)
+     - 0.0958
+     - shows that the wiring, not the devices, carries most of the kick:
+       21.3 fF from the segment nodes to VG and 16.5 fF to VCAS
+   * - the same coupling to VG and to VCAS removed (a study)
+     - 0.0403
+     - the floor of the devices' own capacitance
+   * - Metal3 shield at VDD over the row straps, drain lines on Metal4
+     - 0.1743
+     - coupling to VG and VCAS 14.3 fF and 10.4 fF
+   * - the shield and the drain tap moved 0.65 µm away from the VG strap
+     - 0.1401
+     - kept, 10.2 fF to each line
+   * - the kept layout with the cascode at VDSAT 0.25 V
+     - 0.1209
+     - not kept: 18,173 µm², and 0.05 V less cascode margin
+
+A lower impedance at VG and VCAS was not tried. The conductance of the
+reference pair is set by 10 µA through two unit sources (about 45 µS), and a
+buffer on VCAS would draw bias current and set VCAS by a threshold of its
+own, which moves with process and temperature. The shield cuts the kick at
+its source, but not the slow mode, which is the decoupling against the
+impedance of the two lines, so no hold of the benches became shorter (see
+Macro benches).
 
 Benches
 -------

@@ -8,8 +8,9 @@ simulation named in its row. Schematic probes of the whole array with the
 self-biased mirror added R15 to R20. R15, R17 and R18 concern the mirror,
 and R16, R19 and R20 came with the macro's benches. The review of the
 signed-off macro at its first release candidate added R21 to R33, of which
-R22, R23, R26 and R33 are mended here. R21, R24, R25 and R27 to R32 stand
-for the issues that build what they ask, and are not in this table yet. Each
+R22, R23, R25 to R28, R31 and R33 are mended here. R21, R24, R29, R30 and
+R32 stand for the issues that build what they ask, and are not in this table
+yet. R34 was found while R25 was mended, and is open. Each
 row gives the failing case, its severity, the fix and what covers it now.
 Where the covering part is not built yet, the row says so and names the
 part, which stands in ``signoff/pending`` until it is built.
@@ -264,6 +265,26 @@ part, which stands in ``signoff/pending`` until it is built.
      - ``tests/test_guard_ring.py`` and ``tests/test_invariants.py`` (gaps,
        a Metal1 cut, a corner touch, a bar across the hole, a missing
        layer), the guard_ring_gap fault, and signoff's drc for the contacts.
+   * - R25
+     - Every sign-off corner was at 27 °C. At 125 °C and 3.0 V the unit
+       source margin was 0.092 V at ss_bcs (row 0.1 V) and the hold error
+       0.2515 LSB at ff_wcs (row 0.25 LSB). At ff_wcs, −40 °C and 3.0 V the
+       step bench stopped with "timestep too small" in its first transient,
+       which ran with trtol = 1e4.
+     - two project rows missed, one bench could not run
+     - Temperature rows at −40 °C and 125 °C and 3.0 V. A seventh segment
+       of the level-shift string, the sizing's 0.066 V temperature
+       allowance. The bias tail cut at its source: a Metal3 shield at VDD
+       over the row straps, the drain lines on Metal4 over the array and the
+       drain tap moved away from the VG strap, which took the hold error at
+       ff_wcs, 125 °C and 3.0 V from 0.2515 to 0.140 LSB, so the hold_error
+       rows are tightened to 0.15 LSB. The step bench's first transient runs
+       with the default trtol.
+     - The temperature rows and the hold_error rows in ``signoff run``,
+       ``tests/test_signoff_rows.py`` (each temperature row holds the limit
+       of its row), ``tests/test_tiler.py`` (every crossing of a drain line
+       over a row strap lies under Metal3, and one without the shield is
+       found), and the attempts on the Cascode mirror page.
    * - R26
      - superposition_error_lsb and the settling estimate were printed, but
        no row or test held them, so a bench could drift by a factor of 2
@@ -275,6 +296,38 @@ part, which stands in ``signoff/pending`` until it is built.
        settle_estimate holds it from 0.8 to 1.2 at tt, 3.0 V and 3.3 V.
      - The rows superposition_error and settle_estimate in ``signoff run``,
        and the ratio's tests in ``tests/test_transfer.py``.
+   * - R27
+     - A clean clone took 49 min on 2 cores, 31 min of it spec rows and
+       16 min faults, nearly all the half-width fault's 30 dc runs on one
+       core, with gain-weight, the shapes, the temperature rows and the
+       gradient study still to come.
+     - blocks CI
+     - The KLU solver in the dc, step, mc and superposition decks, the
+       half-width fault on the one-point row dnl_ss_typ, and holds shortened
+       only where their figures stay within 0.005 LSB of a 3 µs hold at
+       ff_wcs, 125 °C and 3.0 V. The comparison left every hold as it was.
+     - The stage times of ``.ci/run`` in the README, the hold comparison on
+       the Macro benches page, and ``tests/test_signoff_rows.py`` (the fault
+       row is one point of the locked dnl row).
+   * - R28
+     - The renewed CI table could not be met by shorter holds alone. The
+       step transient, whose holds the hold error row fixes, is most of a
+       step run, and cutting the kick lowers the tail but not its time
+       constant.
+     - blocks CI
+     - As R27. The holds were compared against 3 µs and none was
+       shortened, because about 78 % of a dc run's time points lie at the
+       edges. The default trtol of the step bench's first transient costs
+       about 20 s a run.
+     - The stage times of ``.ci/run`` in the README.
+   * - R31
+     - A low-swing switch driver would miss the decoder rows, which hold
+       every gate line within 10 % of VDD of its rail and the crossing at no
+       more than half VDD.
+     - would miss met rows
+     - The decoder lines stay rail to rail, and the tail is cut in the
+       array's wiring (R25).
+     - The rows decoder_pattern and decoder_crossing in ``signoff run``.
    * - R33
      - The kit's PCell loader writes each preprocessed module to a fixed
        name in the temporary folder and removes it after import, so the
@@ -285,3 +338,14 @@ part, which stands in ``signoff/pending`` until it is built.
        the kit's import.
      - ``tests/test_kit.py``: eight loads started at once all draw a ptap1
        cell, and a load opens no module file in the shared temporary folder.
+   * - R34
+     - The step bench's glitch figures read mostly the bias tail of the
+       earlier steps. At ff_wcs, 125 °C and 3.0 V glitch_31_32_pvs read
+       17.3 pV·s with the bench's 150 ns holds and 0.45 pV·s with every code
+       of the step transient held 3 µs.
+     - a stretch figure without a limit reads the wrong quantity
+     - None yet. Longer holds before the carries would cost step transient
+       time that the CI budget does not have, and the glitch_31_32 row
+       carries no limit.
+     - The comparison on the Macro benches page. The row stays printed as
+       measured.

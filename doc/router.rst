@@ -7,22 +7,40 @@ the units, the row straps and bias spines, the drain and gate channels, the
 supply trunks, the wiring of the switch row and the edge pins. Routing runs
 on fixed tracks. Metal2 runs across and Metal3 runs up and down, each track
 0.3 µm wide at a pitch of 0.6 µm, and every coordinate is snapped to the
-kit's 5 nm grid. Metal1 is used for the supply rails, the trunks and short
+kit's 5 nm grid. Over the array the drain lines run on Metal4, above a
+Metal3 shield. Metal1 is used for the supply rails, the trunks and short
 stubs into the primitives. The router runs no design-rule check of its own,
 and the kit's DRC deck in signoff is the check.
 
 Drain taps
 ----------
 
-Each unit's drain bar is extended on Metal1 to a via stack (via1, a 0.5 µm
-Metal2 landing and via2) near the bottom edge of the cell, below the VG
+Each unit's drain bar is extended on Metal1 down and across to a via stack
+(via1, via2 and via3 with 0.5 µm Metal2 and Metal3 landings) 2.3 µm below the
+cell origin. The tap runs 0.2 µm below the cell outline, one Metal1 space
+above the VDD rail of the row below, so that it stays 0.65 µm from the VG
 strap. The stack stands in one of the drain slots of the cell, at 0.55 µm +
 k · 0.6 µm from the cell's left edge with k from 0 to 8, so each core column
 has 9 drain slots. In each column the drain nets present (seg0 upwards, then
-VSS for the spare) take the slots from the left in that order. A Metal3 line
+VSS for the spare) take the slots from the left in that order. A drain line
 at the slot runs from the net's track in the drain channel up to the highest
-unit of that net in the column and meets the via2 of every unit of the net on
-its way. The phase-weight core needs at most 7 slots in a column. A column
+unit of that net in the column and meets the via3 of every unit of the net on
+its way. It runs on Metal3 up to the top of the drain channel and on Metal4
+from there, with a via3 at the change.
+
+Bias shield
+-----------
+
+A Metal3 strip at VDD lies over the VG and VCAS straps of every core row,
+from the left edge of the core to the right side of the ntap ring, where a
+via2 and a via1 tie it to the ring. The Metal4 drain lines cross the straps
+over the shield. Every unit's drain swings by about 0.6 V at a full-scale
+step, and each crossing of a drain line over a strap coupled that step into
+the bias lines. In the extraction of the macro with Metal3 drain lines over
+the straps, the segment nodes carried 21.3 fF to VG and 16.5 fF to VCAS. With
+the shield and the lower tap they carry 10.2 fF to each, most of it inside
+the unit cells, and the hold error at ff_wcs, 125 °C and 3.0 V fell from
+0.246 LSB to 0.140 LSB (see Cascode mirror). The phase-weight core needs at most 7 slots in a column. A column
 that needs more than 9 stops the build with a router error, and the 9-bit
 limit of the specification loader keeps every accepted shape within them.
 

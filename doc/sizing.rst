@@ -123,9 +123,10 @@ code 63 is full scale 5 % high into the load at res_wcs, 330.75 µA times
 5 kΩ · 286/260, where the two sheet resistances of rppd are read from the
 kit's resistor corner library. The switch line is the highest switch source
 voltage over the codes less that OUT. Before any sweep, the run stops with a
-message that names the headroom when OUT at full code leaves less than 0.35 V
-below the minimum supply (0.10 V for the switch, 0.10 V of margin on each
-device and the 0.05 V bias allowance). A phase-weight spec with a 12 kΩ load
+message that names the headroom when OUT at full code leaves less than
+0.416 V below the minimum supply (0.10 V for the switch, 0.10 V of margin on
+each device, the 0.05 V bias allowance and the 0.066 V temperature
+allowance). A phase-weight spec with a 12 kΩ load
 stops there, with OUT at 4.37 V against 3.0 V. Otherwise the margin at 3.0 V
 must be zero or more, or the run stops with an error. The margin at 2.7 V is reported for the stretch
 row whatever its sign. The 2.7 V row reuses the figures of the 3.0 V row,
@@ -136,12 +137,15 @@ Bias
 ~~~~
 
 The cascode gate sits ``vcas_drop`` below VDD, the source VDSAT at ss plus
-0.15 V plus the VSG of the cascode at 5 µA and ss, with its source at that
+0.216 V plus the VSG of the cascode at 5 µA and ss, with its source at that
 potential below VDD, its bulk at VDD and its drain at the worst-case OUT plus
-the switch drop. The budget asks for VDSAT plus 0.10 V on the source. The
+the switch drop. The budget asks for VDSAT plus 0.10 V on the source. A
 further 0.05 V is a bias allowance, because VDSAT is read at \|VDS\| = 0.5 V
-and falls slightly at the operating point, and it appears as its own line of
-the headroom table.
+and falls slightly at the operating point. The last 0.066 V is a temperature
+allowance. The source margin falls by about 0.3 mV/K, from 0.1225 V at 27 °C
+to 0.092 V at 125 °C at ss_bcs and 3.0 V (design review row R25), while the
+cascode kept at least 0.337 V, so VCAS moves down by one more segment of the
+level-shift string. Both allowances appear as lines of the headroom table.
 
 The cascode mirror makes this bias itself. Its level-shift resistor between
 VG and VCAS carries the 10 µA reference current, so its value is
@@ -181,8 +185,8 @@ Device              W (µm)   L (µm)   ng   Operating point at 5 µA
 =================== ======== ======== ==== ===================================
 source              3.76     2.00     1    VDSAT 0.296 V (tt), 0.300 V (ss),
                                            gm/ID 4.48 /V (tt), 4.37 /V (ss)
-cascode             3.05     0.50     1    VDSAT 0.196 V (tt), 0.199 V (ss),
-                                           gm/ID 8.03 /V (tt), 7.84 /V (ss)
+cascode             3.09     0.50     1    VDSAT 0.197 V (tt), 0.199 V (ss),
+                                           gm/ID 8.05 /V (tt), 7.86 /V (ss)
 unary switch        6.12     0.40     1    drop 0.090 V at 40 µA
 binary switch 4     3.06     0.40     1    drop 0.087 V at 20 µA
 binary switch 2     1.53     0.40     1    drop 0.084 V at 10 µA
@@ -196,15 +200,15 @@ the doubled sigma, so 3.76 µm by 2 µm is the smallest that meets the target.
 Figure                          Value                   From
 =============================== ======================= ======================
 σ(Iu)/Iu                        0.750 %                 formula, gm/ID at tt
-σ(Iu)/Iu, 200 units             0.698 %                 ngspice, tt with
+σ(Iu)/Iu, 200 units             0.699 %                 ngspice, tt with
                                                         mismatch
 yield at σ and at 2σ            1.0000 for every        numpy Monte Carlo
                                 condition
 VSG of the source               1.080 V (tt),           ngspice
                                 1.141 V (ss)
-``vcas_drop``                   1.535 V                 ngspice ss
+``vcas_drop``                   1.626 V                 ngspice ss
 ``vout_worst``                  1.909 V                 computed
-mirror level shift              39.4 kΩ                 computed
+mirror level shift              48.5 kΩ                 computed
 =============================== ======================= ======================
 
 ================================= ======== ====================
@@ -215,9 +219,10 @@ switch source above OUT           0.090    ngspice ss
 cascode VDSAT + 0.10 V            0.299    ngspice ss
 source VDSAT + 0.10 V             0.400    ngspice ss
 bias allowance on the source      0.050    VCAS design point
-total                             2.658
-margin at 3.0 V                   0.342
-margin at 2.7 V (stretch)         0.042
+temperature allowance             0.066    one string segment
+total                             2.724
+margin at 3.0 V                   0.276
+margin at 2.7 V (stretch)         −0.024
 ================================= ======== ====================
 
 Verification

@@ -67,3 +67,36 @@ def test_full_scale_bounds_of_the_samples_equal_the_row():
     assert (found["mc_full_scale"]["min"], found["mc_full_scale"]["max"]) == (
         found["full_scale"]["min"], found["full_scale"]["max"])
     assert "statistic" not in found["mc_full_scale"]
+
+
+TEMPERATURE_ROWS = {"dnl_temp": "dnl", "inl_temp": "inl", "full_scale_temp": "full_scale",
+                    "supply_current_temp": "supply_current", "fine_steps_temp": "fine_steps",
+                    "settling_temp": "settling", "hold_error_temp": "hold_error",
+                    "unit_current_temp": "unit_current",
+                    "unit_source_margin_temp": "unit_source_margin",
+                    "unit_cascode_margin_temp": "unit_cascode_margin"}
+
+
+@pytest.mark.parametrize("name, base", sorted(TEMPERATURE_ROWS.items()))
+def test_temperature_row_holds_the_limit_of_its_row(name, base):
+    found = rows()
+    row, reference = found[name], found[base]
+    assert row["figure"] == reference["figure"]
+    assert (row.get("min"), row.get("max")) == (reference.get("min"), reference.get("max"))
+    assert row["at"] == {"vdd": 3.0, "temp": [-40, 125]}
+    bench = row["figure"].split(".")[0]
+    expected = ["ss_bcs", "ss_wcs"] if bench == "unit" else ["ss_wcs", "ff_wcs"]
+    assert row["corners"] == expected
+
+
+def test_every_temperature_row_is_listed():
+    assert {name for name in rows() if name.endswith("_temp")} == set(TEMPERATURE_ROWS)
+
+
+def test_half_width_fault_row_is_one_point_of_the_locked_dnl_row():
+    found = rows()
+    row, locked = found["dnl_ss_typ"], found["dnl"]
+    assert row["figure"] == locked["figure"] and row["max"] == locked["max"]
+    assert row["corners"] == ["ss_typ"] and row["at"] == {"vdd": 3.3}
+    faults = {fault["name"]: fault for fault in tomllib.loads(CONFIG.read_text())["fault"]}
+    assert faults["half_width_unit"]["fails"] == "spec:dnl_ss_typ"

@@ -276,7 +276,8 @@ def test_smallest_width_none_fails():
 
 def test_room_just_inside_and_past():
     phase_weight = spec.load_named("phase_weight")
-    least = sizing.SWITCH_DROP_MAX + 2 * sizing.SATURATION_MARGIN + sizing.BIAS_ALLOWANCE
+    least = (sizing.SWITCH_DROP_MAX + 2 * sizing.SATURATION_MARGIN + sizing.BIAS_ALLOWANCE
+             + sizing.TEMPERATURE_ALLOWANCE)
     sizing.room(3.0 - least - 0.001, 3.0, phase_weight)
     with pytest.raises(SizingError, match="headroom does not close: OUT at full code"):
         sizing.room(3.0 - least + 0.001, 3.0, phase_weight)
@@ -333,7 +334,7 @@ def test_yield_needs_reference_units():
 def budget_with_margin(margin):
     vout, switch, cascode = 1.82, 0.10, 0.15
     source = (3.0 - margin - vout - switch - cascode - 2 * sizing.SATURATION_MARGIN
-              - sizing.BIAS_ALLOWANCE)
+              - sizing.BIAS_ALLOWANCE - sizing.TEMPERATURE_ALLOWANCE)
     return sizing.headroom(vout, switch, cascode, source, 3.0)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import netlist, router, spec, tiler
+from dartile import kit, netlist, router, spec, tiler
 from dartile.design import SPARE, Design, Instance
 from dartile.primitives.geometry import pin_boxes
 
@@ -259,3 +259,30 @@ def test_device_reader_passes_over_rppd_and_subcircuit_lines():
         "XM2 d g s VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=2"])
     assert netlist.devices(text) == [("sg13_hv_pmos", "3.76u", "2u", "1", "1"),
                                      ("sg13_hv_nmos", "0.8u", "0.45u", "1", "2")]
+
+
+def _unshielded(layout, top):
+    """Metal4 over the bias straps of the core that no Metal3 covers, in um2."""
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
+
+    core = db.Region()
+    unit = layout.cell("unit_source")
+    for inst in top.each_inst():
+        if inst.cell_index == unit.cell_index():
+            core.insert(inst.bbox())
+    crossings = region("Metal4") & region("Metal2") & core.merged()
+    return (crossings - region("Metal3")).area() * layout.dbu ** 2
+
+
+@pytest.mark.built
+def test_drain_lines_cross_the_bias_straps_over_the_shield():
+    layout, top = _macro()
+    assert _unshielded(layout, top) == 0
+
+
+@pytest.mark.built
+def test_crossings_without_the_shield_are_found():
+    layout, top = _macro()
+    top.shapes(layout.layer(*kit.LAYERS["Metal3"])).clear()
+    assert _unshielded(layout, top) > 1.0

@@ -33,6 +33,9 @@ class Drawing:
     def via2(self, x, y):
         self.centred("Via2", x, y, RULES["via2"], RULES["via2"])
 
+    def via3(self, x, y):
+        self.centred("Via3", x, y, RULES["via3"], RULES["via3"])
+
     def pin(self, metal, net, left, bottom, right, top):
         self.box(f"{metal}.pin", left, bottom, right, top)
         self.label(metal, net, (left + right) / 2, (bottom + top) / 2)

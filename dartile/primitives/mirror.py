@@ -14,7 +14,7 @@ CAP_CURRENT_DENSITY_FF_UM2 = 4.2
 
 # level shift
 SHIFT_WIDTH = 1.0
-SHIFT_UNITS = 6
+SHIFT_UNITS = 7
 
 # plan in um, unit pair origin at 0, 0
 CAP_BOTTOM = 7.2
