@@ -87,7 +87,7 @@ op
 let dc_total = i(vbase) * 1e6
 set settled = $&dc_total
 alter vbase dc = 1.0
-tran 0.5n 310n
+tran 1n 310n
 let total = i(vbase) * 1e6
 let deviation = abs(total - $settled)
 meas tran at30 find deviation at=40.1n

@@ -27,7 +27,7 @@ mismatch sample and the extracted netlist.
      - every corner at 3.0 V and 3.3 V, and ss_wcs and ff_wcs at 3.0 V,
        −40 °C and 125 °C
    * - step (``benches/step.sp``)
-     - codes 0, 63, 7, 8, 31 and 32, each held 3 µs, for their DC values,
+     - codes 0, 7, 8, 31, 32 and 63, each held 3 µs, for their DC values,
        then a second transient: 0, 63 (held 300 ns), 0, 7, 8, 31 and 32
        (each held 150 ns) with 0.5 ns edges and a largest step of 1 ns
      - settle_ns, hold_error_lsb, glitch_31_32_pvs, glitch_7_8_pvs,
@@ -167,7 +167,57 @@ two samples for mc and superposition, it changed no LSB figure by more than
 delay, by 16 fs), and it cut the CPU time of those runs by 10 % to 25 %.
 The decoder bench keeps the default solver, because with KLU its operating
 point at tt failed in gmin and source stepping and took 81 s in place of
-11 s. ``signoff sim signoff/phase_weight.toml dc --corner tt --at
+11 s.
+
+The step deck sets reltol = 1e-4 for itself, and its first transient holds
+code 63 last, after the 32 to 63 step, with a largest step of 500 ns. With
+the configuration's 1e-5 and the earlier order (0, 63, 7, 8, 31, 32, largest
+step 100 ns), a step run took about 60 s in a sign-off on 8 cores, about
+20 s more than with the truncation error check off, and the 34 step runs
+were the largest part of the CI time. The table compares the deck with each change at
+ff_wcs, 125 °C and 3.0 V (CPU time of runs made six at a time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Deck
+     - hold_error_lsb
+     - settle_ns
+     - settle_fall_ns
+     - glitch_7_8_pvs
+     - CPU (s)
+   * - earlier order, reltol 1e-5
+     - 0.13942
+     - 35.735
+     - 28.340
+     - 7.927
+     - 50
+   * - new order, reltol 1e-5
+     - 0.14159
+     - 35.778
+     - 28.343
+     - 7.926
+     - 45
+   * - new order, reltol 1e-4 (the deck)
+     - 0.14174
+     - 35.747
+     - 28.198
+     - 7.994
+     - 31
+   * - the deck with 6 µs holds
+     - 0.14080
+     - 35.728
+     - 28.198
+     - 7.994
+     - not timed
+
+The new order moves hold_error_lsb by 0.0022 LSB, because code 63 now
+follows a step of 31 units rather than 63, so less of its tail is left at
+the end of the hold. The deck stays within 0.0009 LSB of the same deck
+with 6 µs holds. reltol 1e-4 moved hold_error_lsb by at most 0.00015 LSB and
+settle_fall_ns by 0.14 ns to 0.19 ns at ff_wcs, tt and ss_wcs, against a
+settling row of 100 ns. ``signoff sim signoff/phase_weight.toml dc --corner tt --at
 vdd=3.3`` took 52.1 s of wall time and 52.2 s of user time, so a run keeps to
 one core.
 
@@ -216,11 +266,11 @@ tail is smaller. The superposition bench holds its codes as long as the mc
 bench, so that its row sees what the mc bench's hold leaves too.
 
 In the step bench's second transient the glitch figures depend on the holds
-before each carry. With every code of that transient held 3 µs at ff_wcs,
-125 °C and 3.0 V, glitch_31_32_pvs read 0.45 pV·s and glitch_7_8_pvs
-0.46 pV·s, against 17.3 pV·s and 7.9 pV·s with the bench's 150 ns holds,
-while settle_ns, hold_error_lsb and the decoder delay stayed the same
-within 0.011 ns and 1e-5 LSB. What the bench prints as glitch is therefore
+before each carry. With every code of that transient held 3 µs (63 for
+6 µs) at ff_wcs, 125 °C and 3.0 V, glitch_31_32_pvs read 0.42 pV·s and
+glitch_7_8_pvs 0.47 pV·s, against 17.05 pV·s and 7.99 pV·s with the
+bench's 150 ns holds, while settle_ns and hold_error_lsb stayed the same,
+settle_fall_ns within 0.016 ns and the decoder delay within 0.5 ps. What the bench prints as glitch is therefore
 mostly the tail of the earlier steps, and it carries no limit.
 
 Extraction
@@ -244,11 +294,13 @@ times the time constant plus the measured decoder delay (settle_estimate_ns).
 RL is v(out) / i(vrtn) of the DC value at code 63, and the capacitance is
 1 pF plus the extracted capacitance from OUT and the ten segment nodes, taken
 together, to every other net (c_wiring_pf). The device capacitances are left
-out, so the estimate reads low by a few percent at tt and by about 10 % at
-ss_wcs, where the switches leave saturation earlier. The row settle_estimate
+out, so the estimate reads within 2 % at tt and about 4 % low at ss_wcs,
+where the switches leave saturation earlier. Since the shield, the wiring
+term holds the segment nodes' capacitance to the shield, 0.184 pF against
+0.169 pF before it. The row settle_estimate
 holds the ratio of the two (settle_estimate_ratio) from 0.8 to 1.2 at tt.
 The figures below are from ``signoff run signoff/phase_weight.toml`` of
-commit 6eba406.
+commit 078c1c1.
 
 .. list-table::
    :header-rows: 1
@@ -262,22 +314,22 @@ commit 6eba406.
      - ratio
    * - tt, 3.0 V
      - 4998.9
-     - 0.169
-     - 28.58
-     - 30.20
-     - 0.946
+     - 0.184
+     - 28.95
+     - 29.24
+     - 0.990
    * - tt, 3.3 V
      - 4998.9
-     - 0.169
-     - 28.56
-     - 29.03
-     - 0.984
+     - 0.184
+     - 28.93
+     - 28.35
+     - 1.020
    * - ss_wcs, 3.0 V (no row)
      - 5484.8
-     - 0.169
-     - 31.36
-     - 34.92
-     - 0.898
+     - 0.184
+     - 31.77
+     - 33.25
+     - 0.956
 
 Superposition check
 -------------------
@@ -285,5 +337,5 @@ Superposition check
 The mc bench superposes 11 codes. In one deck and one sample, the
 superposition bench walks through those codes and then counts 0 to 63, and
 its measure gives the largest difference between the two transfers. In the
-same run the row superposition_error read 0.0035 and 0.0036 LSB in its two
-samples at ss_wcs and 3.0 V, against 0.01 LSB.
+same run the row superposition_error read 0.0027 LSB in both of its samples
+at ss_wcs and 3.0 V, against 0.01 LSB.

@@ -17,7 +17,7 @@ prints one line for each primitive and one for the macro, for example
 
 .. code-block:: text
 
-   phase_weight: 136.24 x 127.04 um, 17308 um2, invariants passed (shared_unit_cell, segment_weights, dummy_ring, guard_ring, centroid, device_list)
+   phase_weight: 136.24 x 128.45 um, 17500 um2, invariants passed (shared_unit_cell, segment_weights, dummy_ring, guard_ring, centroid, device_list)
 
 and exits with status 0.
 

@@ -195,6 +195,9 @@ of the project with one change.
      - 0.1209
      - not kept: 18,173 µm², and 0.05 V less cascode margin
 
+The attempts were run with the step deck of that time. The deck that signs
+off the kept layout (see Macro benches) reads 0.142 LSB at the same point.
+
 A lower impedance at VG and VCAS was not tried. The conductance of the
 reference pair is set by 10 µA through two unit sources (about 45 µS), and a
 buffer on VCAS would draw bias current and set VCAS by a threshold of its
@@ -224,7 +227,9 @@ step and the largest error from 100 ns to 300 ns after it. It integrates with
 the gear method, because the trapezoidal rule rings on this stiff step. At
 ss_wcs and 3.0 V the trapezoidal rule read 10.5 µA at a 1 ns step, 1.8 µA at
 0.2 ns and 0.54 µA at 0.05 ns, against 0.5246 µA from gear at every step from
-1 ns to 0.05 ns.
+1 ns to 0.05 ns. The bench runs at a largest step of 1 ns. Against 0.5 ns,
+at tt, ss_wcs and ff_bcs, both figures agreed within 1e-5 of their value
+and each run took about 30 % less time.
 
 Both benches set ``.nodeset v(vcas)=1.5``. With an ideal sink on IREF,
 ngspice's gmin stepping can land on a false operating point of the
@@ -233,9 +238,10 @@ self-biased mirror with VCAS near −3e15 V (design review row R17).
 Results
 -------
 
-From ``signoff run signoff/phase_weight.toml --only drc,lvs,pex,spec``, on the
+From ``signoff run signoff/phase_weight.toml`` at commit 078c1c1, on the
 extracted cells, over the 15 corners at 3.0 V and 3.3 V (30 runs a row, 15 for
-the 2.7 V stretch row).
+the 2.7 V stretch row), and at ss_bcs and ss_wcs at 3.0 V, −40 °C and 125 °C
+for the temperature rows (4 runs a row).
 
 .. list-table::
    :header-rows: 1
@@ -248,33 +254,48 @@ the 2.7 V stretch row).
      - Worst at
    * - unit_current
      - 4.75 µA to 5.25 µA
-     - 4.9999 µA
-     - 5.0004 µA
+     - 4.99995 µA
+     - 5.0003 µA
      - ff_bcs, 3.3 V
    * - unit_source_margin
      - at least 0.10 V
-     - 0.122 V
-     - 0.203 V
+     - 0.182 V
+     - 0.277 V
      - ss_bcs, 3.0 V
    * - unit_cascode_margin
      - at least 0.10 V
-     - 0.402 V
-     - 0.769 V
+     - 0.328 V
+     - 0.710 V
      - ff_wcs, 3.0 V
+   * - unit_current_temp
+     - 4.75 µA to 5.25 µA
+     - 4.99995 µA
+     - 4.99999 µA
+     - ss_bcs, −40 °C
+   * - unit_source_margin_temp
+     - at least 0.10 V
+     - 0.151 V
+     - 0.270 V
+     - ss_bcs, 125 °C
+   * - unit_cascode_margin_temp
+     - at least 0.10 V
+     - 0.275 V
+     - 0.454 V
+     - ss_wcs, 125 °C
    * - mirror_bias_current
      - at most 20 µA
-     - 0.0 µA
-     - 0.0 µA
+     - −1.3e-9 µA
+     - 1.4e-9 µA
      - leakage only
    * - mirror_kick
      - at most 5 µA
-     - 0.514 µA
-     - 0.565 µA
+     - 0.466 µA
+     - 0.526 µA
      - ss_bcs, 3.0 V
    * - unit_source_margin_2v7 (stretch)
      - at least 0.10 V
-     - 0.120 V
-     - 0.198 V
+     - 0.178 V
+     - 0.269 V
      - ss_bcs, 2.7 V
 
 DRC, LVS and extraction pass for the mirror in the same run.

@@ -277,7 +277,7 @@ part, which stands in ``signoff/pending`` until it is built.
        allowance. The bias tail cut at its source: a Metal3 shield at VDD
        over the row straps, the drain lines on Metal4 over the array and the
        drain tap moved away from the VG strap, which took the hold error at
-       ff_wcs, 125 °C and 3.0 V from 0.2515 to 0.140 LSB, so the hold_error
+       ff_wcs, 125 °C and 3.0 V from 0.2515 to 0.142 LSB, so the hold_error
        rows are tightened to 0.15 LSB. The step bench's first transient runs
        with the default trtol.
      - The temperature rows and the hold_error rows in ``signoff run``,
@@ -341,8 +341,8 @@ part, which stands in ``signoff/pending`` until it is built.
    * - R34
      - The step bench's glitch figures read mostly the bias tail of the
        earlier steps. At ff_wcs, 125 °C and 3.0 V glitch_31_32_pvs read
-       17.3 pV·s with the bench's 150 ns holds and 0.45 pV·s with every code
-       of the step transient held 3 µs.
+       17.05 pV·s with the bench's 150 ns holds and 0.42 pV·s with every
+       code of the step transient held 3 µs.
      - a stretch figure without a limit reads the wrong quantity
      - None yet. Longer holds before the carries would cost step transient
        time that the CI budget does not have, and the glitch_31_32 row

@@ -65,8 +65,8 @@ Results
 
 The extracted macro meets every row of the specification. The figures below
 are the worst over the 15 corners at 3.0 V and 3.3 V, or over the 40
-mismatch samples at ss_wcs, from the spec stage of ``signoff run
-signoff/phase_weight.toml`` at commit 6eba406. The benches and the figures
+mismatch samples at ss_wcs, from ``signoff run signoff/phase_weight.toml``
+at commit 078c1c1, which ended in SIGNOFF PASS. The benches and the figures
 are described on the pages Macro benches and Output measures.
 
 .. list-table::
@@ -79,23 +79,23 @@ are described on the pages Macro benches and Output measures.
      - Where
    * - dnl
      - at most 0.3 LSB
-     - 0.00042 LSB
-     - ff_wcs, 3.0 V
+     - 0.00027 LSB
+     - ss_wcs, 3.0 V
    * - inl
      - at most 0.5 LSB
-     - 0.0032 LSB
+     - 0.0024 LSB
      - ff_wcs, 3.0 V
    * - full_scale
      - 299.25 µA to 330.75 µA
-     - 314.99 µA to 315.04 µA
+     - 314.99 µA to 315.03 µA
      - over all corners
    * - settling
      - at most 100 ns
-     - 38.0 ns
+     - 34.7 ns
      - ff_wcs, 3.0 V
    * - supply_current
      - at most 400 µA
-     - 330.06 µA
+     - 330.04 µA
      - ff_bcs, 3.3 V
    * - mc_yield
      - at least 0.95
@@ -106,40 +106,97 @@ are described on the pages Macro benches and Output measures.
      - 1
      - every corner
    * - hold_error (project)
-     - at most 0.25 LSB
-     - 0.241 LSB
+     - at most 0.15 LSB
+     - 0.136 LSB
      - ff_wcs, 3.0 V
+   * - dnl_ss_typ (project)
+     - at most 0.3 LSB
+     - 0.00018 LSB
+     - ss_typ, 3.3 V
    * - settle_estimate (project)
      - ratio 0.8 to 1.2
-     - 0.946
-     - tt, 3.0 V
+     - 0.990 and 1.020
+     - tt, 3.0 V and 3.3 V
    * - mc_spread (project)
      - 0.02034 LSB to 0.04067 LSB
-     - 0.0284 LSB
+     - 0.0320 LSB
      - ss_wcs, 3.0 V, sigma of 40 samples
    * - mc_full_scale (project)
      - 299.25 µA to 330.75 µA
-     - 311.63 µA to 318.14 µA
+     - 310.46 µA to 318.11 µA
      - ss_wcs, 3.0 V, every sample
    * - superposition_error (project)
      - at most 0.01 LSB
-     - 0.0036 LSB
+     - 0.0027 LSB
      - ss_wcs, 3.0 V, 2 samples
    * - area (stretch)
      - at most 20,000 µm²
-     - 17,308 µm²
+     - 17,500 µm²
      - bounding box
    * - glitch_31_32 (stretch)
      - none
-     - 1.4 pV·s to 22.6 pV·s
+     - 1.07 pV·s to 14.6 pV·s
      - largest at ff_wcs, 3.0 V
    * - mc_yield_2v7 (stretch)
      - at least 0.95
      - 1 (40 of 40)
      - ss_wcs, 2.7 V
 
-The hold error is the tightest margin. At ff_wcs and 3.0 V the output is
-still 0.24 LSB from its DC value 100 ns after the full-scale step, which is
-the slow tail of the decoupled bias lines (design review rows R15 and R18).
-The spread of the carry DNL, 0.0284 LSB, lies within 3 % of √15 · σ(Iu)/Iu =
-0.0291 LSB from the sizing report.
+The temperature rows hold the dc and step rows at ss_wcs and ff_wcs, and
+the unit rows at ss_bcs and ss_wcs, at 3.0 V and at −40 °C and 125 °C, in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 20 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dnl_temp
+     - at most 0.3 LSB
+     - 0.00045 LSB
+     - ss_wcs, 125 °C
+   * - inl_temp
+     - at most 0.5 LSB
+     - 0.0035 LSB
+     - ff_wcs, 125 °C
+   * - full_scale_temp
+     - 299.25 µA to 330.75 µA
+     - 314.99 µA to 315.01 µA
+     - ss_wcs and ff_wcs, 125 °C
+   * - supply_current_temp
+     - at most 400 µA
+     - 330.05 µA
+     - ff_wcs, 125 °C
+   * - fine_steps_temp
+     - 1
+     - 1
+     - every point
+   * - settling_temp
+     - at most 100 ns
+     - 35.7 ns
+     - ff_wcs, 125 °C
+   * - hold_error_temp
+     - at most 0.15 LSB
+     - 0.142 LSB
+     - ff_wcs, 125 °C
+   * - unit_current_temp
+     - 4.75 µA to 5.25 µA
+     - 4.99995 µA to 4.99999 µA
+     - ss_bcs, −40 °C, and ss_wcs, 125 °C
+   * - unit_source_margin_temp
+     - at least 0.1 V
+     - 0.151 V
+     - ss_bcs, 125 °C
+   * - unit_cascode_margin_temp
+     - at least 0.1 V
+     - 0.275 V
+     - ss_wcs, 125 °C
+
+The hold error is the tightest margin, 0.142 LSB against 0.15 LSB at ff_wcs,
+125 °C and 3.0 V. It is the slow tail of the decoupled bias lines after the
+0 to 63 step (design review rows R15, R18 and R25). The spread of the carry
+DNL, 0.0320 LSB, lies within 10 % of √15 · σ(Iu)/Iu = 0.0291 LSB from the
+sizing report.

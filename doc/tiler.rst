@@ -259,11 +259,11 @@ Results
      - Phase-weight
      - Gain-weight
    * - outline
-     - 136.24 µm × 127.04 µm
-     - 88.68 µm × 126.82 µm
+     - 136.24 µm × 128.45 µm
+     - 88.68 µm × 128.25 µm
    * - area
-     - 17,308 µm²
-     - 11,246 µm²
+     - 17,500 µm²
+     - 11,373 µm²
    * - invariants
      - all six passed
      - all six passed
@@ -271,11 +271,11 @@ Results
      - about 2.5 s
      - about 6.5 s, with the sizing
    * - devices in LVS
-     - 358
-     - 102
+     - 359
+     - 102, before the seventh string segment, not run since
    * - extracted wiring
-     - 1346 fF, 9642 resistors
-     - 482.2 fF, 1709 resistors
+     - 1432 fF, capacitance only
+     - 482.2 fF, 1709 resistors, before the shield, not run since
 
 The outline, area, invariants and build time of the phase-weight macro come
 from ``python -m dartile build specs/phase_weight.yaml --out build --sizing
@@ -285,12 +285,13 @@ which sizes afresh. The worst centroid offset reported by the
 invariants (over every segment of weight 2 or more) is zero for both. The device counts and the extracted wiring come
 from the sign-off runs below.
 
-``signoff run signoff/phase_weight.toml --only drc,lvs,pex`` passes DRC, LVS
+``signoff run signoff/phase_weight.toml`` at commit 078c1c1 passes DRC, LVS
 and extraction for the phase-weight macro and its 11 primitives. LVS matches
-358 devices and 11 ports, the macro is extracted with wire resistance
-(``parasitics = "rc"``) and the extraction stage takes about 18 s. The run
-records phase_weight.area_um2 = 17308 against the 20,000 µm² limit of the
-area stretch row. ``signoff run signoff/phase_weight.toml --only faults``
+359 devices and 11 ports, and the macro is extracted with capacitance only
+(``parasitics = "c"``, see Macro benches). The run records
+phase_weight.area_um2 = 17500 against the 20,000 µm² limit of the area
+stretch row. The seventh segment of the mirror's level-shift string made the
+macro 1.4 µm taller than the 17,308 µm² of commit 6eba406. ``signoff run signoff/phase_weight.toml --only faults``
 catches all three faults of the page Macro build command.
 
 The gain-weight macro passes DRC, LVS (102 devices, 8 ports) and extraction
