@@ -228,7 +228,7 @@ Each hold must end with the bias tail of its edge settled. A hold is
 shortened only where the bench's figures stay within 0.005 LSB of a 3 µs
 hold at the tail's worst point, ff_wcs, 125 °C and 3.0 V (review rows R27
 and R28). The table gives the largest change of any LSB figure of the bench
-against a 3 µs hold there, on the layout with the shield, from
+against a 3 µs hold there, on the layout of commit 078c1c1, from
 ``signoff sim`` decks with only the hold changed (two samples for mc and
 superposition). Full scale is counted in LSB of 5 µA.
 

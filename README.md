@@ -57,12 +57,17 @@ is signed off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 02a5a77 under
-`taskset -c 0,1` with an empty HOME, was 2893 s: 27 s of packages, 60 s of
-unit tests, 18 s of `make` (the sizing, the cells and both macros), 7 s of
-view tests and 2781 s of `signoff run`, which ended in SIGNOFF PASS. Of the
-sign-off, DRC, LVS and extraction took about 90 s, the specification rows
-1799 s (30 runs each of the dc, step, decoder and kick benches, 80 mc samples
-and 2 superposition samples) and the four faults 980 s, nearly all of it the
-half-width fault's 30 dc runs, one at a time. A second clean clone of the
-same commit ran at the same time on cores 2 and 3 and passed in 2864 s.
+2-core time, `bash .ci/run` on a clean clone of commit fcf1618 under
+`taskset -c 0,1` with an empty HOME, was 1695 s: 26 s of packages, 56 s of
+unit tests, 18 s of `make` (the sizing, the cells and both macros), 8 s of
+view tests and 1587 s of `signoff run`, which ended in SIGNOFF PASS. Of the
+sign-off, DRC took 55 s and LVS and extraction 42 s, the specification rows
+1542 s and the four faults 43 s. The specification rows run the dc and step
+benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the temperature
+rows), the decoder and kick benches 30 times, 80 mc samples and 2
+superposition samples. Against the stage budget in Build and CI of the
+dartile architecture, the phase-weight rows with the temperature rows took
+25.7 min of 28 min and the faults 0.7 min of 4 min. A clean clone of commit
+078c1c1, whose measures still ran numpy on its default thread pool and whose
+kick bench ran at a 0.5 ns step, took 1721 s of specification rows and
+1900 s in all.
