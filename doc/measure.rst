@@ -29,7 +29,7 @@ Files
        (short), 63, 0, 7, 8, 31 and 32, code 63 held twice as long as each
        of the last five.
    * - ``step_dc.txt``
-     - as ``dc_tran.txt``, through codes 0, 63, 7, 8, 31 and 32, each held
+     - as ``dc_tran.txt``, through codes 0, 7, 8, 31, 32 and 63, each held
        for the same time; the last row of each hold is the DC value of that
        code
    * - ``cells.spice``
