@@ -11,7 +11,8 @@ define stage
 	@start=$$(date +%s); $(2); echo "stage $(1): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all venv sizing cells macros floorplan test-unit test-built signoff check clean
+.PHONY: all venv sizing cells macros floorplan test-unit test-built signoff shape-views \
+	signoff-shapes shapes antenna check clean
 
 all: cells macros
 
@@ -31,6 +32,7 @@ sizing: build/sizing/sizing.json
 CELLS := $(shell sed -n 's/^    "\([a-z0-9_]*\)": "dartile\.primitives\..*/\1/p' dartile/build.py)
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
 SOURCES := $(wildcard dartile/*.py dartile/primitives/*.py)
+DECKS := $(wildcard benches/*.sp)
 
 $(VIEWS) &: build/sizing/sizing.json $(SOURCES)
 	$(PYTHON) -m dartile.build --sizing build/sizing/sizing.json --out build
@@ -41,16 +43,48 @@ cells: $(VIEWS)
 MACRO_VIEWS := build/gds/phase_weight.gds build/spice/phase_weight.spice
 GAIN_VIEWS := build/gain_weight/gds/gain_weight.gds build/gain_weight/spice/gain_weight.spice
 
-$(MACRO_VIEWS) &: $(VIEWS) $(SPEC)
+$(MACRO_VIEWS) &: $(VIEWS) $(SPEC) $(DECKS)
 	$(PYTHON) -m dartile build $(SPEC) --out build --sizing build/sizing/sizing.json
 
-$(GAIN_VIEWS) &: $(PYTHON) specs/gain_weight.yaml $(SOURCES)
+$(GAIN_VIEWS) &: $(PYTHON) specs/gain_weight.yaml $(SOURCES) $(DECKS)
 	$(PYTHON) -m dartile build specs/gain_weight.yaml --out build/gain_weight
 
 macros: $(MACRO_VIEWS) $(GAIN_VIEWS)
 
 floorplan: $(MACRO_VIEWS)
 	$(PYTHON) -m dartile.floorplan build/gds/phase_weight.gds build/floorplan.png
+
+# the shape sweep: each shape of tests/cases/shapes is built into
+# build/shapes/NAME and signed off through signoff/shape.toml; CI runs the
+# shapes of the list up to 7 bits
+SHAPES := $(sort $(basename $(notdir $(wildcard tests/cases/shapes/*.yaml))))
+CI_SHAPES := $(sort $(basename $(notdir $(shell grep -l '^resolution: [2-7]$$' tests/cases/shapes/*.yaml))))
+SHAPE_VIEWS := $(foreach shape,$(SHAPES),build/shapes/$(shape)/gds/$(shape).gds)
+
+define shape_rule
+build/shapes/$(1)/gds/$(1).gds: tests/cases/shapes/$(1).yaml $(SOURCES) $(DECKS) | $(PYTHON)
+	$(PYTHON) -m dartile build $$< --out build/shapes/$(1)
+endef
+$(foreach shape,$(SHAPES),$(eval $(call shape_rule,$(shape))))
+
+shape-views: $(SHAPE_VIEWS)
+
+signoff-shapes: shape-views
+	@failed=""; for shape in $(CI_SHAPES); do \
+	  signoff run signoff/shape.toml -D shape=$$shape || failed="$$failed $$shape"; \
+	done; if [ -n "$$failed" ]; then echo "shapes not signed off:$$failed"; exit 1; fi
+
+# the kit's antenna deck on every layout that a configuration signs off
+ANTENNA_LAYOUTS := $(foreach cell,$(CELLS) phase_weight,build/gds/$(cell).gds) \
+	build/gain_weight/gds/gain_weight.gds \
+	$(foreach shape,$(CI_SHAPES),build/shapes/$(shape)/gds/$(shape).gds)
+
+antenna: cells macros shape-views
+	$(PYTHON) -m dartile.antenna --jobs 2 --out build/antenna $(ANTENNA_LAYOUTS)
+
+# every accepted shape of the stated grid, not run by CI
+shapes: $(PYTHON)
+	$(PYTHON) -m dartile.shapes --jobs 3
 
 test-unit: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not built" tests
@@ -66,6 +100,8 @@ check:
 	$(call stage,make,$(MAKE) --no-print-directory all)
 	$(call stage,view tests,$(MAKE) --no-print-directory test-built)
 	$(call stage,signoff run,$(MAKE) --no-print-directory signoff)
+	$(call stage,shapes,$(MAKE) --no-print-directory signoff-shapes)
+	$(call stage,antenna,$(MAKE) --no-print-directory antenna)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

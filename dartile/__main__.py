@@ -3,8 +3,12 @@ import json
 import sys
 from pathlib import Path
 
-from dartile import invariants, kit, netlist, router, sizing, spec as spec_module, tiler
-from dartile.build import CELLS, build as build_cells
+from dartile import benches, invariants, kit, netlist, router, sizing, spec as spec_module, tiler
+from dartile.build import build as build_cells
+
+
+# sizing sections that the cells read
+SECTIONS = ("segments", "source", "cascode", "switch", "mirror", "load")
 
 
 class BuildError(RuntimeError):
@@ -22,12 +26,17 @@ def build(spec_path, out, sizing_path=None):
         data = json.loads(Path(sizing_path).read_text())
     except (OSError, ValueError) as error:
         raise BuildError(f"cannot read the sizing {sizing_path} ({error})") from None
-    if data.get("segments", {}).get("weights") != list(spec.segment_weights):
+    if not isinstance(data, dict):
+        raise BuildError(f"the sizing {sizing_path} is not a mapping of sections")
+    missing = [section for section in SECTIONS if not isinstance(data.get(section), dict)]
+    if missing:
+        raise BuildError(f"the sizing {sizing_path} has no {', '.join(missing)} section")
+    if data["segments"].get("weights") != list(spec.segment_weights):
         raise BuildError(f"{sizing_path} was sized for another segmentation than {spec_path}")
 
     design, layout, top = tiler.build(spec, data)
     names = sorted({instance.cell for instance in design.instances})
-    build_cells(sizing_path, out, [name for name in names if name in CELLS])
+    build_cells(sizing_path, out, names)
     subcircuits = [(out / "spice" / f"{name}.spice").read_text() for name in names]
     text = netlist.macro(design, subcircuits)
     figures = invariants.run(design, layout, top, text)
@@ -36,6 +45,7 @@ def build(spec_path, out, sizing_path=None):
     (out / "spice").mkdir(parents=True, exist_ok=True)
     layout.write(str(out / "gds" / f"{spec.name}.gds"))
     (out / "spice" / f"{spec.name}.spice").write_text(text)
+    benches.write(spec, out)
     box = design.outline
     print(f"{spec.name}: {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2, invariants passed "
@@ -53,9 +63,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args.spec, args.out, args.sizing)
-    except (BuildError, spec_module.SpecError, tiler.TilerError, router.RouterError,
-            kit.KitError, invariants.InvariantError) as error:
+    except (BuildError, spec_module.SpecError, sizing.SizingError, tiler.TilerError,
+            router.RouterError, kit.KitError, invariants.InvariantError, ValueError,
+            OSError) as error:
         print(f"dartile build: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        # a hand-made sizing without a section or a figure that a cell reads
+        print(f"dartile build: {error.args[0] if error.args else error}", file=sys.stderr)
         return 1
     return 0
 

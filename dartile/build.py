@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from dartile.primitives import switch_pair
+
 # cell name -> module that draws it and writes its netlist
 CELLS = {
     "unit_source": "dartile.primitives.unit_source",
@@ -22,6 +24,20 @@ CELLS = {
 }
 
 
+def module_name(name, sizing):
+    """Module that draws cell NAME, or None. Beside the cells above, a switch pair
+    is drawn for every segment weight of the sizing's switch section."""
+    if name in CELLS:
+        return CELLS[name]
+    switch = sizing.get("switch") if isinstance(sizing, dict) else None
+    if not isinstance(switch, dict):
+        return None
+    weights = [switch.get("unary_weight"), *switch.get("binary_weights", ())]
+    if name in {f"{switch_pair.PREFIX}{weight}" for weight in weights}:
+        return switch_pair.__name__
+    return None
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -33,14 +49,15 @@ def build(sizing_path, out, cells=None):
     sizing = json.loads(Path(sizing_path).read_text())
     out = Path(out)
     names = list(CELLS) if cells is None else list(cells)
-    unknown = [name for name in names if name not in CELLS]
+    modules = {name: module_name(name, sizing) for name in names}
+    unknown = [name for name, module in modules.items() if module is None]
     if unknown:
         raise KeyError(f"no such cell: {', '.join(unknown)}")
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
 
     for name in names:
-        module = importlib.import_module(CELLS[name])
+        module = importlib.import_module(modules[name])
         layout = new_layout()
         cell = module.draw(layout, sizing, name)
         layout.write(str(out / "gds" / f"{name}.gds"))

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dartile import kit
-from dartile.primitives.decoder import PHASE_WEIGHT
+from dartile import benches, kit
+from dartile.primitives.decoder import PHASE_WEIGHT, Segmentation
 
 
 class MeasureError(RuntimeError):
@@ -111,13 +111,16 @@ def pattern_ok(levels, codes, vdd, segmentation=PHASE_WEIGHT):
     return 1
 
 
-def holds(inputs, vdd):
-    """(code, first index, last index) of every span in which all inputs are
-    held at a rail and the code stays the same."""
-    bits = np.array([inputs[name] for name in DECODER_INPUTS])
+def _weights(names):
+    return np.array([1 << (len(names) - 1 - position) for position in range(len(names))])
+
+
+def holds(inputs, vdd, names=DECODER_INPUTS):
+    """(code, first index, last index) of every span in which all inputs
+    NAMES (MSB first) are held at a rail and the code stays the same."""
+    bits = np.array([inputs[name] for name in names])
     held = np.all((bits < HELD * vdd) | (bits > (1 - HELD) * vdd), axis=0)
-    weights = np.array([1 << (5 - position) for position in range(len(DECODER_INPUTS))])
-    codes = weights @ (bits > vdd / 2)
+    codes = _weights(names) @ (bits > vdd / 2)
     found = []
     for index, (flag, code) in enumerate(zip(held, codes)):
         if not flag:
@@ -129,7 +132,8 @@ def holds(inputs, vdd):
     return [tuple(span) for span in found]
 
 
-def transient_holds(time, inputs, vdd, expected=TRANSIENT_CODES, weights=None):
+def transient_holds(time, inputs, vdd, expected=TRANSIENT_CODES, weights=None,
+                    names=DECODER_INPUTS):
     """Holds of a transient, which must carry the codes EXPECTED in order.
 
     Each hold lasts WEIGHTS times a common length, within HOLD_SPREAD of it
@@ -137,7 +141,7 @@ def transient_holds(time, inputs, vdd, expected=TRANSIENT_CODES, weights=None):
     unchecked.
     """
     expected = tuple(expected)
-    found = holds(inputs, vdd)
+    found = holds(inputs, vdd, names)
     codes = tuple(code for code, _, _ in found)
     if codes != expected:
         raise MeasureError(f"transient holds codes {codes}, expected {expected}")
@@ -273,19 +277,14 @@ def switch(folder):
 # output benches
 
 OP_COLUMNS = ("v(vdd)", "v(iref)", "v(out)", "i(vrtn)", "i(vsupply)")
-DC_COLUMNS = OP_COLUMNS + DECODER_INPUTS
-STEP_COLUMNS = ("v(vdd)", "v(iref)", "v(out)") + DECODER_INPUTS + ("v(xdut.g3)",)
-FULL_SCALE = 2 ** PHASE_WEIGHT.resolution - 1
-DC_CODES = tuple(range(FULL_SCALE + 1))
-STEP_CODES = (0, FULL_SCALE, 0, 7, 8, 31, 32)
+STEP_COLUMNS = ("v(vdd)", "v(iref)", "v(out)")
+MACRO_COLUMNS = ("unit_current", "unary_msbs")
+CODE_INPUT = re.compile(r"v\(d(\d+)\)")
+GATE_PROBE = re.compile(r"v\(xdut\.g(\d+)\)")
+
 # the first hold only sets code 0 before the full-scale step, so its length
 # is left unchecked
-STEP_WEIGHTS = (None, 2, 1, 1, 1, 1, 1)
-STEP_DC_CODES = (0, 7, 8, 31, 32, FULL_SCALE)
-RISE = (0, FULL_SCALE)
-FALL = (FULL_SCALE, 0)
-HELD_STEPS = (RISE, FALL, (7, 8), (31, 32))
-CARRY_FIGURES = {"dnl_7_8": 8, "dnl_31_32": 32}
+STEP_WEIGHTS = (None, 2)
 
 # physical bounds, in V and A
 VOLTAGE_MARGIN = 0.1
@@ -298,6 +297,98 @@ BAND = 0.5
 # after the input edge, in s
 SETTLED = 100e-9
 GLITCH_WINDOW = 100e-9
+
+
+@dataclass(frozen=True)
+class Macro:
+    """What a bench file says of the macro it ran: its code bits, unary bits
+    and nominal unit current."""
+    resolution: int
+    unary_msbs: int
+    unit_current: float
+
+    @property
+    def segmentation(self):
+        return Segmentation(self.resolution, self.unary_msbs)
+
+    @property
+    def full_scale(self):
+        return benches.full_scale(self.resolution)
+
+    @property
+    def inputs(self):
+        return input_names(self.resolution)
+
+    @property
+    def carries(self):
+        return benches.carries(self.resolution, self.unary_msbs)
+
+    @property
+    def rise(self):
+        return (0, self.full_scale)
+
+    @property
+    def fall(self):
+        return (self.full_scale, 0)
+
+
+def input_names(resolution):
+    return tuple(f"v(d{bit})" for bit in reversed(range(resolution)))
+
+
+def carry_name(pair):
+    return f"{pair[0]}_{pair[1]}"
+
+
+def _constant(values, name, path):
+    values = np.asarray(values)
+    if np.any(values != values[0]):
+        raise MeasureError(f"{path}: {name} is not the same in every row")
+    return float(values[0])
+
+
+def read_run(path, columns, probe=False):
+    """Time, columns and macro of a bench file whose header holds COLUMNS,
+    then the code bits from the MSB down, then the gate probe where PROBE is
+    set, then the macro's unit current and unary bits."""
+    path = Path(path)
+    try:
+        header = path.read_text().split("\n", 1)[0].split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path} ({error.strerror or error})") from None
+    names = [name.lower() for name in header[1:]]
+    fixed = len(columns)
+    inputs = []
+    for name in names[fixed:]:
+        if not CODE_INPUT.fullmatch(name):
+            break
+        inputs.append(name)
+    resolution = len(inputs)
+    expected = list(columns) + list(input_names(resolution))
+    if probe:
+        gate = names[len(expected)] if len(names) > len(expected) else ""
+        if not GATE_PROBE.fullmatch(gate):
+            raise MeasureError(f"{path}: no gate line probe after the code bits in {header[1:]}")
+        expected.append(gate)
+    expected += MACRO_COLUMNS
+    if resolution < 1 or names != expected:
+        raise MeasureError(f"{path}: unexpected columns {header[1:]}, expected "
+                           f"{', '.join(columns)}, the code bits from the MSB down to d0"
+                           f"{', a gate probe' if probe else ''} and {', '.join(MACRO_COLUMNS)}")
+    time, values = read_wrdata(path, expected)
+
+    unary = _constant(values["unary_msbs"], "unary_msbs", path)
+    unit = _constant(values["unit_current"], "unit_current", path)
+    if unary != int(unary) or not 0 <= unary < resolution:
+        raise MeasureError(f"{path}: {unary:g} unary bits of {resolution}")
+    if not unit > 0:
+        raise MeasureError(f"{path}: a unit current of {unit:g} A")
+    macro = Macro(resolution, int(unary), unit)
+    try:
+        macro.segmentation
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return time, values, macro
 
 
 def _first(bad):
@@ -338,23 +429,26 @@ def check_bounds(columns, codes, where):
                                f"at code {codes[row]} is outside physical bounds")
 
 
-def row_codes(inputs):
-    """Code of every row, each input bit compared with half its row's VDD."""
-    weights = [1 << (5 - position) for position in range(len(DECODER_INPUTS))]
-    bits = np.array([inputs[name] > inputs["v(vdd)"] / 2 for name in DECODER_INPUTS])
-    return np.array(weights) @ bits
+def row_codes(inputs, names=DECODER_INPUTS):
+    """Code of every row, each input bit of NAMES (MSB first) compared with
+    half its row's VDD."""
+    bits = np.array([inputs[name] > inputs["v(vdd)"] / 2 for name in names])
+    return _weights(names) @ bits
 
 
-def read_transient(path, columns):
-    """Time, columns and VDD of a transient with its inputs, the voltages of
-    every row inside physical bounds. Currents are bounded only where they are
-    read as DC values, because charge moves through OUT at every edge."""
-    time, values = read_wrdata(path, columns)
+def read_transient(path, columns, probe=False):
+    """Time, columns, VDD and macro of a transient with its inputs, the
+    voltages of every row inside physical bounds. Currents are bounded only
+    where they are read as DC values, because charge moves through OUT at
+    every edge."""
+    time, values, macro = read_run(path, columns, probe)
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    voltages = {name: column for name, column in values.items() if name.startswith("v(")}
-    check_bounds(voltages, row_codes(values), path)
-    return time, values, float(np.median(values["v(vdd)"]))
+    voltages = {name: column for name, column in values.items()
+                if name.startswith("v(") and not CODE_INPUT.fullmatch(name)}
+    voltages["v(vdd)"] = values["v(vdd)"]
+    check_bounds(voltages, row_codes(values, macro.inputs), path)
+    return time, values, float(np.median(values["v(vdd)"])), macro
 
 
 def settled_values(path, values, found):
@@ -372,17 +466,18 @@ def hold_values(values, found):
 # transfer
 
 def transfer(currents):
-    """LSB, DNL and INL of a 64-code transfer. DNL(k) for k = 1 to 63 is at
-    index k - 1, INL(k) for k = 0 to 63 at index k."""
+    """LSB, DNL and INL of a transfer over every code. DNL(k) for k = 1 to
+    full scale is at index k - 1, INL(k) for k = 0 to full scale at index k."""
     currents = np.asarray(currents, dtype=float)
-    if currents.shape != (FULL_SCALE + 1,):
-        raise MeasureError(f"{currents.size} currents, expected {FULL_SCALE + 1}")
-    lsb = (currents[-1] - currents[0]) / FULL_SCALE
+    full = currents.size - 1
+    if currents.ndim != 1 or full < 3 or full & (full + 1):
+        raise MeasureError(f"{currents.size} currents, expected 2^N for N of 2 or more")
+    lsb = (currents[-1] - currents[0]) / full
     if not lsb > 0:
-        raise MeasureError(f"I({FULL_SCALE}) of {currents[-1] * 1e6:.4g} uA is not above "
+        raise MeasureError(f"I({full}) of {currents[-1] * 1e6:.4g} uA is not above "
                            f"I(0) of {currents[0] * 1e6:.4g} uA")
     dnl = np.diff(currents) / lsb - 1
-    inl = (currents - currents[0]) / lsb - np.arange(FULL_SCALE + 1)
+    inl = (currents - currents[0]) / lsb - np.arange(full + 1)
     return lsb, dnl, inl
 
 
@@ -395,25 +490,32 @@ def fine_up(currents, segmentation=PHASE_WEIGHT):
     return int(np.all(steps[inside] > 0))
 
 
-def linearity(currents):
+def linearity(currents, macro):
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (macro.full_scale + 1,):
+        raise MeasureError(f"{currents.size} currents, expected {macro.full_scale + 1}")
     lsb, dnl, inl = transfer(currents)
     figures = {"dnl_lsb": float(np.max(np.abs(dnl))),
                "inl_lsb": float(np.max(np.abs(inl))),
                "ifs_ua": float(currents[-1]) * 1e6,
-               "fine_up": fine_up(currents),
+               "fine_up": fine_up(currents, macro.segmentation),
                "monotonic": int(np.all(np.diff(currents) > 0))}
-    for name, code in CARRY_FIGURES.items():
-        figures[name] = float(dnl[code - 1])
+    for pair in macro.carries:
+        figures[f"dnl_{carry_name(pair)}"] = float(dnl[pair[1] - 1])
     return figures
+
+
+def full_scale_error(current, macro):
+    """Output current at full scale against full scale times the unit
+    current, in percent."""
+    nominal = macro.full_scale * macro.unit_current
+    return (current / nominal - 1) * 100
 
 
 # superposition
 
 def superposition_codes(segmentation=PHASE_WEIGHT):
-    """Code 0, each binary bit alone, then each thermometer line count alone."""
-    binary = segmentation.binary_bits
-    return ((0,) + tuple(1 << bit for bit in range(binary))
-            + tuple(line << binary for line in range(1, segmentation.lines + 1)))
+    return benches.superposition_codes(segmentation.resolution, segmentation.unary_msbs)
 
 
 def superpose(currents, segmentation=PHASE_WEIGHT):
@@ -434,19 +536,17 @@ def superpose(currents, segmentation=PHASE_WEIGHT):
     return np.array(full)
 
 
-MC_CODES = superposition_codes()
-
-
-def mc_figures(currents, limit):
+def mc_figures(currents, limit, macro):
     """Figures of one sample from its superposed transfer; good is 1 when it
     is monotonic with every |DNL| at most LIMIT."""
     if not (math.isfinite(limit) and limit > 0):
         raise MeasureError(f"DNL limit of {limit} LSB")
-    figures = linearity(currents)
+    figures = linearity(currents, macro)
     good = int(figures["monotonic"] == 1 and figures["dnl_lsb"] <= limit)
+    carries = {f"dnl_{carry_name(pair)}": figures[f"dnl_{carry_name(pair)}"]
+               for pair in macro.carries}
     return {"good": good, "dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
-            "dnl_7_8": figures["dnl_7_8"], "dnl_31_32": figures["dnl_31_32"],
-            "ifs_ua": figures["ifs_ua"]}
+            **carries, "ifs_ua": figures["ifs_ua"]}
 
 
 # waveforms
@@ -520,11 +620,12 @@ def falling_crossing(time, values, level, after):
     raise MeasureError(f"no fall through {level:.3g} V after {after * 1e9:.4g} ns")
 
 
-def edge_time(time, inputs, before, after, vdd):
-    """Earliest VDD/2 crossing of the input bits that change from BEFORE to
-    AFTER."""
-    changed = [name for position, name in enumerate(DECODER_INPUTS)
-               if (before ^ after) >> (5 - position) & 1]
+def edge_time(time, inputs, before, after, vdd, names=DECODER_INPUTS):
+    """Earliest VDD/2 crossing of the input bits NAMES (MSB first) that
+    change from BEFORE to AFTER."""
+    top = len(names) - 1
+    changed = [name for position, name in enumerate(names)
+               if (before ^ after) >> (top - position) & 1]
     if not changed:
         raise MeasureError(f"no input changes from code {before} to code {after}")
     edges = []
@@ -548,13 +649,13 @@ class Step:
     columns: dict
 
 
-def steps(time, columns, found, vdd):
+def steps(time, columns, found, vdd, names=DECODER_INPUTS):
     """Every transition between the holds FOUND, by (code before, code after)."""
     found_steps = {}
     for (before, _, start), (after, first, stop) in zip(found, found[1:]):
         edge = edge_time(time[start:first + 1],
-                         {name: columns[name][start:first + 1] for name in DECODER_INPUTS},
-                         before, after, vdd)
+                         {name: columns[name][start:first + 1] for name in names},
+                         before, after, vdd, names)
         window = slice(start, stop + 1)
         found_steps[(before, after)] = Step(
             before, after, edge, time[window],
@@ -562,17 +663,20 @@ def steps(time, columns, found, vdd):
     return found_steps
 
 
-def step_figures(found_steps, levels, vdd):
-    """Figures of the step bench from its transitions and the DC v(out) of
-    each code in LEVELS."""
-    lsb = (levels[FULL_SCALE] - levels[0]) / FULL_SCALE
+def step_figures(found_steps, levels, vdd, macro, probe):
+    """Figures of the step bench from its transitions, the DC v(out) of each
+    code in LEVELS, and PROBE, the gate line that turns on at the midscale
+    carry."""
+    full = macro.full_scale
+    lsb = (levels[full] - levels[0]) / full
     if not lsb > 0:
-        raise MeasureError(f"V({FULL_SCALE}) of {levels[FULL_SCALE]:.4g} V is not above "
+        raise MeasureError(f"V({full}) of {levels[full]:.4g} V is not above "
                            f"V(0) of {levels[0]:.4g} V")
-    missing = [pair for pair in HELD_STEPS if pair not in found_steps]
+    held_steps = [macro.rise, macro.fall, *macro.carries]
+    missing = [pair for pair in held_steps if pair not in found_steps]
     if missing:
         raise MeasureError(f"no transition {missing}")
-    for pair in HELD_STEPS:
+    for pair in held_steps:
         step = found_steps[pair]
         held = step.time[-1] - step.edge
         if held < max(SETTLED, GLITCH_WINDOW):
@@ -582,28 +686,29 @@ def step_figures(found_steps, levels, vdd):
     # settling and hold error against the DC value of the final code
     settle = {}
     errors = []
-    for pair in HELD_STEPS:
+    for pair in held_steps:
         step = found_steps[pair]
         out = step.columns["v(out)"]
         final = levels[step.after]
-        if pair in (RISE, FALL):
+        if pair in (macro.rise, macro.fall):
             settle[pair] = settle_time(step.time, out, step.edge, final, BAND * lsb)
         errors.append(largest_error(step.time, out, step.edge + SETTLED, final) / lsb)
 
     # glitch areas outside the band between the two codes
     glitches = {}
-    for name, pair in (("glitch_31_32_pvs", (31, 32)), ("glitch_7_8_pvs", (7, 8))):
+    for pair in reversed(macro.carries):
         step = found_steps[pair]
         lower, upper = sorted((levels[step.before], levels[step.after]))
-        glitches[name] = float(area_outside(step.time, step.columns["v(out)"], lower, upper,
-                                            step.edge, step.edge + GLITCH_WINDOW)) * 1e12
+        area = area_outside(step.time, step.columns["v(out)"], lower, upper,
+                            step.edge, step.edge + GLITCH_WINDOW)
+        glitches[f"glitch_{carry_name(pair)}_pvs"] = float(area) * 1e12
 
-    carry = found_steps[(31, 32)]
-    delay = falling_crossing(carry.time, carry.columns["v(xdut.g3)"], vdd / 2,
+    carry = found_steps[macro.carries[-1]]
+    delay = falling_crossing(carry.time, carry.columns[probe], vdd / 2,
                              carry.edge) - carry.edge
     return {"settle_ns": float(max(settle.values())) * 1e9,
-            "settle_rise_ns": float(settle[RISE]) * 1e9,
-            "settle_fall_ns": float(settle[FALL]) * 1e9,
+            "settle_rise_ns": float(settle[macro.rise]) * 1e9,
+            "settle_fall_ns": float(settle[macro.fall]) * 1e9,
             "hold_error_lsb": max(errors)} | glitches | {"decoder_delay_ns": float(delay) * 1e9}
 
 
@@ -612,7 +717,6 @@ def step_figures(found_steps, levels, vdd):
 # the benches' load on OUT
 LOAD_CAPACITANCE = 1e-12
 OUTPUT_NETS = re.compile(r"OUT|seg\d+")
-SETTLE_LOGS = math.log(2 * FULL_SCALE / (2 * BAND))
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
@@ -623,19 +727,23 @@ def _farads(word, line):
     return float(match.group(1)) * SCALES[match.group(2)[:1].lower()]
 
 
-def output_wiring(path, cell="phase_weight"):
+def output_wiring(path):
     """Extracted capacitance from OUT and the segment nodes, taken together,
-    to every other net of CELL, in F. Coupling inside the group is left out,
-    because the conducting switches tie those nodes to OUT at full scale."""
+    to every other net of the macro, the one subcircuit with OUT and RTN
+    ports, in F. Coupling inside the group is left out, because the
+    conducting switches tie those nodes to OUT at full scale."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
-    if not body:
-        raise MeasureError(f"{path}: no subcircuit {cell}")
+    bodies = [match for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends",
+                                             text)
+              if {"OUT", "RTN"} <= {port.upper() for port in match.group(2).split()}]
+    if len(bodies) != 1:
+        raise MeasureError(f"{path}: {len(bodies)} subcircuits with OUT and RTN ports, "
+                           "expected one macro")
     total, seen = 0.0, False
-    for line in body.group(1).splitlines():
+    for line in bodies[0].group(3).splitlines():
         if not line[:1].lower() == "c":
             continue
         words = line.split()
@@ -650,10 +758,10 @@ def output_wiring(path, cell="phase_weight"):
     return total
 
 
-def settle_estimate(resistance, capacitance, delay):
-    """Settling of a single pole to 0.5 LSB after a full-scale step, plus the
+def settle_estimate(resistance, capacitance, delay, full_scale):
+    """Settling of a single pole to BAND after a full-scale step, plus the
     decoder delay, in s."""
-    return SETTLE_LOGS * resistance * capacitance + delay
+    return math.log(full_scale / BAND) * resistance * capacitance + delay
 
 
 def estimate_ratio(estimate, measured):
@@ -666,68 +774,87 @@ def estimate_ratio(estimate, measured):
 
 # bench entry points
 
+def held_transfer(path, codes_of):
+    """Macro, holds and settled values of a quasi-static bench file whose
+    codes CODES_OF(macro) gives."""
+    time, tran, vdd, macro = read_transient(path, OP_COLUMNS)
+    found = transient_holds(time, tran, vdd, codes_of(macro), names=macro.inputs)
+    return macro, found, settled_values(path, tran, found)
+
+
 def dc(folder):
-    folder = Path(folder)
-    time, tran, vdd = read_transient(folder / "dc_tran.txt", DC_COLUMNS)
-    found = transient_holds(time, tran, vdd, DC_CODES)
-    held = settled_values(folder / "dc_tran.txt", tran, found)
-    figures = linearity(held["i(vrtn)"])
+    path = Path(folder) / "dc_tran.txt"
+    macro, _, held = held_transfer(path, lambda macro: benches.dc_codes(macro.resolution))
+    figures = linearity(held["i(vrtn)"], macro)
     supply = -held["i(vsupply)"]
+    carries = {name: value for name, value in figures.items() if re.fullmatch(r"dnl_\d+_\d+", name)}
     return {"dnl_lsb": figures["dnl_lsb"], "inl_lsb": figures["inl_lsb"],
-            "ifs_ua": figures["ifs_ua"], "idd_ua": float(np.max(supply)) * 1e6,
-            "fine_up": figures["fine_up"], "monotonic": figures["monotonic"],
-            "dnl_7_8": figures["dnl_7_8"], "dnl_31_32": figures["dnl_31_32"]}
+            "ifs_ua": figures["ifs_ua"],
+            "ifs_error_pct": full_scale_error(held["i(vrtn)"][-1], macro),
+            "idd_ua": float(np.max(supply)) * 1e6,
+            "fine_up": figures["fine_up"], "monotonic": figures["monotonic"], **carries}
 
 
 def step(folder):
     folder = Path(folder)
     path = folder / "step_dc.txt"
-    time, values, vdd = read_transient(path, DC_COLUMNS)
-    found = transient_holds(time, values, vdd, STEP_DC_CODES)
-    held = settled_values(path, values, found)
-    levels = {code: float(level) for code, level in zip(STEP_DC_CODES, held["v(out)"])}
-    full = dict(zip(STEP_DC_CODES, held["i(vrtn)"]))[FULL_SCALE]
+    macro, found, held = held_transfer(
+        path, lambda macro: benches.step_dc_codes(macro.resolution, macro.unary_msbs))
+    codes = [code for code, _, _ in found]
+    levels = {code: float(level) for code, level in zip(codes, held["v(out)"])}
+    full = dict(zip(codes, held["i(vrtn)"]))[macro.full_scale]
     if not full > 0:
-        raise MeasureError(f"{path}: I({FULL_SCALE}) of {full * 1e6:.4g} uA gives no load "
-                           f"resistance")
+        raise MeasureError(f"{path}: I({macro.full_scale}) of {full * 1e6:.4g} uA gives no "
+                           "load resistance")
 
-    time, tran, vdd = read_transient(folder / "step_tran.txt", STEP_COLUMNS)
-    found = transient_holds(time, tran, vdd, STEP_CODES, STEP_WEIGHTS)
-    figures = step_figures(steps(time, tran, found, vdd), levels, vdd)
-    resistance = levels[FULL_SCALE] / full
+    path = folder / "step_tran.txt"
+    time, tran, vdd, stepped = read_transient(path, STEP_COLUMNS, probe=True)
+    if stepped != macro:
+        raise MeasureError(f"{path}: another macro ({stepped}) than step_dc.txt ({macro})")
+    codes = benches.step_codes(macro.resolution, macro.unary_msbs)
+    found = transient_holds(time, tran, vdd, codes, STEP_WEIGHTS + (1,) * (len(codes) - 2),
+                            names=macro.inputs)
+    probe = next(name for name in tran if GATE_PROBE.fullmatch(name))
+    figures = step_figures(steps(time, tran, found, vdd, macro.inputs), levels, vdd, macro,
+                           probe)
+    resistance = levels[macro.full_scale] / full
     wiring = output_wiring(folder / "cells.spice")
     delay = figures["decoder_delay_ns"] * 1e-9
-    estimate = settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay) * 1e9
+    estimate = settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay,
+                               macro.full_scale) * 1e9
     return figures | {
         "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12, "settle_estimate_ns": estimate,
         "settle_estimate_ratio": estimate_ratio(estimate, figures["settle_rise_ns"])}
 
 
+def _superposition_codes(macro):
+    return superposition_codes(macro.segmentation)
+
+
 def mc(folder, limit):
-    folder = Path(folder)
-    time, tran, vdd = read_transient(folder / "mc_tran.txt", DC_COLUMNS)
-    found = transient_holds(time, tran, vdd, MC_CODES)
-    held = settled_values(folder / "mc_tran.txt", tran, found)
-    return mc_figures(superpose(held["i(vrtn)"]), limit)
+    path = Path(folder) / "mc_tran.txt"
+    macro, _, held = held_transfer(path, _superposition_codes)
+    return mc_figures(superpose(held["i(vrtn)"], macro.segmentation), limit, macro)
 
 
 def superposition(folder):
     """The transfer superposed from the mc codes against the full count of
     the same sample, largest difference in LSB of the full count."""
     path = Path(folder) / "superposition_tran.txt"
-    time, tran, vdd = read_transient(path, DC_COLUMNS)
-    found = transient_holds(time, tran, vdd, MC_CODES + DC_CODES)
-    currents = settled_values(path, tran, found)["i(vrtn)"]
-    superposed = superpose(currents[:len(MC_CODES)])
-    full = currents[len(MC_CODES):]
-    lsb = (full[-1] - full[0]) / FULL_SCALE
+    macro, _, held = held_transfer(
+        path, lambda macro: _superposition_codes(macro) + benches.dc_codes(macro.resolution))
+    currents = held["i(vrtn)"]
+    parts = len(_superposition_codes(macro))
+    superposed = superpose(currents[:parts], macro.segmentation)
+    full = currents[parts:]
+    lsb = (full[-1] - full[0]) / macro.full_scale
     if not lsb > 0:
         raise MeasureError(f"{path}: the full count does not rise")
     return {"superposition_error_lsb": float(np.max(np.abs(superposed - full)) / lsb),
-            "dnl_full_lsb": linearity(full)["dnl_lsb"],
-            "dnl_superposed_lsb": linearity(superposed)["dnl_lsb"],
-            "inl_full_lsb": linearity(full)["inl_lsb"],
-            "inl_superposed_lsb": linearity(superposed)["inl_lsb"]}
+            "dnl_full_lsb": linearity(full, macro)["dnl_lsb"],
+            "dnl_superposed_lsb": linearity(superposed, macro)["dnl_lsb"],
+            "inl_full_lsb": linearity(full, macro)["inl_lsb"],
+            "inl_superposed_lsb": linearity(superposed, macro)["inl_lsb"]}
 
 
 # command line

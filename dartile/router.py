@@ -4,7 +4,7 @@ import klayout.db as db
 
 from dartile import kit
 from dartile.design import drain_net
-from dartile.primitives import unit_source
+from dartile.primitives import guard_ring, unit_source
 from dartile.primitives.geometry import layer_boxes, pin_box
 
 # fixed tracks, in um: Metal2 runs across, Metal3 up and down
@@ -215,6 +215,7 @@ def snap(value):
 # the macro
 
 OUT_BUS = (-1.60, -0.30)
+SUPPLY_HALF = 0.25
 VSS_WIDENING = 0.24
 TRUNK = 1.00
 RAIL_OVERHANG = 0.06
@@ -297,20 +298,15 @@ def bias_wires(plan, pen):
     pen.box("Metal3", x - half, vg_low - half, plan.x_vg + half, vg_low + half)
     pen.box("Metal3", plan.x_vg - half, vg_low - half, plan.x_vg + half, vg_high + half)
 
-    # vcas: the mirror's own strap out to the array's spine
+    # the mirror's own vcas strap, which the supply link must keep off
     strap = pin_box(layout, cell, "VCAS").moved(shift)
     y = strap.center().y
     mirror_strap = [box.moved(shift) for box in layer_boxes(layout, cell, "Metal2")
                     if abs(box.moved(shift).center().y - y) < 1e-6]
     if not mirror_strap:
         raise RouterError("the mirror has no Metal2 VCAS strap at its VCAS pin")
-    start = max(box.right for box in mirror_strap) - 0.20
-    pen.box("Metal2", start, y - half, plan.x_vcas + half, y + half)
-    pen.via2(plan.x_vcas, y)
-    plan.vcas_low = y
-    vcas_high = max(plan.strap_y["VCAS"])
-    pen.box("Metal3", plan.x_vcas - half, min(y, vcas_high) - half, plan.x_vcas + half,
-            vcas_high + half)
+    space = kit.RULES["m2_space"]
+    supply_clear = SUPPLY_HALF + half + space
 
     # mirror supply over to the ntap ring
     vdd = pin_box(layout, cell, "VDD").moved(shift)
@@ -318,14 +314,42 @@ def bias_wires(plan, pen):
               if box.moved(shift).contains(vdd.center())][0]
     ntap = plan.ntap
     candidates = [(row + 0.5) * design.pitch[1] for row in reversed(range(design.rows + 2))]
-    for y in candidates:
-        if column.bottom + 1.0 < y < column.top - 1.0 and ntap.inner.bottom < y < ntap.inner.top:
+    for supply in candidates:
+        if column.bottom + 1.0 < supply < column.top - 1.0 \
+                and ntap.inner.bottom < supply < ntap.inner.top and abs(supply - y) >= supply_clear:
             break
     else:
         raise RouterError("the mirror's supply spine reaches no row of the array")
-    pen.box("Metal2", column.left, y - 0.25, ntap.outer.left + TRUNK - 0.05, y + 0.25)
-    pen.via1((ntap.outer.left + ntap.inner.left) / 2, y)
-    plan.mirror_vdd_y = y
+    pen.box("Metal2", column.left, supply - SUPPLY_HALF, ntap.outer.left + TRUNK - 0.05,
+            supply + SUPPLY_HALF)
+    pen.via1((ntap.outer.left + ntap.inner.left) / 2, supply)
+
+    # vcas: the mirror's strap out to the array's spine
+    start = max(box.right for box in mirror_strap) - 0.20
+    straps = plan.strap_y["VCAS"]
+    if all(abs(y - other) >= TRACK_WIDTH + space for other in plan.strap_y["VG"] + straps):
+        pen.box("Metal2", start, y - half, plan.x_vcas + half, y + half)
+        pen.via2(plan.x_vcas, y)
+        level = y
+    else:
+        # level with the rows it would cross a VG strap, so it jogs beside
+        # the mirror onto the nearest VCAS strap that keeps off the supply link
+        mirror_right = placed.x + cell.dbbox().right
+        x = snap((mirror_right + plan.x_vg - half) / 2)
+        if x - half - mirror_right < space:
+            raise RouterError("no room for the VCAS jog between the mirror and the VG spine")
+        free = [other for other in straps
+                if not min(y, other) - supply_clear < supply < max(y, other) + supply_clear]
+        if not free:
+            raise RouterError(f"the mirror's VCAS strap at y {y:.3f} reaches no VCAS strap "
+                              "clear of the supply link")
+        level = min(free, key=lambda other: abs(other - y))
+        pen.box("Metal2", start, y - half, x + half, y + half)
+        pen.box("Metal2", x - half, min(y, level) - half, x + half, max(y, level) + half)
+        pen.box("Metal2", x - half, level - half, plan.x_vcas + half, level + half)
+    plan.vcas_low = min(straps + [level])
+    pen.box("Metal3", plan.x_vcas - half, plan.vcas_low - half, plan.x_vcas + half,
+            max(straps + [level]) + half)
 
 
 def switch_row_wires(plan, pen):
@@ -352,16 +376,10 @@ def switch_row_wires(plan, pen):
         pen.box("Metal1", joint - 0.25, min(first.bottom, second.bottom), joint + 0.25,
                 max(first.top, second.top))
     last = rails[-1][2]
-
-    # buried layer joined across every joint, to keep NBL.b's same-net space
-    buried = []
-    for segment, name, x0 in plan.switches:
-        buried += [box.moved(db.DVector(x0, switch_y)) for box in layer_boxes(layout, plan.cells[name], "nBuLay")]
-    buried.sort(key=lambda box: box.left)
-    for first, second in zip(buried, buried[1:]):
-        pen.box("nBuLay", first.right, min(first.bottom, second.bottom), second.left,
-                max(first.top, second.top))
     pen.box("Metal1", plan.switch_right - 0.10, last.bottom, plan.x_vdd, last.top)
+
+    # well, thick oxide and buried layer over the row
+    row_well(plan, pen)
 
     # out bus on Metal3 over the row, with a via2 on each cell's strap
     out_low, out_high = switch_y + OUT_BUS[0], switch_y + OUT_BUS[1]
@@ -385,6 +403,28 @@ def switch_row_wires(plan, pen):
     pen.via1(x_to, y)
     pen.box("Metal2", x_from - 0.15, y - half, x_to + 0.15, y + half)
     plan.load_out_y = load_out.center().y
+
+
+def row_well(plan, pen):
+    """One N-well, thick oxide and buried layer box over the whole switch row.
+
+    Pairs of unequal height step their wells and ntap strips. The buried
+    layer that the kit's deck generates from a stepped well leaves notches
+    and slivers beside the strips (NBL.a, NBL.b), and bridging them leaves
+    buried layer outside the well (nmosi.d).
+    """
+    layout = plan.layout
+    boxes = {}
+    for layer in ("NWell", "ThickGateOx", "nBuLay"):
+        box = db.DBox()
+        for segment, name, x0 in plan.switches:
+            for part in layer_boxes(layout, plan.cells[name], layer):
+                box += part.moved(db.DVector(x0, plan.switch_y))
+        boxes[layer] = box
+    well = db.Region(boxes["NWell"].to_itype(layout.dbu))
+    boxes["nBuLay"] += guard_ring.buried_layer(well, layout.dbu).bbox().to_dtype(layout.dbu)
+    for layer, box in boxes.items():
+        pen.box(layer, box.left, box.bottom, box.right, box.top)
 
 
 def supply_trunks(plan, pen):

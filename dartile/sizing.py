@@ -27,6 +27,9 @@ TABLE_STEP = 0.01
 FINE_STEP = 0.002
 SWITCH_STEP = 0.0005
 SWITCH_WIDTHS = tuple(float(w) for w in range(1, 17))
+# swept only where no width of SWITCH_WIDTHS meets the target, as happens where
+# OUT at full code lies just under the saturated source of the 16 um switch
+WIDE_SWITCH_WIDTHS = tuple(float(w) for w in range(17, 33))
 SEARCH_WINDOWS = 10
 
 # layout grid and kit limits, um
@@ -52,6 +55,8 @@ BIAS_ALLOWANCE = 0.05
 # 6.6 kOhm at 10 uA, which the cascode gives up
 TEMPERATURE_ALLOWANCE = 0.066
 VDD_STRETCH = 2.7
+# the least that the switch, cascode and source take above OUT, known before any sweep
+LEAST_HEADROOM = SWITCH_DROP_MAX + 2 * SATURATION_MARGIN + BIAS_ALLOWANCE + TEMPERATURE_ALLOWANCE
 FULL_SCALE_TOLERANCE = 0.05
 
 # yield
@@ -71,7 +76,12 @@ PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?
 
 
 class SizingError(RuntimeError):
-    pass
+    """A sizing that cannot be made. FIELD names the spec field whose value the
+    sizing cannot meet, and the message then starts with it, as the loader's do."""
+
+    def __init__(self, message, field=None):
+        super().__init__(f"{field}: {message}" if field else message)
+        self.field = field
 
 
 @dataclass(frozen=True)
@@ -177,6 +187,17 @@ def read_output(folder, vectors, what):
     return path, scale, columns
 
 
+def sweep_end(first, last, step):
+    """LAST moved outward onto the grid of STEP from FIRST.
+
+    ngspice ends a sweep on its last whole step, so an end off the grid
+    would come back up to one step short.
+    """
+    steps = math.ceil(abs(last - first) / step - 1e-6)
+    end = round(first + math.copysign(steps * step, last - first), 9)
+    return end if end else 0.0
+
+
 def read_sweep(folder, vectors, first, last, step):
     """Scale and vectors of a sweep from FIRST to LAST; a sweep that stops
     short, or starts elsewhere, is refused."""
@@ -196,7 +217,8 @@ def run_all(jobs):
 
 
 def gate_sweeps(corner, vdd, probes, step):
-    """Deck and vectors of a sweep of the shared gate from vdd down to 0.
+    """Deck and vectors of a sweep of the shared gate from vdd down to 0, or
+    just past it where vdd is off the step.
 
     probes maps a name to (device, source, bulk, drain voltages).
     """
@@ -206,13 +228,13 @@ def gate_sweeps(corner, vdd, probes, step):
         sources.update({f"s{name}": source, f"b{name}": bulk, f"d{name}": drain})
         instances[name] = (f"d{name}", "g", f"s{name}", f"b{name}", device)
     vectors = [probe(name, quantity) for name in probes for quantity in ("ids", "gm", "vdss")]
-    analysis = f"dc vg {vdd:.6f} 0 {-step:g}"
+    analysis = f"dc vg {vdd:.6f} {sweep_end(vdd, 0.0, step):g} {-step:g}"
     return deck(f"gate sweep {corner}", corner, sources, instances, analysis, vectors), vectors
 
 
 def curves(folder, probes, vectors, vdd, step):
     """Curves of a gate sweep from VDD down to 0 in STEP."""
-    gate, data = read_sweep(folder, vectors, vdd, 0.0, step)
+    gate, data = read_sweep(folder, vectors, vdd, sweep_end(vdd, 0.0, step), step)
     order = np.argsort(-gate)
     result = {}
     for name, (_device, source, *_rest) in probes.items():
@@ -359,8 +381,12 @@ def smallest_passing(candidates):
     """Smallest-area candidate whose yield meets the target."""
     passing = [c for c in candidates if c["yield"]["all"] >= YIELD_TARGET]
     if not passing:
+        best = max(candidates, key=lambda c: c["yield"]["all"])
         raise SizingError(f"no source candidate reaches a yield of {YIELD_TARGET} "
-                          f"with sigma x {SIGMA_MARGIN:g}")
+                          f"with sigma x {SIGMA_MARGIN:g} (best {best['yield']['all']:.5f} "
+                          f"at W {best['device'].w:g} um, L {best['device'].l:g} um), because "
+                          f"the source's area at a VDSAT of {SOURCE_VDSAT} V, and so its "
+                          "matching, grows with the unit current", field="unit_current")
     return min(passing, key=lambda c: c["device"].area)
 
 
@@ -368,19 +394,22 @@ def smallest_passing(candidates):
 
 def switch_sources(out, name, vdd, vout, loads, corner="ss"):
     """Source voltage of each conducting switch (device, current), gate at 0 and
-    well at vdd, while OUT sweeps from 0 to vout: (OUT, {index: source voltages})."""
+    well at vdd, while OUT sweeps from 0 to vout: (OUT, {index: source voltages}).
+    The sweep runs on to the next step past vout, and that point is dropped."""
     instances = {f"w{index}": ("d", "g", f"s{index}", "b", device)
                  for index, (device, _current) in enumerate(loads)}
     lines = [f"i{index} 0 s{index} dc {current:.6e}"
              for index, (_device, current) in enumerate(loads)]
     vectors = [f"v(s{index})" for index in range(len(loads))]
+    end = sweep_end(0.0, vout, SWITCH_STEP)
     text = deck(f"switch sources {corner}", corner, {"g": 0.0, "b": vdd, "d": 0.0},
-                instances, f"dc vd 0 {vout:.6f} {SWITCH_STEP:g}", vectors)
+                instances, f"dc vd 0 {end:.6f} {SWITCH_STEP:g}", vectors)
     text = text.replace(".control", "\n".join(lines) + "\n.control", 1)
     folder = out / "runs" / name
     kit.run_ngspice(text, folder)
-    drain, data = read_sweep(folder, vectors, 0.0, vout, SWITCH_STEP)
-    return drain, {index: data[vector] for index, vector in enumerate(vectors)}
+    drain, data = read_sweep(folder, vectors, 0.0, end, SWITCH_STEP)
+    within = drain <= vout + 1e-9
+    return drain[within], {index: data[vector][within] for index, vector in enumerate(vectors)}
 
 
 def highest_sources(out, name, vdd, vout, loads):
@@ -413,7 +442,16 @@ def size_switch(out, vdd, vout, current):
     highest, _floor = highest_sources(
         out, "switch_coarse", vdd, vout, [(Device(w, SWITCH_L), current) for w in SWITCH_WIDTHS])
     coarse = dict(zip(SWITCH_WIDTHS, highest))
-    first = smallest_width(coarse, target)
+    if min(highest) > target:
+        highest, _floor = highest_sources(
+            out, "switch_wide", vdd, vout,
+            [(Device(w, SWITCH_L), current) for w in WIDE_SWITCH_WIDTHS])
+        coarse.update(zip(WIDE_SWITCH_WIDTHS, highest))
+    try:
+        first = smallest_width(coarse, target)
+    except SizingError as error:
+        raise SizingError(f"{error} at ss with the {current * 1e6:.4g} uA of the heaviest "
+                          "segment", field="unit_current") from None
 
     # the triode drop goes about as 1/W, so a window of 21 grid steps around
     # the guess holds the answer and the search rarely moves it
@@ -458,21 +496,41 @@ def headroom(vout, switch_drop, cascode_vdsat, source_vdsat, vdd_min, vdd_stretc
               "margin_min": vdd_min - total, "margin_stretch": vdd_stretch - total,
               "vdd_min": vdd_min, "vdd_stretch": vdd_stretch}
     if budget["margin_min"] < 0:
-        raise SizingError(f"headroom does not close at {vdd_min:g} V: "
-                          f"{total:.3f} V needed, margin {budget['margin_min'] * 1e3:.0f} mV")
+        raise SizingError(f"headroom does not close at {vdd_min:g} V, because OUT at full "
+                          f"code reaches {vout:.3f} V at res_wcs and the switch, cascode and "
+                          f"source take {total - vout:.3f} V more, {total:.3f} V needed "
+                          f"(margin {budget['margin_min'] * 1e3:.0f} mV)",
+                          field="load.resistance")
     return budget
 
 
-def room(vout, vdd_min, spec):
-    """Stop early when OUT at full code leaves less than the switch, cascode and
-    source need at the least, before any sweep is run."""
-    least = SWITCH_DROP_MAX + 2 * SATURATION_MARGIN + BIAS_ALLOWANCE + TEMPERATURE_ALLOWANCE
-    if vout + least > vdd_min:
+def full_code_out(spec):
+    """OUT at full code with full scale 5 % high and the load at res_wcs."""
+    return (spec.full_scale_current * (1 + FULL_SCALE_TOLERANCE) * spec.load_resistance
+            * rppd_worst_scale())
+
+
+def room(spec):
+    """OUT at full code, refused before any sweep where it leaves less than the
+    switch, cascode and source need at the least."""
+    vout = full_code_out(spec)
+    if vout + LEAST_HEADROOM > spec.vdd_min:
+        largest = spec.load_resistance * (spec.vdd_min - LEAST_HEADROOM) / vout
         raise SizingError(
-            f"headroom does not close: OUT at full code reaches {vout:.2f} V "
-            f"({spec.full_scale_current * (1 + FULL_SCALE_TOLERANCE) * 1e6:.1f} uA into "
-            f"{spec.load_resistance / 1e3:g} kOhm at res_wcs) against the {vdd_min:g} V supply, "
-            f"and the switch, cascode and source need at least {least:.2f} V more")
+            f"{specs.format_quantity(spec.load_resistance, 'Ohm')} is above the maximum of "
+            f"{specs.format_quantity(round_down(largest), 'Ohm')}, because OUT at full code "
+            f"reaches {vout:.2f} V at res_wcs with full scale 5 % high, and the switch, "
+            f"cascode and source need at least {LEAST_HEADROOM:.3f} V more, "
+            f"{vout + LEAST_HEADROOM:.2f} V against the "
+            f"{specs.format_quantity(spec.vdd_min, 'V')} of supply.minimum",
+            field="load.resistance")
+    return vout
+
+
+def round_down(value, digits=3):
+    """VALUE cut to DIGITS significant digits, so that a shown maximum holds."""
+    step = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / step) * step
 
 
 # unit monte carlo
@@ -536,9 +594,7 @@ def size(spec, out):
     weights = spec.segment_weights
     reference_units = round(spec.reference_current / spec.unit_current)
     mismatch = read_mismatch(kit.mismatch_lib())
-    vout = spec.full_scale_current * (1 + FULL_SCALE_TOLERANCE) * spec.load_resistance \
-        * rppd_worst_scale()
-    room(vout, vdd_min, spec)
+    vout = room(spec)
 
     swept = tables(out, spec.vdd_nominal)
 
@@ -593,7 +649,8 @@ def size(spec, out):
                                          reference_units)}
     if yields["doubled"]["all"] < YIELD_TARGET:
         raise SizingError(f"the chosen source misses the yield target at sigma x "
-                          f"{SIGMA_MARGIN:g}: {yields['doubled']['all']:.4f}")
+                          f"{SIGMA_MARGIN:g} at its operating point: "
+                          f"{yields['doubled']['all']:.4f}", field="unit_current")
     budget = headroom(vout, switch_drop, final["ss"]["c"]["vdsat"], final["ss"]["s"]["vdsat"],
                       vdd_min)
 

@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from dartile import router
+from dartile import kit, router
 from dartile.design import SPARE, Design, Instance, drain_net
 from dartile.primitives import decoder, guard_ring, mirror, rppd, switch_pair, unit_source
 from dartile.primitives.geometry import Drawing, pin_box, pin_boxes
@@ -129,6 +129,12 @@ VDD_PIN_WIDTH = 2.00
 PIN_WIDTH = 0.30
 SHIFT = 0.30
 SHIFT_STEPS = 40
+# the router ties the mirror's supply spine to a row centre more than
+# SPINE_END from either end of the spine, and lands the array's VG spine on a
+# LANDING square of the mirror's; a moved mirror keeps SPINE_CLEAR from the ends
+SPINE_END = 1.00
+SPINE_CLEAR = 1.50
+LANDING = 0.30
 
 
 def input_pins(spec):
@@ -340,7 +346,7 @@ def place_periphery(plan, pen):
     # mirror, bottom level with the decoder
     mir_box = plan.bbox("cascode_mirror")
     mir_x = router.snap(plan.x_vg - half - MIRROR_GAP - mir_box.right)
-    mir_y = router.snap(plan.decoder_box.bottom - mir_box.bottom)
+    mir_y = mirror_height(plan, router.snap(plan.decoder_box.bottom - mir_box.bottom))
     design.instances.append(Instance("mirror", "cascode_mirror", mir_x, mir_y,
                                      (("VDD", "VDD"), ("VSS", "VSS"), ("VG", "VG"),
                                       ("VCAS", "IREF"))))
@@ -354,6 +360,55 @@ def place_periphery(plan, pen):
     load_y = router.snap(switch_y + switch_vss.center().y - load_vss.center().y)
     design.instances.append(Instance("load", "rppd_load", load_x, load_y,
                                      (("OUT", "OUT"), ("RTN", "RTN"), ("VSS", "VSS"))))
+
+
+def mirror_height(plan, level):
+    """Mirror origin y: LEVEL, or the height nearest to it at which the router
+    can tie the mirror's supply spine to the ntap ring along the centre of a
+    grid row and land the array's VG spine on the mirror's own.
+
+    The level shift string below the reference pair grows as the unit current
+    falls, and over a short array it lifts the supply spine clear of every row.
+    A tall switch row sinks the decoder, and the mirror's VG spine with it.
+    """
+    design, ntap = plan.design, plan.ntap
+    cell = plan.cells["cascode_mirror"]
+    supply = spine(plan.layout, cell, "Metal2", "VDD")
+    gate = spine(plan.layout, cell, "Metal1", "VG")
+    vg_low = plan.cell_origin((0, 0))[1] + unit_source.VG_STRAP_Y
+    centres = [(row + 0.5) * design.pitch[1] for row in range(design.rows + 2)]
+    centres = [y for y in centres if ntap.inner.bottom < y < ntap.inner.top]
+
+    reaches = any(supply.bottom + level + SPINE_END < y < supply.top + level - SPINE_END
+                  for y in centres)
+    lands = gate.bottom + level + LANDING / 2 <= vg_low <= gate.top + level - LANDING / 2
+    if reaches and lands:
+        return level
+
+    heights = []
+    for y in centres:
+        low = max(y - supply.top, vg_low - gate.top) + SPINE_CLEAR
+        high = min(y - supply.bottom, vg_low - gate.bottom) - SPINE_CLEAR
+        if low <= high:
+            heights.append(router.snap(min(max(level, low), high)))
+    if not heights:
+        raise TilerError("no height of the mirror lets its supply spine reach a row of "
+                         "the array and its VG spine reach the array's VG straps")
+    return min(heights, key=lambda height: (abs(height - level), -height))
+
+
+def spine(layout, cell, layer, net):
+    """Box of the vertical run of LAYER through the pin of NET, in the cell's um."""
+    pin = pin_box(layout, cell, net)
+    x = pin.center().x
+    strip = db.DBox(x - LANDING / 2, cell.dbbox().bottom, x + LANDING / 2, cell.dbbox().top)
+    index = layout.find_layer(*kit.LAYERS[layer])
+    metal = db.Region(cell.begin_shapes_rec(index)) & db.Region(strip.to_itype(layout.dbu))
+    for polygon in metal.each_merged():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        if box.contains(pin.center()):
+            return box
+    raise TilerError(f"the mirror has no {layer} run through its {net} pin")
 
 
 def switch_row(plan, left):

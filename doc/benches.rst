@@ -1,16 +1,17 @@
 Macro benches
 =============
 
-Three ngspice decks measure the specification rows on the extracted
-phase-weight macro, and a fourth checks once that the Monte Carlo bench may
-build its transfer by superposition. Each deck instantiates ``phase_weight``
-by name, feeds it from ``{vdd}``, ties RTN to VSS through a 0 V source
-(``vrtn``, whose current is the output current), loads OUT with 1 pF and
-sinks 10 µA from IREF. The code inputs are ideal CMOS drivers. Every deck
-writes its waveforms with wrdata, and ``python -m dartile.measure BENCH``
-computes the figures from them as the bench's ``post`` script (see Output
-measures). signoff supplies the models of each corner, the seed of each
-mismatch sample and the extracted netlist.
+Three ngspice decks measure the specification rows on an extracted macro,
+and a fourth checks once that the Monte Carlo bench may build its transfer
+by superposition. Each deck feeds the macro from ``{vdd}``, ties RTN to VSS
+through a 0 V source (``vrtn``, whose current is the output current), loads
+OUT with 1 pF and sinks twice the unit current from IREF. The code inputs
+are ideal CMOS drivers. Every deck writes its waveforms with wrdata, and
+``python -m dartile.measure BENCH`` computes the figures from them as the
+bench's ``post`` script (see Output measures). signoff supplies the models
+of each corner, the seed of each mismatch sample and the extracted netlist.
+The stimuli below are those of phase-weight. Other macros step through the
+same sequence for their own resolution and major carries.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +43,72 @@ mismatch sample and the extracted netlist.
      - the mc codes, then codes 0 to 63, in one sample
      - superposition_error_lsb
      - 2 samples at ss_wcs and 3.0 V
+
+Bench includes
+--------------
+
+The decks in ``benches/`` hold nothing of one macro. ``dartile build`` writes
+what differs between macros into includes in the ``bench`` folder beside the
+macro's GDS and SPICE folders (``build/bench`` for phase-weight,
+``build/shapes/NAME/bench`` for a shape) and copies the four decks next to
+them, where each deck's ``.include`` finds its own. Each configuration names
+the decks of its macro's folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Include
+     - Contents
+   * - ``dc.inc``, ``mc.inc``, ``superposition.inc``
+     - one source a code bit (pulses that count for dc, piecewise linear
+       holds for the others, with the deck's ``hold`` and ``edge``), the
+       instance line with its pins, the IREF sink at the spec's reference
+       current, which is twice the unit current, the stop time of the
+       transient, the code bit vectors that wrdata writes, and the unit
+       current and unary bits that the deck writes as constant columns
+   * - ``step.inc``
+     - as above for the first transient (code 0, each major carry and full
+       scale), and the gate line that turns on at the midscale carry
+   * - ``step_edges.inc``
+     - the ``alter`` commands that turn the code sources into the step
+       waveforms between the two transients, and the stop time of the
+       second
+
+The time step pacing source, the nodesets, the load, the solver options and
+the analyses stay in the decks. A 2 µA shape run with a 10 µA sink would run
+each unit at 5 µA, so the sink follows the spec (review row R29).
+
+The includes reproduce the former phase-weight decks' sources exactly, which
+``tests/test_benches.py`` checks line by line. The figures of the dc, step
+and mc benches at tt and 3.3 V on the extracted phase-weight macro of
+commit 996cb80 were compared between the former decks and the includes
+(``signoff sim`` of each bench, dc and step at 27 °C, −40 °C and 125 °C, mc
+with 2 samples):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - Figures compared
+     - Largest difference
+   * - dc
+     - dnl_lsb, inl_lsb, ifs_ua, idd_ua, fine_up, monotonic, dnl_7_8,
+       dnl_31_32, three temperatures
+     - none in the six digits printed
+   * - step
+     - settle_ns, settle_rise_ns, settle_fall_ns, hold_error_lsb, both
+       glitches, decoder_delay_ns, rl_ohm, c_wiring_pf and the settling
+       estimate, three temperatures
+     - none in the six digits printed
+   * - mc
+     - good, dnl_lsb, inl_lsb, dnl_7_8, dnl_31_32, ifs_ua, 2 samples
+     - none in the six digits printed
+
+The dc bench also prints ifs_error_pct, the output current at full scale
+against (2^N − 1) times the unit current, in percent. It reads 0.0047 % for
+phase-weight at tt and 3.3 V.
 
 Rows
 ----

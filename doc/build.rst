@@ -40,6 +40,9 @@ Outputs
        and rppd_load
    * - ``DIR/gds/<name>.gds``, ``DIR/spice/<name>.spice``
      - the macro, under the name of its specification
+   * - ``DIR/bench/``
+     - the macro's bench includes and copies of the dc, step, mc and
+       superposition decks beside them (see Macro benches)
 
 The macro netlist holds every primitive subcircuit once, followed by the top
 subcircuit with one instance for each placed cell. Units are named
@@ -117,11 +120,24 @@ Make targets
    * - ``make floorplan``
      - builds the phase-weight macro if it is out of date and draws
        ``build/floorplan.png`` from its GDS
+   * - ``make shape-views``
+     - builds each shape of ``tests/cases/shapes`` into
+       ``build/shapes/<name>`` with a sizing of its own
+   * - ``make signoff-shapes``
+     - runs ``signoff run signoff/shape.toml -D shape=<name>`` for each shape
+       of the list up to 7 bits, and fails when any of them is not signed off
+   * - ``make antenna``
+     - runs the kit's antenna deck on every cell and the macro of
+       phase-weight, the gain-weight macro and each shape macro of the list,
+       two at a time (see Sign-off checks of the project)
+   * - ``make shapes``
+     - walks the grid of the page Shapes, three points at a time, and writes
+       ``build/shapes/table.txt``; CI does not run it
    * - ``make check``
      - runs the unit tests that need no built file, ``make``, the tests of
-       the built views and the whole ``signoff run
-       signoff/phase_weight.toml``, printing the time of each stage, then
-       prints ``signoff/pending``
+       the built views, the whole ``signoff run signoff/phase_weight.toml``,
+       the shapes of the list (``make signoff-shapes``) and ``make antenna``,
+       printing the time of each stage, then prints ``signoff/pending``
 
 Faults
 ------

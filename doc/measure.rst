@@ -1,12 +1,16 @@
 Output measures
 ===============
 
-The dc, step and mc benches of the phase-weight macro write their waveforms
-with ngspice's wrdata (wr_singlescale and wr_vecnames), and
-``python -m dartile.measure BENCH`` computes their figures from the run
-folder as a ``post`` script. The figures are defined in the Specification
-section of the architecture document. The measures depend only on the files
-below, not on how a deck produced them.
+The dc, step and mc benches of a macro write their waveforms with ngspice's
+wrdata (wr_singlescale and wr_vecnames), and ``python -m dartile.measure
+BENCH`` computes their figures from the run folder as a ``post`` script. The
+figures are defined in the Specification section of the architecture
+document. The measures depend only on the files below, not on how a deck
+produced them, and read the macro from the files themselves: the resolution
+N is the number of code bit columns, and the unary bits U and the nominal
+unit current are constant columns that the bench include writes. The same
+measures therefore serve phase-weight, gain-weight and every shape. Below,
+FS = 2^N − 1 is the full-scale code.
 
 Files
 -----
@@ -18,20 +22,22 @@ Files
    * - File
      - Contents
    * - ``dc_tran.txt``
-     - time, v(vdd), v(iref), v(out), i(vrtn), i(vsupply), v(d5) to v(d0).
-       A quasi-static transient through codes 0 to 63 in order, every code
-       held for the same time.
+     - time, v(vdd), v(iref), v(out), i(vrtn), i(vsupply), the code bits
+       v(dN−1) to v(d0), unit_current, unary_msbs. A quasi-static transient
+       through codes 0 to FS in order, every code held for the same time.
    * - ``mc_tran.txt``
-     - as ``dc_tran.txt``, through codes 0, 1, 2, 4, 8, 16, 24, 32, 40, 48
-       and 56
+     - as ``dc_tran.txt``, through code 0, each binary bit alone and each
+       count of thermometer lines alone (0, 1, 2, 4, 8, 16, 24, 32, 40, 48
+       and 56 for phase-weight)
    * - ``step_tran.txt``
-     - time, v(vdd), v(iref), v(out), v(d5) to v(d0), v(xdut.g3). Codes 0
-       (short), 63, 0, 7, 8, 31 and 32, code 63 held twice as long as each
-       of the last five.
+     - time, v(vdd), v(iref), v(out), the code bits, the gate line that
+       turns on at the midscale carry (v(xdut.g3) for phase-weight),
+       unit_current, unary_msbs. Codes 0 (short), FS, 0, then the two codes
+       of each major carry, FS held twice as long as each of the others.
    * - ``step_dc.txt``
-     - as ``dc_tran.txt``, through codes 0, 7, 8, 31, 32 and 63, each held
-       for the same time; the last row of each hold is the DC value of that
-       code
+     - as ``dc_tran.txt``, through code 0, the codes of each major carry and
+       FS, each held for the same time; the last row of each hold is the DC
+       value of that code
    * - ``cells.spice``
      - the extracted netlist that signoff writes into every run folder
    * - ``superposition_tran.txt``
@@ -43,8 +49,13 @@ a run of rows in which every input is within 2 % of VDD of a rail and the
 code stays the same. The value of a code is the last row of its hold. The
 codes of the holds must be exactly the expected sequence, and each hold must
 last its share of the common hold length within 10 %, else the run is
-refused. The mc codes are derived from the segmentation (code 0, each binary
-bit alone, then 1 to 7 thermometer lines alone).
+refused. The major carries are the first step of the unary segments,
+2^(N−U) − 1 to 2^(N−U), where U is at least 1, and the midscale carry,
+2^(N−1) − 1 to 2^(N−1), where it is another (7 to 8 and 31 to 32 for
+phase-weight, 3 to 4 alone for gain-weight). A file whose columns are not
+these in this order, whose unary_msbs is not a constant whole number from 0
+to N − 1, or whose unit_current is not a constant above zero is refused, and
+so is a step run whose two files name different macros.
 
 Figures
 -------
@@ -58,41 +69,46 @@ Figures
      - Definition
    * - dc
      - dnl_lsb, inl_lsb
-     - largest \|DNL(k)\| for k = 1 to 63 and largest \|INL(k)\| for k = 0
-       to 63, with LSB = (I(63) − I(0)) / 63
+     - largest \|DNL(k)\| for k = 1 to FS and largest \|INL(k)\| for k = 0
+       to FS, with LSB = (I(FS) − I(0)) / FS
    * - dc
      - ifs_ua, idd_ua
-     - I(63), and the largest supply current over the 64 holds, in µA
+     - I(FS), and the largest supply current over the holds, in µA
+   * - dc
+     - ifs_error_pct
+     - (I(FS) / (FS · unit_current) − 1) · 100, in percent
    * - dc
      - fine_up, monotonic
      - 1 when every step inside each MSB code goes up, or every step of the
        transfer goes up, else 0
    * - dc, mc
-     - dnl_7_8, dnl_31_32
-     - signed DNL(8) and DNL(32)
+     - dnl_A_B for each major carry A to B
+     - signed DNL(B) (dnl_7_8 and dnl_31_32 for phase-weight)
    * - step
      - settle_rise_ns, settle_fall_ns, settle_ns
      - from the input edge to the last instant at which v(out) lies outside
-       ±0.5 LSB of its DC value, for 0 to 63, 63 to 0, and the larger
+       ±0.5 LSB of its DC value, for 0 to FS, FS to 0, and the larger
    * - step
      - hold_error_lsb
      - largest \|v(out) − DC value\| from 100 ns after the edge to the end
-       of the hold, in LSB, over 0 to 63, 63 to 0, 7 to 8 and 31 to 32
+       of the hold, in LSB, over 0 to FS, FS to 0 and each major carry
    * - step
-     - glitch_31_32_pvs, glitch_7_8_pvs
+     - glitch_A_B_pvs for each major carry, the midscale carry first
      - area of v(out) outside the band between the DC values of the two
        codes over the 100 ns after the edge, in pV·s
    * - step
      - decoder_delay_ns
-     - from the 31 to 32 edge to the VDD/2 fall of v(xdut.g3)
+     - from the midscale carry's edge to the VDD/2 fall of the gate line
+       that turns on there
    * - step
      - rl_ohm
-     - v(out) / i(vrtn) of the DC value at code 63
+     - v(out) / i(vrtn) of the DC value at FS
    * - step
      - c_wiring_pf, settle_estimate_ns
-     - extracted capacitance from OUT and the ten segment nodes, taken
-       together, to every other net, and ln(126) · rl_ohm · (1 pF +
-       c_wiring_pf) + decoder_delay_ns
+     - extracted capacitance from OUT and the segment nodes, taken
+       together, to every other net of the one subcircuit with OUT and RTN
+       ports, and ln(2 FS) · rl_ohm · (1 pF + c_wiring_pf) +
+       decoder_delay_ns (ln(126) for phase-weight)
    * - step
      - settle_estimate_ratio
      - settle_estimate_ns / settle_rise_ns; a rising settle time of zero or
@@ -111,16 +127,17 @@ Figures
 
 The input edge is the earliest VDD/2 crossing of the input bits that change.
 The DC value of a code is v(out) at the end of its hold in ``step_dc.txt``,
-and the LSB in volts is (V(63) − V(0)) / 63 of those values. The settling instant is
+and the LSB in volts is (V(FS) − V(0)) / FS of those values. The settling instant is
 interpolated linearly onto the band edge. When v(out) is still outside the
 band at the end of the hold, the settle time is the whole hold after the
 edge, so the row fails rather than reading short. The glitch area is exact
 for the piecewise linear waveform, because each segment is split where it
 crosses a band edge.
 
-The mc bench gives 11 currents. The 64-code transfer is built by
-superposition, I(k) = I(0) plus, for every binary bit b set in k,
-I(2^b) − I(0), plus I(8m) − I(0) with m = k >> 3 when m is not 0. The limit
+The mc bench gives 1 + (N − U) + (2^U − 1) currents, 11 for phase-weight.
+The transfer over every code is built by superposition, I(k) = I(0) plus,
+for every binary bit b set in k, I(2^b) − I(0), plus I(m · 2^(N−U)) − I(0)
+with m = k >> (N − U) when m is not 0. The limit
 of good is given on the command line (``--dnl-limit``), which mc requires and
 the other benches refuse.
 

@@ -58,8 +58,12 @@ freely (see Unit source and dummy cells).
 The VG spine is joined to the mirror's own VG line on Metal1 by a via stack
 and a Metal3 jog at the height of the lowest VG strap. The router stops with
 an error if the mirror's Metal1 does not reach that height. The mirror's
-Metal2 VCAS strap is extended right to the VCAS spine, and the VCAS spine
-continues upwards past the array to the top edge, where it is the IREF pin.
+Metal2 VCAS strap is extended right to the VCAS spine, which covers every
+row's VCAS strap and the mirror's strap and continues upwards past the array
+to the top edge, where it is the IREF pin. Where the mirror's strap comes
+within 0.54 µm of a row's VG or VCAS strap (a 2 µA unit puts it level with
+the first rows), it jogs beside the mirror onto the nearest VCAS strap
+instead, and the mirror's supply link keeps clear of that height.
 The mirror's VDD column is joined to the left side of the ntap ring by a
 0.5 µm Metal2 link with a via1 on the ring, at the middle of the highest grid
 row that both reach.
@@ -125,8 +129,19 @@ The VDD pin lands on the top side of the ring through three via1. The VDD
 trunk on Metal1 runs up just right of the switch row, from the decoder's VDD
 rail to the bottom side of the ntap ring, with a Metal1 bar over to the ring
 when the trunk lies to the right of it. The VDD rails of the switch pairs are
-joined cell to cell and out to the trunk, and their buried layer (nBuLay) is
-joined across every joint to keep the same-net space of NBL.b.
+joined cell to cell and out to the trunk. The switch pairs are of unequal
+height, so their N-wells step and each ntap strip, with the buried layer
+that its PCell draws, sits at its own height. The router draws one N-well and
+one thick-oxide box over the whole row, from its lowest well bottom to its
+highest top, and one nBuLay box round every ntap strip and the buried layer
+that the kit's deck generates in that well (the well sized −1.5 µm, then
++0.5 µm). The row thus holds one rectangle of buried layer inside one
+rectangle of well, at least 0.41 µm from its edge, whatever the widths and
+order of the switches. Joint bridges as tall as the taller strip left
+NBL.a, NBL.b and nmosi.d errors at a step down and an isolated p-well piece
+in the extraction (review row R21). ``guard_ring.well_faults`` derives the
+buried layer the same way, and the switch pair tests build five shapes at
+four unary switch widths and require no fault.
 
 The VSS trunk on Metal1 runs from the bottom side of the ptap ring up to the
 drain channel's VSS track. The VSS rail of the switch pairs is bridged on

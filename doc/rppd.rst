@@ -149,6 +149,19 @@ res_typ corners. The row load_resistance_corners is a stretch row with the
 same limits at all 15 corners, so that the res_bcs and res_wcs values are
 printed.
 
+Extraction
+----------
+
+The extracted phase-weight macro holds eleven conductors that no port or
+device terminal ties to a net: four of 2 µm by 9.4 µm at the load and seven
+of 1 µm by 26.68 µm at the mirror's level-shift string. Each is the body of
+an rppd device (PolyRes under SalBlock, EXTBlock and pSD), of exactly w by l,
+which the extraction reads as the body terminal of its own resistor. Each
+touches only its own two heads and couples to them, to its neighbours and to
+the substrate (2.2 fF to 2.5 fF for a load body and 3.9 fF to 4.3 fF for a
+string body). They were read in ``signoff extract signoff/phase_weight.toml
+phase_weight``, and none is left to tie.
+
 Results
 -------
 

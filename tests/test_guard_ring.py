@@ -151,6 +151,116 @@ def test_tile_netlist_holds_two_units_and_two_dummies():
     assert ".subckt ring_tile VDD VSS VG VCAS D" in text
 
 
+# wells and buried layer
+
+def _layers(*boxes):
+    """A cell of (layer, left, bottom, right, top) boxes in um."""
+    layout = build.new_layout()
+    cell = layout.create_cell("wells")
+    pen = Drawing(layout, cell)
+    for layer, *box in boxes:
+        pen.box(layer, *box)
+    return layout, cell
+
+
+def _tie(x, y):
+    """An ntap with its contact, lower left corner at (x, y)."""
+    return [("Activ", x, y, x + 1.0, y + 1.0), ("Cont", x + 0.42, y + 0.42, x + 0.58, y + 0.58)]
+
+
+def _rules(*boxes):
+    return sorted({rule for rule, _ in guard_ring.well_faults(*_layers(*boxes))})
+
+
+NARROW = ("NWell", 0, 0, 2.5, 10)
+TIE = _tie(0.75, 8.5)
+
+
+@pytest.mark.parametrize("width, generated", [(3.0, None), (3.02, 1.02)])
+def test_buried_layer_is_generated_only_in_a_well_wider_than_3um(width, generated):
+    well = db.Region(db.DBox(0, 0, width, 10).to_itype(0.001))
+    buried = guard_ring.buried_layer(well)
+    if generated is None:
+        assert buried.is_empty()
+    else:
+        assert buried.bbox().to_dtype(0.001) == db.DBox(1.0, 1.0, 1.0 + generated, 9.0)
+
+
+def test_well_with_a_tie_and_no_buried_layer_passes():
+    assert _rules(NARROW, *TIE) == []
+
+
+@pytest.mark.parametrize("width, fails", [(0.99, True), (1.0, False)])
+def test_buried_layer_width(width, fails):
+    rules = _rules(NARROW, *TIE, ("nBuLay", 0.5, 1.0, 0.5 + width, 6.0))
+    assert ("NBL.a" in rules) == fails
+    assert rules in (["NBL.a"], [])
+
+
+@pytest.mark.parametrize("gap, fails", [(1.49, True), (1.5, False)])
+def test_buried_layer_space(gap, fails):
+    rules = _rules(NARROW, *TIE, ("nBuLay", 0.5, 1.0, 2.0, 2.5),
+                   ("nBuLay", 0.5, 2.5 + gap, 2.0, 4.0 + gap))
+    assert rules == (["NBL.b"] if fails else [])
+
+
+@pytest.mark.parametrize("gap, fails", [(1.49, True), (1.5, False)])
+def test_notch_between_generated_and_drawn_buried_layer(gap, fails):
+    # a tall well beside a short one, as in a switch row of unequal pairs: the
+    # strip of the short well stands above the generated layer, and the
+    # generated layer of the tall well faces it across GAP
+    rules = _rules(("NWell", 0, 0, 4, 10), ("NWell", 4, 0, 8, 6), *_tie(1.5, 8.0),
+                   ("nBuLay", 3.0 + gap, 4.5, 7.54, 5.59))
+    assert rules == (["NBL.b"] if fails else [])
+
+
+@pytest.mark.parametrize("overlap, fails", [(0.61, True), (0.62, False)])
+def test_buried_layer_across_the_well_edge(overlap, fails):
+    rules = _rules(NARROW, *TIE, ("nBuLay", 2.5 - overlap, 1.0, 4.5, 6.0))
+    assert ("nmosi.d" in rules) == fails
+    assert "nBuLay outside NWell" in rules
+
+
+@pytest.mark.parametrize("right, fails", [(2.5, False), (2.51, True)])
+def test_buried_layer_must_stay_in_the_well(right, fails):
+    rules = _rules(NARROW, *TIE, ("nBuLay", 1.0, 1.0, right, 6.0))
+    assert ("nBuLay outside NWell" in rules) == fails
+
+
+@pytest.mark.parametrize("untied", [0, 1])
+def test_the_untied_one_of_two_wells_is_named(untied):
+    wells = [("NWell", 0, 0, 2.5, 10), ("NWell", 5, 0, 7.5, 10)]
+    ties = [_tie(0.75, 8.5), _tie(5.75, 8.5)]
+    boxes = wells + [box for index, tie in enumerate(ties) if index != untied for box in tie]
+    faults = guard_ring.well_faults(*_layers(*boxes))
+    assert faults == [("NWell without an ntap", db.DBox(*wells[untied][1:]))]
+
+
+@pytest.mark.parametrize("tie", [
+    [("Activ", 0.75, 8.5, 1.75, 9.5)],
+    [*_tie(0.75, 8.5), ("pSD", 0.5, 8.25, 2.0, 9.75)],
+    [("Activ", 3.0, 8.5, 4.0, 9.5), ("Cont", 3.42, 8.92, 3.58, 9.08)]])
+def test_well_without_a_contacted_ntap_inside_fails(tie):
+    assert _rules(NARROW, *tie) == ["NWell without an ntap"]
+
+
+def test_cell_without_a_well_cannot_be_checked():
+    with pytest.raises(RingError, match="no NWell"):
+        guard_ring.well_faults(*_layers(*TIE))
+
+
+def test_missing_cell_cannot_be_checked():
+    with pytest.raises(RingError, match="no cell"):
+        guard_ring.well_faults(build.new_layout(), None)
+
+
+def test_well_on_a_wrong_datatype_cannot_be_checked():
+    layout, cell = _layers(*TIE)
+    cell.shapes(layout.layer(31, 1)).insert(db.DBox(0, 0, 2.5, 10).to_itype(layout.dbu))
+    with pytest.raises(RingError, match="no NWell"):
+        guard_ring.well_faults(layout, cell)
+
+
 # built views
 
 def _built():

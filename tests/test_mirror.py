@@ -5,13 +5,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import build, kit, netlist
+from dartile import build, kit, netlist, router, spec, tiler
 from dartile.primitives import mirror, rppd
 from dartile.primitives.unit_source import UnitSizes
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
+TILER_CASES = ROOT / "tests" / "cases" / "tiler"
+PHASE = spec.load(ROOT / "specs" / "phase_weight.yaml")
 
 
 def _plan_sizing():
@@ -118,6 +120,58 @@ def test_self_bias_against_hand_values(tmp_path):
     assert _echo(log, "drop") == pytest.approx(sizing["vcas_drop_v"], abs=0.03)
 
 
+# the vcas link in a macro, with the mirror's strap moved up the array by a
+# longer level shift: below the rows, level with the first row's straps in
+# steps of about 0.28 um, between rows and above the top row
+
+LINK_OHMS = [39370.0 + 250.0 * step for step in range(115, 134, 2)] + [110e3, 185e3]
+
+
+def _macro(monkeypatch, ohm):
+    sizing = json.loads((TILER_CASES / "sizing_phase_weight.json").read_text())
+    sizing["mirror"]["level_shift_ohm"] = ohm
+    plans = []
+    wires = router.bias_wires
+
+    def keep(plan, pen):
+        wires(plan, pen)
+        plans.append(plan)
+
+    monkeypatch.setattr(router, "bias_wires", keep)
+    design, layout, top = tiler.build(PHASE, sizing)
+    return plans[0], layout, top
+
+
+def _merged(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.find_layer(*kit.LAYERS[name]))).merged()
+
+
+def _at(region, x, y):
+    point = db.DPoint(x, y).to_itype(0.001)
+    return [polygon for polygon in region.each() if polygon.inside(point)]
+
+
+@pytest.mark.parametrize("ohm", LINK_OHMS)
+def test_vcas_link_reaches_every_strap_and_keeps_off_vg(monkeypatch, ohm):
+    plan, layout, top = _macro(monkeypatch, ohm)
+    metal2, via2, metal3 = (_merged(layout, top, name) for name in ("Metal2", "Via2", "Metal3"))
+    mirror_right = plan.pin("mirror", "VCAS").right
+    window = db.Region(db.DBox(mirror_right - 1.0, -100, plan.x_vcas + 1.0, 200).to_itype(0.001))
+    assert (metal2 & window).space_check(240).is_empty()
+    assert all(polygon.bbox().width() == polygon.bbox().height() == 190
+               for polygon in (via2 & window).each())
+
+    spine = _at(metal3, plan.x_vcas, plan.vcas_low)
+    assert len(spine) == 1
+    for y in plan.strap_y["VCAS"]:
+        assert spine[0].inside(db.DPoint(plan.x_vcas, y).to_itype(0.001))
+    strap = plan.pin("mirror", "VCAS")
+    link = db.Region(_at(metal2, strap.center().x, strap.center().y))
+    assert not (link & via2 & db.Region(spine[0])).is_empty()
+    for y in plan.strap_y["VG"]:
+        assert link.interacting(db.Region(_at(metal2, plan.x_vg, y))).is_empty()
+
+
 # built views
 
 @pytest.mark.built
@@ -136,3 +190,18 @@ def test_mirror_pins_are_labelled():
 def test_mirror_netlist_matches_the_sizing():
     sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
     assert (BUILD / "spice" / "cascode_mirror.spice").read_text() == mirror.spice(sizing)
+
+
+@pytest.mark.parametrize("source_w, cascode_w", [(3.76, 3.09), (7.52, 6.17)])
+def test_decoupling_rows_clear_the_reference_pair(source_w, cascode_w):
+    # a 10 uA unit (7.52 um source, 6.17 um cascode) makes the unit cell
+    # 10.12 um tall, past the first row's place at a 5 uA unit
+    sizing = json.loads((TILER_CASES / "sizing_phase_weight.json").read_text())
+    sizing["source"]["w_um"], sizing["cascode"]["w_um"] = source_w, cascode_w
+    layout = tiler.new_layout()
+    cell = mirror.draw(layout, sizing, "cascode_mirror")
+    unit = layout.cell("unit_source").dbbox()
+    lowest = min(shape.dbbox().bottom
+                 for shape in cell.shapes(layout.layer(*kit.LAYERS["GatPoly"])).each())
+    assert lowest > unit.top
+    assert mirror.CAP_BOTTOM + mirror.POLY_BAR[0] > 6.36

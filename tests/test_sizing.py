@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -122,6 +123,62 @@ def test_sweep_that_ends_early_fails(tmp_path, last, ends):
             sizing.read_sweep(tmp_path, [IDS], 3.3, 0.0, 0.01)
 
 
+@pytest.mark.parametrize("first, last, step, end", [
+    (0.0, 0.86625, 0.0005, 0.8665),
+    (0.0, 1.46685, 0.0005, 1.467),
+    (0.0, 1.8195, 0.0005, 1.8195),
+    (0.0, 0.0001, 0.0005, 0.0005),
+    (3.3, 0.0, 0.01, 0.0),
+    (3.0, 0.0, 0.002, 0.0),
+    (3.127, 0.0, 0.01, -0.003),
+])
+def test_sweep_end_lies_on_the_step_at_or_past_the_end_asked(first, last, step, end):
+    assert sizing.sweep_end(first, last, step) == pytest.approx(end, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, passes", [
+    ([0.0, 0.5, 0.8665], True),
+    ([0.0, 0.5, 0.866], False),
+])
+def test_sweep_to_an_end_off_its_step(tmp_path, points, passes):
+    # ngspice stops on the last whole step, 0.866 V for an end of 0.86625 V
+    end = sizing.sweep_end(0.0, 0.86625, 0.0005)
+    write_sweep(tmp_path, points)
+    if passes:
+        scale, _columns = sizing.read_sweep(tmp_path, [IDS], 0.0, end, 0.0005)
+        assert scale[-1] == pytest.approx(0.8665)
+    else:
+        with pytest.raises(SizingError, match="the sweep ends at 0.866 V, not 0.8665 V"):
+            sizing.read_sweep(tmp_path, [IDS], 0.0, end, 0.0005)
+
+
+def fake_ngspice(monkeypatch, decks):
+    """A stand-in for ngspice that writes a linear sweep from the deck's dc line."""
+    def run(deck, folder):
+        decks.append(deck)
+        line = next(line for line in deck.splitlines() if line.startswith("dc "))
+        _dc, _source, first, last, step = line.split()
+        count = round((float(last) - float(first)) / float(step)) + 1
+        points = [float(first) + index * float(step) for index in range(count)]
+        vectors = next(line for line in deck.splitlines()
+                       if line.startswith("wrdata")).split()[2:]
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = "".join(" ".join(f"{value + 0.1 * column:.6f}"
+                                for column in range(len(vectors) + 1)) + "\n"
+                       for value in points)
+        (folder / "out.txt").write_text(" v-sweep " + " ".join(vectors) + "\n" + rows)
+    monkeypatch.setattr(kit, "run_ngspice", run)
+
+
+def test_switch_sweep_runs_past_an_end_off_its_step_and_drops_that_point(monkeypatch, tmp_path):
+    decks = []
+    fake_ngspice(monkeypatch, decks)
+    drain, sources = sizing.switch_sources(tmp_path, "switch", 3.0, 0.86625,
+                                           [(Device(4.0, 0.4), 40e-6)])
+    assert "dc vd 0 0.866500 0.0005" in decks[0]
+    assert drain[-1] == pytest.approx(0.866) and len(drain) == len(sources[0]) == 1733
+
+
 def test_sweep_that_starts_elsewhere_fails(tmp_path):
     write_sweep(tmp_path, [0.0, 0.5, 1.82])
     with pytest.raises(SizingError, match="the sweep starts at 0 V, not 3.3 V"):
@@ -220,9 +277,21 @@ def test_smallest_passing_either_order():
         assert sizing.smallest_passing(order) is mid_good
 
 
-def test_smallest_passing_none_fails():
-    with pytest.raises(SizingError, match="no source candidate"):
-        sizing.smallest_passing([candidate(1.0, 0.99), candidate(2.0, 0.998)])
+@pytest.mark.parametrize("fraction, passes", [(0.999, True), (0.99899, False)])
+def test_smallest_passing_at_the_yield_target(fraction, passes):
+    if passes:
+        assert sizing.smallest_passing([candidate(1.0, fraction)])["yield"]["all"] == fraction
+    else:
+        with pytest.raises(SizingError, match="^unit_current: "):
+            sizing.smallest_passing([candidate(1.0, fraction)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_passing_none_fails_naming_the_unit_current(order):
+    with pytest.raises(SizingError, match=r"^unit_current: no source candidate .* "
+                                          r"\(best 0.99800 at W 2 um, L 1 um\)") as error:
+        sizing.smallest_passing([candidate(1.0, 0.99), candidate(2.0, 0.998)][::order])
+    assert error.value.field == "unit_current"
 
 
 def test_smallest_width_either_order():
@@ -247,6 +316,28 @@ def fake_switch(monkeypatch, coarse_answer, fine_answer, target=1.91):
     monkeypatch.setattr(sizing, "switch_target", lambda *args: target)
     monkeypatch.setattr(sizing, "highest_sources", highest_sources)
     return windows
+
+
+@pytest.mark.parametrize("answer, wide", [(16.0, False), (17.0, True), (32.0, True)])
+def test_switch_wider_than_the_coarse_sweep(monkeypatch, answer, wide):
+    asked = []
+    fake_switch(monkeypatch, answer, answer - 0.03)
+    original = sizing.highest_sources
+
+    def recorded(out, name, vdd, vout, loads):
+        asked.append(name)
+        return original(out, name, vdd, vout, loads)
+
+    monkeypatch.setattr(sizing, "highest_sources", recorded)
+    assert sizing.size_switch(None, 3.0, 1.47, 64e-6)[0] == pytest.approx(answer - 0.03)
+    assert ("switch_wide" in asked) == wide
+
+
+def test_switch_past_the_widest_is_refused_naming_the_unit_current(monkeypatch):
+    fake_switch(monkeypatch, 33.0, 32.97)
+    with pytest.raises(SizingError, match=r"^unit_current: no switch width up to 32 um .* "
+                                          r"with the 64 uA of the heaviest segment"):
+        sizing.size_switch(None, 3.0, 1.47, 64e-6)
 
 
 def test_switch_search_on_the_first_window(monkeypatch):
@@ -276,18 +367,67 @@ def test_smallest_width_none_fails():
 
 def test_room_just_inside_and_past():
     phase_weight = spec.load_named("phase_weight")
-    least = (sizing.SWITCH_DROP_MAX + 2 * sizing.SATURATION_MARGIN + sizing.BIAS_ALLOWANCE
-             + sizing.TEMPERATURE_ALLOWANCE)
-    sizing.room(3.0 - least - 0.001, 3.0, phase_weight)
-    with pytest.raises(SizingError, match="headroom does not close: OUT at full code"):
-        sizing.room(3.0 - least + 0.001, 3.0, phase_weight)
+    per_ohm = sizing.full_code_out(phase_weight) / phase_weight.load_resistance
+    largest = (3.0 - sizing.LEAST_HEADROOM) / per_ohm
+    inside = dataclasses.replace(phase_weight, load_resistance=largest - 1.0)
+    assert sizing.room(inside) == pytest.approx(3.0 - sizing.LEAST_HEADROOM - per_ohm)
+    with pytest.raises(SizingError, match=r"^load.resistance: .* is above the maximum of "
+                                          r"[0-9.]+ kOhm, because OUT at full code") as error:
+        sizing.room(dataclasses.replace(phase_weight, load_resistance=largest + 1.0))
+    assert error.value.field == "load.resistance"
+
+
+def test_round_down_keeps_the_shown_maximum_inside():
+    assert sizing.round_down(4081.63) == 4080
+    assert sizing.round_down(875.9) == 875
+    assert sizing.round_down(1.0) == 1.0
 
 
 def test_twelve_kilohm_load_stops_on_headroom(tmp_path):
     twelve = spec.load(CASES / "phase_weight_12k.yaml")
-    with pytest.raises(SizingError, match=r"OUT at full code reaches 4\.37 V .* 3 V supply"):
+    with pytest.raises(SizingError, match=r"^load.resistance: 12 kOhm is above the maximum "
+                                          r"of 7.1 kOhm, because OUT at full code reaches "
+                                          r"4\.37 V .* against the 3 V of supply.minimum"):
         sizing.size(twelve, tmp_path)
     assert not (tmp_path / "runs").exists()
+
+
+def test_seven_bits_at_five_microamps_need_more_than_the_supply():
+    seven = spec.load(CASES / "seven_bits_5ua.yaml")
+    with pytest.raises(SizingError) as error:
+        sizing.room(seven)
+    assert str(error.value) == (
+        "load.resistance: 5 kOhm is above the maximum of 3.52 kOhm, because OUT at full code "
+        "reaches 3.67 V at res_wcs with full scale 5 % high, and the switch, cascode and "
+        "source need at least 0.416 V more, 4.08 V against the 3 V of supply.minimum")
+
+
+@pytest.mark.parametrize("resolution, microamps", [(6, 5), (7, 2), (8, 2)])
+def test_room_of_shapes_just_inside_and_past(resolution, microamps):
+    shape = dataclasses.replace(spec.load_named("phase_weight"), resolution=resolution,
+                                unit_current=microamps * 1e-6,
+                                reference_current=2 * microamps * 1e-6)
+    per_ohm = sizing.full_code_out(shape) / shape.load_resistance
+    largest = (3.0 - sizing.LEAST_HEADROOM) / per_ohm
+    sizing.room(dataclasses.replace(shape, load_resistance=largest * 0.9999))
+    with pytest.raises(SizingError, match=r"^load.resistance: .* V against the 3 V of "
+                                          r"supply.minimum$"):
+        sizing.room(dataclasses.replace(shape, load_resistance=largest * 1.0001))
+
+
+def test_room_without_the_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        sizing.room(spec.load_named("phase_weight"))
+
+
+def test_room_on_garbled_corners_fails(monkeypatch, tmp_path):
+    (tmp_path / "cornerRES.lib").write_text(".lib res_typ\n.param rsh_rppd = 260\n.endl\n"
+                                            ".lib res_wcs\n.param rsh_rppd = many\n.endl\n")
+    monkeypatch.setattr(kit, "model_dir", lambda: tmp_path)
+    with pytest.raises(SizingError, match="cornerRES.lib:5: cannot read the line") as error:
+        sizing.room(spec.load_named("phase_weight"))
+    assert error.value.field is None
 
 
 def test_worst_either_order():
@@ -345,8 +485,10 @@ def test_headroom_passes_inside_limit():
 
 
 def test_headroom_fails_past_limit():
-    with pytest.raises(SizingError, match="does not close at 3 V"):
+    with pytest.raises(SizingError, match=r"^load.resistance: headroom does not close at 3 V, "
+                                          r"because OUT at full code reaches 1.820 V") as error:
         budget_with_margin(-0.001)
+    assert error.value.field == "load.resistance"
 
 
 # ngspice

@@ -1,18 +1,22 @@
+import dataclasses
 import json
+import math
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from dartile import build, kit, measure, netlist
-from dartile.primitives import switch_pair
+from dartile import build, kit, measure, netlist, spec, tiler
+from dartile.primitives import guard_ring, switch_pair
 from dartile.primitives.geometry import layer_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
 BENCH_CASES = ROOT / "tests" / "cases" / "switch"
+TILER_CASES = ROOT / "tests" / "cases" / "tiler"
+PHASE = spec.load(ROOT / "specs" / "phase_weight.yaml")
 CELLS = ("switch_pair_8", "switch_pair_4", "switch_pair_2", "switch_pair_1")
 PORTS = ("VDD", "VSS", "S", "G", "GB", "OUT")
 
@@ -160,6 +164,30 @@ def test_pairs_draw_from_a_sizing_case(tmp_path):
         activ = layer_boxes(layout, layout.top_cell(), "Activ")
         heights = sorted(round(box.height(), 3) for box in activ)
         assert heights.count(finger) == 2, heights
+
+
+# the switch row in a macro
+
+def _row_sizing(shape, unary_width):
+    """The phase-weight sizing with SHAPE's segments and switches scaled from UNARY_WIDTH."""
+    sizing = _sizing(TILER_CASES / "sizing_phase_weight.json")
+    weights = list(shape.segment_weights)
+    sizing["segments"] = {"name": shape.name, "resolution": shape.resolution,
+                          "unary_msbs": shape.unary_msbs, "weights": weights}
+    binary = weights[1:] if shape.unary_msbs == 0 else weights[2 ** shape.unary_msbs - 1:]
+    sizing["switch"].update(
+        unary_weight=weights[0], unary_w_um=unary_width, binary_weights=binary,
+        binary_w_um=[max(0.5, math.ceil(unary_width * weight / weights[0] * 100) / 100)
+                     for weight in binary])
+    return sizing
+
+
+@pytest.mark.parametrize("resolution, unary", [(2, 0), (3, 1), (4, 0), (5, 2), (6, 3)])
+@pytest.mark.parametrize("unary_width", [2.0, 4.95, 8.03, 9.87])
+def test_switch_row_keeps_the_buried_layer_rules(resolution, unary, unary_width):
+    shape = dataclasses.replace(PHASE, name="shape", resolution=resolution, unary_msbs=unary)
+    design, layout, top = tiler.build(shape, _row_sizing(shape, unary_width))
+    assert guard_ring.well_faults(layout, top) == []
 
 
 # bench figures

@@ -3,6 +3,7 @@ import dataclasses
 import json
 import math
 import subprocess
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,7 @@ import pytest
 
 from dartile import kit, netlist, router, spec, tiler
 from dartile.design import SPARE, Design, Instance
-from dartile.primitives.geometry import pin_boxes
+from dartile.primitives.geometry import Drawing, pin_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -240,6 +241,79 @@ def test_every_accepted_shape_builds_and_passes_the_invariants(resolution, unary
     assert figures["centroid_worst_pitch"] <= 0.5 + 1e-9
     rows, columns = tiler.core_shape(resolution)
     assert collections.Counter(i.cell for i in design.instances)["dummy"] == 2 * (rows + columns) + 4
+
+
+SHAPE_SIZING = json.loads((TILER_CASES / "sizing_s7b2u2ua.json").read_text())
+
+
+def _small_sizing(shape):
+    """The 2 uA sizing of a 7-bit shape, whose mirror stands taller than a small array."""
+    sizing = json.loads(json.dumps(SHAPE_SIZING))
+    weights = list(shape.segment_weights)
+    sizing["segments"] = {"name": shape.name, "resolution": shape.resolution,
+                          "unary_msbs": shape.unary_msbs, "weights": weights}
+    unary = 2 ** shape.unary_msbs - 1 if shape.unary_msbs else 1
+    binary = weights[unary:]
+    sizing["switch"].update(unary_weight=weights[0], unary_w_um=2.0, binary_weights=binary,
+                            binary_w_um=[max(0.5, 2.0 * w / weights[0]) for w in binary])
+    return sizing
+
+
+@pytest.mark.parametrize("resolution, unary", [(2, 0), (3, 2), (5, 0), (7, 2)])
+def test_low_current_shapes_reach_the_mirror(resolution, unary):
+    from dartile import invariants
+    from dartile.build import module_name
+    import importlib
+    shape = dataclasses.replace(PHASE, name="shape", resolution=resolution, unary_msbs=unary,
+                                unit_current=2e-6, reference_current=4e-6)
+    sizing = _small_sizing(shape) if resolution < 7 else SHAPE_SIZING
+    design, layout, top = tiler.build(shape, sizing)
+    names = sorted({instance.cell for instance in design.instances})
+    subcircuits = [importlib.import_module(module_name(name, sizing)).spice(sizing, name)
+                   for name in names]
+    invariants.run(design, layout, top, netlist.macro(design, subcircuits))
+
+
+class _Plan:
+    """A mirror with a VDD spine from 10 um to 60 um and a VG spine over GATE,
+    beside an array of two core rows on a 7 um pitch."""
+
+    def __init__(self, gate=(-40.0, 80.0)):
+        self.layout = tiler.new_layout()
+        cell = self.layout.create_cell("cascode_mirror")
+        pen = Drawing(self.layout, cell)
+        pen.box("Metal2", 0.0, 10.0, 0.5, 60.0)
+        pen.pin("Metal2", "VDD", 0.0, 59.5, 0.5, 60.0)
+        pen.box("Metal1", -3.0, gate[0], -2.7, gate[1])
+        pen.box("Metal1", -3.0, gate[0] + 1.0, 5.0, gate[0] + 1.3)
+        pen.pin("Metal1", "VG", -3.0, gate[0], -2.7, gate[0] + 0.3)
+        self.cells = {"cascode_mirror": cell}
+        self.design = types.SimpleNamespace(rows=2, pitch=(6.0, 7.0))
+        self.ntap = types.SimpleNamespace(inner=db.DBox(-1.2, -1.2, 40.0, 29.2))
+
+    def cell_origin(self, core):
+        return (core[1] + 1) * 6.0, (core[0] + 1) * 7.0 + 2.1
+
+
+# row centres at 3.5, 10.5, 17.5 and 24.5 um, the VG straps of core row 0 at 7.75 um
+
+def test_mirror_that_reaches_the_array_stays_level_with_the_decoder():
+    assert tiler.mirror_height(_Plan(), -5.0) == -5.0
+
+
+@pytest.mark.parametrize("level, height", [(20.0, 24.5 - 10.0 - 1.5), (-60.0, 3.5 - 60.0 + 1.5)])
+def test_mirror_beside_no_row_moves_to_the_nearest_row(level, height):
+    assert tiler.mirror_height(_Plan(), level) == pytest.approx(height)
+
+
+def test_mirror_whose_vg_spine_ends_under_the_straps_moves_up():
+    assert tiler.mirror_height(_Plan(gate=(-40.0, 20.0)), -14.0) == pytest.approx(
+        7.75 - 20.0 + 1.5)
+
+
+def test_mirror_that_cannot_reach_both_is_refused():
+    with pytest.raises(tiler.TilerError, match="no height of the mirror"):
+        tiler.mirror_height(_Plan(gate=(-40.0, -30.0)), -5.0)
 
 
 @pytest.mark.built

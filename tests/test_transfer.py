@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dartile import measure
-from dartile.measure import (DC_CODES, DC_COLUMNS, MC_CODES, OP_COLUMNS, STEP_CODES,
-                             STEP_COLUMNS, STEP_DC_CODES, MeasureError)
+from dartile import benches, measure
+from dartile.measure import MACRO_COLUMNS, OP_COLUMNS, MeasureError
 
 CASES = Path(__file__).parent / "cases" / "measure"
 VDD = 3.3
@@ -18,6 +17,16 @@ ZERO = 0.1e-6
 LOAD = 5100.0
 SUPPLY = 330e-6
 LSB_V = UNIT * LOAD
+UNARY = 3
+
+INPUTS = measure.input_names(6)
+DC_COLUMNS = OP_COLUMNS + INPUTS + MACRO_COLUMNS
+STEP_COLUMNS = measure.STEP_COLUMNS + INPUTS + ("v(xdut.g3)",) + MACRO_COLUMNS
+DC_CODES = benches.dc_codes(6)
+MC_CODES = benches.superposition_codes(6, UNARY)
+STEP_CODES = benches.step_codes(6, UNARY)
+STEP_DC_CODES = benches.step_dc_codes(6, UNARY)
+MACRO = measure.Macro(6, UNARY, UNIT)
 
 DC_HOLD = 2e-6
 DC_EDGE = 10e-9
@@ -51,15 +60,15 @@ def _write(path, names, rows):
     return path
 
 
-def _bits(code):
-    return [VDD * (code >> bit & 1) for bit in (5, 4, 3, 2, 1, 0)]
+def _bits(code, resolution=6):
+    return [VDD * (code >> bit & 1) for bit in reversed(range(resolution))]
 
 
 def ideal(code):
     return ZERO + UNIT * code
 
 
-def write_quasi_static(path, codes, currents, supply=SUPPLY):
+def write_quasi_static(path, codes, currents, supply=SUPPLY, macro=MACRO):
     """Two rows a hold, the value of a code held from just after its edge to
     the start of the next one."""
     supply = np.broadcast_to(supply, (len(codes),))
@@ -67,8 +76,10 @@ def write_quasi_static(path, codes, currents, supply=SUPPLY):
     for index, (code, current, draw) in enumerate(zip(codes, currents, supply)):
         start = index * DC_HOLD + (DC_EDGE if index else 0.0)
         for time in (start, (index + 1) * DC_HOLD):
-            rows.append([time, VDD, VCAS, current * LOAD, current, -draw, *_bits(code)])
-    return _write(path, ("time",) + DC_COLUMNS, rows)
+            rows.append([time, VDD, VCAS, current * LOAD, current, -draw,
+                         *_bits(code, macro.resolution), macro.unit_current, macro.unary_msbs])
+    names = OP_COLUMNS + macro.inputs + MACRO_COLUMNS
+    return _write(path, ("time",) + names, rows)
 
 
 def write_dc(folder, currents, supply=SUPPLY):
@@ -181,7 +192,7 @@ def write_step(folder, shapes=None, op_levels=None, holds=STEP_HOLDS, codes=STEP
             g3 = np.where(time >= begin, VDD * (1 - ramp) if falls else VDD * ramp, g3)
 
     rows = np.column_stack([time, np.full(len(time), VDD), np.full(len(time), VCAS), out,
-                            inputs, g3])
+                            inputs, g3, np.full(len(time), UNIT), np.full(len(time), UNARY)])
     _write(folder / "step_tran.txt", ("time",) + STEP_COLUMNS, rows)
     (folder / "cells.spice").write_text(HAND_NETLIST)
     return folder
@@ -244,9 +255,9 @@ KNOWN = [
 ]
 
 
-def read_holds(path, columns=DC_COLUMNS, codes=DC_CODES):
-    time, columns, vdd = measure.read_transient(path, columns)
-    found = measure.transient_holds(time, columns, vdd, codes)
+def read_holds(path, codes=DC_CODES):
+    time, columns, vdd, _ = measure.read_transient(path, OP_COLUMNS)
+    found = measure.transient_holds(time, columns, vdd, codes, names=INPUTS)
     return measure.hold_values(columns["i(vrtn)"], found)
 
 
@@ -264,10 +275,12 @@ def test_known_dnl_and_inl():
 
 def test_known_dc_figures():
     figures = measure.dc(CASES / "dc_known")
-    assert list(figures) == ["dnl_lsb", "inl_lsb", "ifs_ua", "idd_ua", "fine_up",
-                             "monotonic", "dnl_7_8", "dnl_31_32"]
+    assert list(figures) == ["dnl_lsb", "inl_lsb", "ifs_ua", "ifs_error_pct", "idd_ua",
+                             "fine_up", "monotonic", "dnl_7_8", "dnl_31_32"]
     assert figures == {"dnl_lsb": pytest.approx(1.2), "inl_lsb": pytest.approx(0.8),
-                       "ifs_ua": pytest.approx(315.1), "idd_ua": pytest.approx(341),
+                       "ifs_ua": pytest.approx(315.1),
+                       "ifs_error_pct": pytest.approx((315.1 / 315 - 1) * 100),
+                       "idd_ua": pytest.approx(341),
                        "fine_up": 0, "monotonic": 0, "dnl_7_8": pytest.approx(0.2),
                        "dnl_31_32": pytest.approx(-0.3)}
 
@@ -291,7 +304,7 @@ def test_largest_errors_are_reported_in_either_order(early, late):
     currents = np.array([ideal(code) for code in DC_CODES])
     currents[10] += early
     currents[50] += late
-    figures = measure.linearity(currents)
+    figures = measure.linearity(currents, MACRO)
     assert figures["dnl_lsb"] == pytest.approx(0.12)
     assert figures["inl_lsb"] == pytest.approx(0.12)
 
@@ -306,11 +319,15 @@ def test_fine_steps_and_carries(tmp_path, code, step, monotonic, fine):
     assert (figures["monotonic"], figures["fine_up"]) == (monotonic, fine)
 
 
-def test_transfer_needs_64_rising_currents():
+def test_transfer_needs_2_to_the_n_rising_currents():
     with pytest.raises(MeasureError, match="63 currents"):
         measure.transfer(np.arange(63.0))
+    with pytest.raises(MeasureError, match="2 currents"):
+        measure.transfer(np.arange(2.0))
     with pytest.raises(MeasureError, match="is not above"):
         measure.transfer(np.arange(64.0)[::-1])
+    with pytest.raises(MeasureError, match="64 currents, expected 8"):
+        measure.linearity(np.arange(64.0), measure.Macro(3, 1, UNIT))
 
 
 # physical bounds
@@ -361,7 +378,7 @@ def _set_column(path, column, value, where):
 
 
 def _code_of(row):
-    return sum(1 << bit for bit, value in zip((5, 4, 3, 2, 1, 0), row[-6:]) if value > VDD / 2)
+    return sum(1 << bit for bit, value in zip((5, 4, 3, 2, 1, 0), row[-8:-2]) if value > VDD / 2)
 
 
 def test_false_operating_point_is_refused(tmp_path):
@@ -427,7 +444,7 @@ def test_dnl_limit_of_a_good_sample():
 def test_non_monotonic_sample_is_not_good():
     currents = np.array([ideal(code) for code in MC_CODES])
     currents[MC_CODES.index(32)] -= 6e-6
-    figures = measure.mc_figures(measure.superpose(currents), 5)
+    figures = measure.mc_figures(measure.superpose(currents), 5, MACRO)
     assert figures["dnl_lsb"] < 5
     assert figures["good"] == 0
 
@@ -537,7 +554,7 @@ def test_area_outside_splits_segments_at_the_band():
 @pytest.mark.parametrize("early", ["v(d5)", "v(d0)"])
 def test_edge_is_the_earliest_changing_bit(early):
     time = np.array([0.0, 1.0, 2.0, 3.0])
-    inputs = {name: np.array([0.0, 0.0, VDD, VDD]) for name in measure.DECODER_INPUTS}
+    inputs = {name: np.array([0.0, 0.0, VDD, VDD]) for name in INPUTS}
     inputs[early] = np.array([0.0, VDD, VDD, VDD])
     assert measure.edge_time(time, inputs, 0, 63, VDD) == pytest.approx(0.5)
     inputs["v(d3)"] = np.zeros(4)
@@ -666,7 +683,7 @@ def test_step_with_no_full_scale_swing_fails(tmp_path):
         measure.step(folder)
     levels = step_levels()
     with pytest.raises(MeasureError, match="is not above"):
-        measure.step_figures({}, {0: levels[63], 63: levels[0]}, VDD)
+        measure.step_figures({}, {0: levels[63], 63: levels[0]}, VDD, MACRO, "v(xdut.g3)")
 
 
 # command line
@@ -679,8 +696,8 @@ def _run(capsys, *argv):
 
 def test_command_prints_every_bench(capsys):
     for bench, extra, names in (
-            ("dc", (), ["dnl_lsb", "inl_lsb", "ifs_ua", "idd_ua", "fine_up", "monotonic",
-                        "dnl_7_8", "dnl_31_32"]),
+            ("dc", (), ["dnl_lsb", "inl_lsb", "ifs_ua", "ifs_error_pct", "idd_ua", "fine_up",
+                        "monotonic", "dnl_7_8", "dnl_31_32"]),
             ("step", (), ["settle_ns", "settle_rise_ns", "settle_fall_ns", "hold_error_lsb",
                           "glitch_31_32_pvs", "glitch_7_8_pvs", "decoder_delay_ns", "rl_ohm",
                           "c_wiring_pf", "settle_estimate_ns", "settle_estimate_ratio"]),
@@ -694,8 +711,8 @@ def test_command_prints_every_bench(capsys):
 
 def test_command_prints_the_known_transfer(capsys):
     code, out, _ = _run(capsys, "dc", "--dir", str(CASES / "dc_known"))
-    assert out.splitlines()[:5] == ["dnl_lsb = 1.2", "inl_lsb = 0.8", "ifs_ua = 315.1",
-                                    "idd_ua = 341", "fine_up = 0"]
+    assert out.splitlines()[:6] == ["dnl_lsb = 1.2", "inl_lsb = 0.8", "ifs_ua = 315.1",
+                                    "ifs_error_pct = 0.031746", "idd_ua = 341", "fine_up = 0"]
 
 
 @pytest.mark.parametrize("argv", [("mc",), ("dc", "--dnl-limit", "0.5"),
@@ -741,7 +758,9 @@ def test_wiring_counts_only_coupling_that_leaves_the_output_nets(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (HAND_NETLIST.replace("phase_weight", "other"), "no subcircuit phase_weight"),
+    (HAND_NETLIST.replace("OUT RTN", "OUT"), "0 subcircuits with OUT and RTN"),
+    (HAND_NETLIST + HAND_NETLIST.replace("phase_weight", "other"),
+     "2 subcircuits with OUT and RTN"),
     (HAND_NETLIST.replace("20f", "20q"), "cannot read the capacitance"),
     (HAND_NETLIST.replace("C1 seg3 VDD 0.05p", "C1 seg3 VDD"), "cannot read"),
     ("\n".join(line for line in HAND_NETLIST.splitlines()
@@ -770,7 +789,7 @@ def test_estimate_ratio_without_a_settle_time_fails(measured):
 
 
 def test_settle_estimate_is_ln126_tau_plus_delay():
-    assert measure.settle_estimate(5000.0, 1.2e-12, 0.3e-9) == pytest.approx(
+    assert measure.settle_estimate(5000.0, 1.2e-12, 0.3e-9, 63) == pytest.approx(
         4.8363 * 6e-9 + 0.3e-9, rel=1e-4)
 
 
@@ -811,3 +830,111 @@ def test_superposition_run_without_the_count_fails(tmp_path):
                        [full[code] for code in MC_CODES])
     with pytest.raises(MeasureError):
         measure.superposition(tmp_path)
+
+
+# other shapes
+
+@pytest.mark.parametrize("resolution, unary, carries", [
+    (3, 1, ["dnl_3_4"]), (4, 0, ["dnl_7_8"]), (5, 2, ["dnl_7_8", "dnl_15_16"]),
+    (7, 3, ["dnl_15_16", "dnl_63_64"])])
+def test_dc_of_other_shapes_reads_the_macro_from_the_data(tmp_path, resolution, unary, carries):
+    macro = measure.Macro(resolution, unary, 2e-6)
+    codes = benches.dc_codes(resolution)
+    currents = [ZERO + 2e-6 * code for code in codes]
+    currents[-1] += 2e-6 * 0.25
+    write_quasi_static(tmp_path / "dc_tran.txt", codes, currents, macro=macro)
+    figures = measure.dc(tmp_path)
+    assert [name for name in figures if name.startswith("dnl_") and name != "dnl_lsb"] == carries
+    full = 2 ** resolution - 1
+    assert figures["ifs_error_pct"] == pytest.approx(
+        ((ZERO + 2e-6 * (full + 0.25)) / (2e-6 * full) - 1) * 100)
+    # the endpoint LSB is (full + 0.25) / full units, so the last step reads
+    # 1.25 of it less one and every other step 0.25 / (full + 0.25) short
+    last = 1.25 * full / (full + 0.25) - 1
+    assert figures["dnl_lsb"] == pytest.approx(max(last, 0.25 / (full + 0.25)))
+
+
+@pytest.mark.parametrize("error, inside", [(4.99, True), (5.01, False)])
+def test_full_scale_error_either_side_of_five_percent(error, inside):
+    macro = measure.Macro(4, 1, 10e-6)
+    current = 15 * 10e-6 * (1 + error / 100)
+    assert measure.full_scale_error(current, macro) == pytest.approx(error)
+    assert (abs(measure.full_scale_error(current, macro)) <= 5) == inside
+
+
+@pytest.mark.parametrize("resolution, unary", [(3, 1), (4, 0), (5, 3)])
+def test_mc_of_other_shapes_equals_their_full_sweep(tmp_path, resolution, unary):
+    macro = measure.Macro(resolution, unary, 5e-6)
+    rng = np.random.default_rng(7)
+    segments = [weight * 5e-6 * (1 + 0.01 * rng.standard_normal())
+                for weight in macro.segmentation.weights]
+    lines, binary = segments[:macro.segmentation.lines], segments[macro.segmentation.lines:]
+    bits = macro.segmentation.binary_bits
+
+    def current(code):
+        return (ZERO + sum(lines[:code >> bits])
+                + sum(binary[bits - 1 - bit] for bit in range(bits) if code >> bit & 1))
+    codes = benches.superposition_codes(resolution, unary)
+    write_quasi_static(tmp_path / "mc_tran.txt", codes, [current(code) for code in codes],
+                       macro=macro)
+    sample = measure.mc(tmp_path, 0.5)
+    full = tmp_path / "full"
+    full.mkdir()
+    write_quasi_static(full / "dc_tran.txt", benches.dc_codes(resolution),
+                       [current(code) for code in benches.dc_codes(resolution)], macro=macro)
+    sweep = measure.dc(full)
+    for name in sample:
+        if name != "good":
+            assert sample[name] == pytest.approx(sweep[name], rel=1e-7, abs=1e-7), name
+
+
+def _edit_header(path, old, new):
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(old, new)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" unary_msbs", "", "unexpected columns"),
+    (" unit_current", "", "unexpected columns"),
+    ("v(d3) ", "", "unexpected columns"),
+    ("v(d5) v(d4)", "v(d4) v(d5)", "unexpected columns"),
+    ("unary_msbs", "unary", "unexpected columns")])
+def test_dc_file_without_its_macro_columns_fails(tmp_path, old, new, message):
+    folder = copy_case(tmp_path, "dc_known")
+    _edit_header(folder / "dc_tran.txt", old, new)
+    with pytest.raises(MeasureError, match=message):
+        measure.dc(folder)
+
+
+@pytest.mark.parametrize("value, message", [(6, "6 unary bits of 6"), (-1, "-1 unary bits"),
+                                            (1.5, "1.5 unary bits")])
+def test_unary_bits_out_of_range_fail(tmp_path, value, message):
+    folder = copy_case(tmp_path, "dc_known")
+    _set_column(folder / "dc_tran.txt", "unary_msbs", value, lambda row: True)
+    with pytest.raises(MeasureError, match=message):
+        measure.dc(folder)
+
+
+def test_unit_current_that_changes_fails(tmp_path):
+    folder = copy_case(tmp_path, "dc_known")
+    _set_column(folder / "dc_tran.txt", "unit_current", 2e-6, lambda row: row[0] > 30e-6)
+    with pytest.raises(MeasureError, match="unit_current is not the same"):
+        measure.dc(folder)
+    _set_column(folder / "dc_tran.txt", "unit_current", 0.0, lambda row: True)
+    with pytest.raises(MeasureError, match="unit current of 0"):
+        measure.dc(folder)
+
+
+def test_step_without_its_gate_probe_fails(tmp_path):
+    folder = copy_case(tmp_path, "step_pole")
+    _edit_header(folder / "step_tran.txt", "v(xdut.g3)", "v(xdut.vg)")
+    with pytest.raises(MeasureError, match="no gate line probe"):
+        measure.step(folder)
+
+
+def test_step_files_of_two_macros_fail(tmp_path):
+    folder = copy_case(tmp_path, "step_pole")
+    _set_column(folder / "step_tran.txt", "unit_current", 2e-6, lambda row: True)
+    with pytest.raises(MeasureError, match="another macro"):
+        measure.step(folder)

@@ -159,6 +159,64 @@ def check_ring(layout, cell, ring):
                     f"{ring.net} ring {layer}")
 
 
+# wells and buried layer, as the kit's DRC deck derives them
+
+BURIED_SHRINK = 1.5
+BURIED_GROW = 0.5
+BURIED_WIDTH = 1.0
+BURIED_SPACE = 1.5
+WELL_BURIED_WIDTH = 0.62
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*kit.LAYERS[layer])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def buried_layer(well, dbu=0.001):
+    """The buried layer that the kit generates under the N-well region WELL.
+
+    The deck sizes the N-well down by 1.5 um and up by 0.5 um, so a well
+    3 um wide or narrower gets none.
+    """
+    return well.sized(-round(BURIED_SHRINK / dbu)).sized(round(BURIED_GROW / dbu))
+
+
+def well_faults(layout, cell):
+    """Rule names and places where CELL's N-well or buried layer fails, as
+    (rule, box in um); an empty list when it holds.
+
+    The buried layer is the drawn nBuLay with the generated one added. NBL.b
+    is judged on every piece, where the kit's deck judges pieces of one net,
+    because NBL.c keeps pieces of two nets further apart.
+    """
+    if cell is None:
+        raise RingError("no cell to check")
+    well = _region(layout, cell, "NWell")
+    if well.is_empty():
+        raise RingError(f"{cell.name}: no NWell to check")
+    drawn = _region(layout, cell, "nBuLay")
+    buried = (drawn + buried_layer(well, layout.dbu)).merged()
+    taps = (_region(layout, cell, "Activ") & well) - _region(layout, cell, "pSD")
+    taps = taps.interacting(_region(layout, cell, "Cont"))
+    dbu = layout.dbu
+
+    faults = []
+    checks = (("NBL.a", buried.width_check(round(BURIED_WIDTH / dbu))),
+              ("NBL.b", buried.space_check(round(BURIED_SPACE / dbu))),
+              ("nmosi.d", (well & drawn).width_check(round(WELL_BURIED_WIDTH / dbu))))
+    for rule, pairs in checks:
+        faults += [(rule, pair.bbox().to_dtype(dbu)) for pair in pairs.each()]
+    faults += [("nBuLay outside NWell", polygon.bbox().to_dtype(dbu))
+               for polygon in (drawn - well).each()]
+    faults += [("NWell without an ntap", polygon.bbox().to_dtype(dbu))
+               for polygon in well.each()
+               if db.Region(polygon).interacting(taps).is_empty()]
+    return faults
+
+
 # test tile
 
 def draw_tile(layout, sizing, name="ring_tile"):

@@ -16,8 +16,10 @@ CAP_CURRENT_DENSITY_FF_UM2 = 4.2
 SHIFT_WIDTH = 1.0
 SHIFT_UNITS = 7
 
-# plan in um, unit pair origin at 0, 0
+# plan in um, unit pair origin at 0, 0; the first decoupling row sits
+# CAP_CLEARANCE above the unit cell, and no lower than CAP_BOTTOM
 CAP_BOTTOM = 7.2
+CAP_CLEARANCE = 0.84
 ROW_PITCH = 21.0
 GATE_BAR = (-0.63, -0.37)
 POLY_BAR = (-0.70, -0.18)
@@ -113,9 +115,10 @@ def draw(layout, sizing, name="cascode_mirror"):
     # decoupling rows, VG first
     rails, gate_bars = [], {line: [] for line in CAP_ROWS}
     row = 0
+    bottom = max(CAP_BOTTOM, round(unit.dbbox().top + CAP_CLEARANCE, 3))
     for line, rows in CAP_ROWS.items():
         for _ in range(rows):
-            y0 = CAP_BOTTOM + row * ROW_PITCH
+            y0 = bottom + row * ROW_PITCH
             left, right = (vg_x, cap_width) if line == "VG" else (0.0, vcas_x + SPINE)
             rails.append(_cap_row(pen, layout, device, y0, left, right))
             gate_bars[line].append(y0)

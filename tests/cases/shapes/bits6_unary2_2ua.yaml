@@ -1,0 +1,12 @@
+name: bits6_unary2_2ua
+kit: ihp-sg13g2
+resolution: 6
+unary_msbs: 2
+unit_current: 2 uA
+reference_current: 4 uA
+load:
+  resistance: 5 kOhm
+  capacitance: 1 pF
+supply:
+  minimum: 3.0 V
+  nominal: 3.3 V
