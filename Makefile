@@ -100,6 +100,7 @@ check:
 	$(call stage,make,$(MAKE) --no-print-directory all)
 	$(call stage,view tests,$(MAKE) --no-print-directory test-built)
 	$(call stage,signoff run,$(MAKE) --no-print-directory signoff)
+	$(call stage,shape views,$(MAKE) --no-print-directory -j2 shape-views)
 	$(call stage,shapes,$(MAKE) --no-print-directory signoff-shapes)
 	$(call stage,antenna,$(MAKE) --no-print-directory antenna)
 	@echo "signoff/pending:"

@@ -36,8 +36,8 @@ Outputs
        given
    * - ``DIR/gds/<cell>.gds``, ``DIR/spice/<cell>.spice``
      - each primitive that the macro uses: unit_source, dummy,
-       cascode_mirror, one switch_pair_<w> for each segment weight, decoder
-       and rppd_load
+       cascode_mirror, one switch_pair_<w> for each segment weight of the
+       spec (16 and 32 included), decoder and rppd_load
    * - ``DIR/gds/<name>.gds``, ``DIR/spice/<name>.spice``
      - the macro, under the name of its specification
    * - ``DIR/bench/``
@@ -58,9 +58,11 @@ earlier build wrote there.
 Errors
 ------
 
-An error of the specification loader, the tiler, the router or the invariants
-stops the build with one line on standard error, starting with
-``dartile build:``, and exit status 1.
+An error of the specification loader, the sizing, the tiler, the router or
+the invariants stops the build with one line on standard error, starting
+with ``dartile build:``, and exit status 1. A spec that the loader accepts
+but the sizing cannot meet is refused with the field whose value it cannot
+meet, as the loader names its fields.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +77,20 @@ stops the build with one line on standard error, starting with
    * - specification
      - ``dartile build: file: not valid YAML at line 3, column 4 (expected
        ',' or ']', but got ':')``
+   * - sizing, before any sweep
+     - ``dartile build: load.resistance: 5 kOhm is above the maximum of
+       3.52 kOhm, because OUT at full code reaches 3.67 V at res_wcs with
+       full scale 5 % high, and the switch, cascode and source need at least
+       0.416 V more, 4.08 V against the 3 V of supply.minimum``
+   * - sizing, yield
+     - ``dartile build: unit_current: no source candidate reaches a yield of
+       0.999 with sigma x 2 (best 0.99230 at W ... um, L ... um), because
+       the source's area at a VDSAT of 0.3 V, and so its matching, grows
+       with the unit current``
+   * - sizing, switch
+     - ``dartile build: unit_current: no switch width up to 32 um keeps the
+       switch source within 1.909 V at ss with the 320 uA of the heaviest
+       segment``
    * - tiler
      - ``dartile build: no switch row position in 40 steps routes the drain
        channel (<router error>)``
@@ -86,18 +102,17 @@ stops the build with one line on standard error, starting with
        (9, 2), (9, 3), (9, 4) and 5 more hold no cell``
 
 The loader names the field and the limit, and its messages are listed on the
-page Cell specification. With the sizing of the tiler tests, every shape
-that the loader accepts builds without a tiler or router error (see Tiler and
-macro floorplan), so these messages are expected only after a change to the
-sizing or to a primitive. The invariant messages name the failed check and are
-listed on the page Build invariants.
+page Cell specification. Every point of the grid on the page Shapes either
+builds or is refused by the loader or the sizing with a field named, so the
+tiler and router messages are expected only after a change to a primitive.
+The invariant messages name the failed check and are listed on the page
+Build invariants.
 
-A sizing report made for other segment weights stops the build with the line
-``<FILE> was sized for another segmentation than <SPEC>`` and status 1,
-without the ``dartile build:`` prefix. Any other failure, such as a sizing
-file that does not exist or a failed sizing run, ends with a Python
-traceback and status 1. A missing argument is reported by the argument
-parser with status 2.
+A sizing report made for other segment weights, a sizing file that cannot
+be read or lacks a section (segments, source, cascode, switch, mirror or
+load), and a failed ngspice run of the sizing also stop the build with a
+``dartile build:`` line and status 1. A missing argument is reported by the
+argument parser with status 2.
 
 Make targets
 ------------

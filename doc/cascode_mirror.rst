@@ -82,7 +82,9 @@ from its area, and the test of the mirror holds the two within 5 %.
 
 The cell is 39.0 µm by 124.8 µm (4,877 µm² in the sign-off report). The
 reference pair sits at the bottom of one N-well that also holds the four
-decoupling rows above it. Each row has its own contacted ntap strip along its
+decoupling rows above it. The first row stands 7.2 µm above the pair's
+origin, or 0.84 µm above the unit cell where a larger unit (10 µA and up)
+makes the cell taller. Each row has its own contacted ntap strip along its
 top edge, so that no P+ Activ lies more than 19 µm from a tie. The string
 lies below the well on the substrate with its ptap strip.
 

@@ -8,9 +8,9 @@ simulation named in its row. Schematic probes of the whole array with the
 self-biased mirror added R15 to R20. R15, R17 and R18 concern the mirror,
 and R16, R19 and R20 came with the macro's benches. The review of the
 signed-off macro at its first release candidate added R21 to R33, of which
-R22, R23, R25 to R28, R31 and R33 are mended here. R21, R24, R29, R30 and
-R32 stand for the issues that build what they ask, and are not in this table
-yet. R34 was found while R25 was mended, and is open. Each
+R21 to R31 and R33 are mended here. R32 asked that the locked files be
+copied first, which was done when they were locked, so it has no row. R34
+was found while R25 was mended, and is open. Each
 row gives the failing case, its severity, the fix and what covers it now.
 Where the covering part is not built yet, the row says so and names the
 part, which stands in ``signoff/pending`` until it is built.
@@ -243,6 +243,25 @@ part, which stands in ``signoff/pending`` until it is built.
        not from the end of the step's hold.
      - ``tests/test_transfer.py`` (the slow-tail step) and the Output
        measures page.
+   * - R21
+     - Accepted shapes failed the kit's DRC, and one stopped the build. A
+       5-bit shape with 2 unary MSBs and a 4-bit binary shape passed the
+       invariants and LVS but failed NBL.a, NBL.b and nmosi.d near the
+       switch row. A shape with a 16-unit segment stopped with
+       FileNotFoundError on switch_pair_16.spice. Built with the same specs,
+       10 µA shapes overlapped the mirror's first decoupling row with the
+       reference pair, and the sizing stopped with a traceback on a sweep end
+       off its step.
+     - the compiler was proven on two shapes only
+     - The router draws one N-well, thick-oxide and nBuLay box over the
+       switch row. Switch pairs are drawn for every segment weight. The
+       mirror's first decoupling row sits 0.84 µm above the unit cell. The
+       sizing puts the sweep end on its step and names the spec field of
+       every refusal.
+     - the shape sweep (``make signoff-shapes`` in CI), ``make shapes``,
+       ``tests/test_switch_pair.py`` (no buried-layer fault over five shapes
+       and four switch widths), ``tests/test_mirror.py`` and
+       ``tests/test_build_command.py``
    * - R22
      - mc_spread had bounds of exactly half and twice √15 · σ(Iu)/Iu, and
        with fixed seeds a doubled σ reads about 0.0568 LSB against the
@@ -265,6 +284,15 @@ part, which stands in ``signoff/pending`` until it is built.
      - ``tests/test_guard_ring.py`` and ``tests/test_invariants.py`` (gaps,
        a Metal1 cut, a corner touch, a bar across the hole, a missing
        layer), the guard_ring_gap fault, and signoff's drc for the contacts.
+   * - R24
+     - Antenna rules were run by nobody. signoff says that it does not run
+       them, and the kit's deck has an antenna part.
+     - a rule of the kit's full deck is unchecked
+     - ``python -m dartile.antenna`` runs the kit's runner with
+       ``--antenna_only`` on every layout that a configuration signs off, and
+       fails on a violation, a missing or unreadable report, or a report
+       that lacks a rule of the deck.
+     - ``make antenna`` in CI and ``tests/test_antenna.py``
    * - R25
      - Every sign-off corner was at 27 °C. At 125 °C and 3.0 V the unit
        source margin was 0.092 V at ss_bcs (row 0.1 V) and the hold error
@@ -320,6 +348,33 @@ part, which stands in ``signoff/pending`` until it is built.
        edges. The default trtol of the step bench's first transient costs
        about 20 s a run.
      - The stage times of ``.ci/run`` in the README.
+   * - R29
+     - The shared decks still held the phase-weight macro. With only the bit
+       drivers in an include, the instance line, the wrdata vectors, the step
+       waveforms and the 10 µA sink stay in the deck, so gain-weight stops on
+       v(d5), a 2 µA shape runs at 5 µA a unit and a 10 µA shape at half its
+       unit.
+     - misses every gain-weight row and the shapes' full scale
+     - The build writes the code sources, the instance line, the sink at
+       twice the unit current, the vectors, the step edges and the unit
+       current into includes beside the macro. The measures read the
+       resolution, unary bits and unit current from the data, and the dc
+       bench prints ifs_error_pct against (2^N − 1) times the unit current.
+     - ``tests/test_benches.py`` (the phase-weight includes equal the former
+       decks' sources), the comparison on the Macro benches page (no figure
+       moved in six digits) and the shape sweep
+   * - R30
+     - ``make shapes`` could not pass. The loader accepts a 7-bit shape at
+       5 µA into 5 kΩ, which needs 3.67 V at OUT at res_wcs, and unit
+       current and load are continuous, so every accepted shape is no
+       finite list.
+     - blocks ``make shapes``
+     - Shapes keep the configurations' supply range. ``make shapes`` walks a
+       stated grid, and a point that the loader or the sizing refuses with a
+       field named counts as refused. The sizing refuses such a shape on
+       load.resistance before any sweep.
+     - ``tests/test_shapes.py`` and the table of ``make shapes`` on the page
+       Shapes
    * - R31
      - A low-swing switch driver would miss the decoder rows, which hold
        every gate line within 10 % of VDD of its rail and the crossing at no

@@ -123,12 +123,19 @@ code 63 is full scale 5 % high into the load at res_wcs, 330.75 µA times
 5 kΩ · 286/260, where the two sheet resistances of rppd are read from the
 kit's resistor corner library. The switch line is the highest switch source
 voltage over the codes less that OUT. Before any sweep, the run stops with a
-message that names the headroom when OUT at full code leaves less than
+message that starts with load.resistance and gives the largest load that
+fits when OUT at full code leaves less than
 0.416 V below the minimum supply (0.10 V for the switch, 0.10 V of margin on
 each device, the 0.05 V bias allowance and the 0.066 V temperature
 allowance). A phase-weight spec with a 12 kΩ load
-stops there, with OUT at 4.37 V against 3.0 V. Otherwise the margin at 3.0 V
-must be zero or more, or the run stops with an error. The margin at 2.7 V is reported for the stretch
+stops there, with OUT at 4.37 V against 3.0 V, and so does a 7-bit shape at
+5 µA into 5 kΩ, with OUT at 3.67 V and a largest load of 3.52 kΩ. Otherwise
+the margin at 3.0 V must be zero or more, or the run stops with an error
+that names load.resistance. Where no source size reaches the yield target,
+or no switch up to 32 µm wide keeps its source within its target at the
+heaviest segment's current, the run stops with an error that names
+unit_current. The sweeps end on their step, so a supply or an OUT off the
+10 mV grid is swept to the next step past it. The margin at 2.7 V is reported for the stretch
 row whatever its sign. The 2.7 V row reuses the figures of the 3.0 V row,
 which is conservative for the switch because its drop falls as the well
 potential falls.

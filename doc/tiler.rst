@@ -32,7 +32,11 @@ tile.
 
 The VCAS and VG spines run up and down outside the left side of the ntap
 ring, and the cascode mirror stands to the left of them. Its bottom is level
-with the bottom of the decoder. The mirror is the tallest block, because of
+with the bottom of the decoder, unless the router could not then tie the
+mirror's supply spine to a grid row or land the array's VG spine on the
+mirror's own. The mirror then moves to the nearest height where both work,
+which a short array at a low unit current (a longer level-shift string) or
+a tall switch row needs. The mirror is the tallest block, because of
 its decoupling devices, so it sets the height of the phase-weight macro.
 
 Below the array lie, from the top, the drain channel, the switch row, the

@@ -1,0 +1,97 @@
+Shapes
+======
+
+The compiler builds a macro for any spec that the loader accepts, not only
+for the two configurations. A shape is such a spec: a resolution, a number
+of unary MSBs, a unit current with its reference current and a load, with
+the configurations' supply of 3.0 V minimum and 3.3 V nominal, because the
+locked shape rows run at 3.0 V. Each shape is built with a sizing of its own
+and signed off through ``signoff/shape.toml`` against the locked shape
+limits: dnl at most 0.3 LSB, inl at most 0.5 LSB, ifs_error_pct within ±5 %
+and fine_steps, from the dc bench at tt, ss_wcs and ff_bcs.
+
+Accepted range
+--------------
+
+The loader accepts the ranges of the page Cell specification: 2 to 9 bits,
+0 to 3 unary MSBs and at most one less than the resolution, 0.5 µA to 50 µA
+a unit with the reference at twice the unit, and 500 Ω to 50 kΩ. Within
+them, the sizing refuses a shape with the field that it cannot meet:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Refused when
+   * - load.resistance
+     - OUT at full code, full scale 5 % high into the load at res_wcs,
+       leaves less than 0.416 V below the minimum supply for the switch,
+       cascode and source (before any sweep), or the headroom margin at
+       3.0 V is negative after the sweeps
+   * - unit_current
+     - no source size reaches the yield target of 0.999 with σ doubled, or
+       no switch up to 32 µm wide keeps its source within its target at the
+       current of the heaviest segment
+
+Every other shape builds, with a switch pair for each of its segment
+weights, and passes the invariants.
+
+The list
+--------
+
+``tests/cases/shapes`` holds the shapes that CI signs off, each named after
+its resolution, unary MSBs and unit current, all into 5 kΩ and 1 pF. The
+list holds the smallest shape, every count of unary MSBs, a 16-unit segment,
+units of 2 µA and 10 µA, and the 4-bit binary shape that failed NBL.a, NBL.b
+and nmosi.d (review row R21). ``make signoff-shapes`` signs off each one of
+up to 7 bits, which is every shape of the list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 50
+
+   * - Shape
+     - Segments
+     - Why listed
+     - Segment weights
+   * - bits2_unary0_5ua
+     - 2
+     - smallest
+     - 2, 1
+   * - bits4_unary0_5ua
+     - 4
+     - binary, NBL
+     - 8, 4, 2, 1
+   * - bits4_unary1_10ua
+     - 4
+     - 1 unary, 10 µA
+     - 8, 4, 2, 1 (one unary segment of 8)
+   * - bits4_unary3_10ua
+     - 8
+     - 3 unary, 10 µA
+     - 7 × 2, 1
+   * - bits6_unary2_2ua
+     - 7
+     - 16-unit segments, 2 µA
+     - 3 × 16, 8, 4, 2, 1
+
+Results
+-------
+
+RESULTS
+
+The grid
+--------
+
+``make shapes`` (``python -m dartile.shapes --jobs 3``) walks every
+resolution from 2 to 9 and every unary count from 0 to 3 at 2 µA, 5 µA and
+10 µA a unit, into 2.5 kΩ and into 5 kΩ with 1 pF, 174 points. Each point is
+loaded, built into ``build/shapes/<name>`` and signed off through
+``signoff/shape.toml``, and ``build/shapes/table.txt`` lists each point with
+its area and the last line of its sign-off, or the refusal. A point that
+the loader or the sizing refuses with a field named counts as refused, any
+other stop of the build or a sign-off that does not pass as failed, and the
+command fails when any point failed.
+
+GRID

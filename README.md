@@ -9,13 +9,15 @@ a phased-array beamformer.
 ## Set-up
 
     make            # Python environment, sizing, cells and both macros into build/
-    make check      # tests, make, tests of the built views, signoff run
+    make check      # tests, make, tests of the built views, signoff run, shapes, antenna
     make floorplan  # a picture of the phase-weight floorplan, build/floorplan.png
+    make shapes     # every point of the shape grid, table in build/shapes/table.txt
 
     python -m dartile build SPEC --out DIR [--sizing FILE]
 
 The command line builds the macro of any spec that the loader accepts, with
-the primitives it uses, and runs the invariants on it.
+the primitives it uses and its bench includes, and runs the invariants on
+it, or refuses the spec with the field that the sizing cannot meet.
 
 ## Tools the project needs
 
@@ -24,10 +26,12 @@ the primitives it uses, and runs the invariants on it.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
 | ngspice 45 with the kit's PSP OSDI models | sizing sweeps, Monte Carlo, benches |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, PCells, rule decks |
+| KLayout (`klayout` on `PATH`) | the kit's antenna deck, run by `python -m dartile.antenna` |
 | Python 3.11 | the environment in `.venv`, from `requirements.txt` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/phase_weight.toml`
-is signed off. Everything not yet met or not yet built is listed in
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/phase_weight.toml`,
+or from `signoff run signoff/shape.toml -D shape=NAME` for a shape, is signed
+off. Everything not yet met or not yet built is listed in
 `signoff/pending`, which `make check` prints.
 
 ## Layout of the repository
@@ -46,10 +50,13 @@ is signed off. Everything not yet met or not yet built is listed in
 | `dartile/invariants.py` | the checks that every build runs |
 | `dartile/__main__.py` | `python -m dartile build` |
 | `dartile/floorplan.py` | the floorplan picture drawn from the built GDS |
-| `dartile/measure.py` | figures computed from bench data: decoder pattern, skew and crossing, switch drop and off current, and the DC transfer, settling, glitch and Monte Carlo figures of the macro |
+| `dartile/measure.py` | figures computed from bench data: decoder pattern, skew and crossing, switch drop and off current, and the DC transfer, settling, glitch and Monte Carlo figures of any macro |
+| `dartile/benches.py` | the bench includes of a macro: code sources, instance, reference sink, vectors and step edges |
+| `dartile/shapes.py` | `make shapes`: the grid of shapes, each built and signed off or refused |
+| `dartile/antenna.py` | the kit's antenna deck on each signed-off layout |
 | `specs/` | the phase-weight and gain-weight configurations |
-| `benches/` | ngspice decks run by `signoff`: the primitives' benches and the macro's dc, step, mc and superposition benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks run by `signoff`: the primitives' benches and the macro's dc, step, mc and superposition benches, which the build copies beside each macro's includes |
+| `signoff/` | the sign-off configurations of phase-weight and of a shape, the locked limits and the pending list |
 | `doc/` | reference pages |
 | `tests/` | tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 
