@@ -250,14 +250,15 @@ part, which stands in ``signoff/pending`` until it is built.
        switch row. A shape with a 16-unit segment stopped with
        FileNotFoundError on switch_pair_16.spice. Built with the same specs,
        10 µA shapes overlapped the mirror's first decoupling row with the
-       reference pair, and the sizing stopped with a traceback on a sweep end
-       off its step.
+       reference pair, the sizing stopped with a traceback on a sweep end
+       off its step, and the dc bench stalled with KLU on the extracted 5-bit
+       shape with 3 unary MSBs at 5 µA into 5 kΩ.
      - the compiler was proven on two shapes only
      - The router draws one N-well, thick-oxide and nBuLay box over the
        switch row. Switch pairs are drawn for every segment weight. The
        mirror's first decoupling row sits 0.84 µm above the unit cell. The
        sizing puts the sweep end on its step and names the spec field of
-       every refusal.
+       every refusal. The dc deck keeps ngspice's default solver.
      - the shape sweep (``make signoff-shapes`` in CI), ``make shapes``,
        ``tests/test_switch_pair.py`` (no buried-layer fault over five shapes
        and four switch widths), ``tests/test_mirror.py`` and
@@ -330,7 +331,8 @@ part, which stands in ``signoff/pending`` until it is built.
        core, with gain-weight, the shapes, the temperature rows and the
        gradient study still to come.
      - blocks CI
-     - The KLU solver in the dc, step, mc and superposition decks, the
+     - The KLU solver in the step, mc and superposition decks (the dc deck
+       had it too until KLU stalled on a shape, see Macro benches), the
        half-width fault on the one-point row dnl_ss_typ, and holds shortened
        only where their figures stay within 0.005 LSB of a 3 µs hold at
        ff_wcs, 125 °C and 3.0 V. The comparison left every hold as it was.

@@ -79,7 +79,79 @@ up to 7 bits, which is every shape of the list.
 Results
 -------
 
-RESULTS
+From the clean-clone CI run of commit f656299 on two cores (``make
+signoff-shapes``), which also held two shapes that the list has since left
+out for the stage budget. The run of commit 74e1c23 gave the same figures
+for the five shapes of the list, in 154 s of sign-off. Each figure is the worst over tt, ss_wcs and
+ff_bcs at 3.0 V. Every shape ended in ``SIGNOFF PASS`` with DRC, LVS and
+the extraction clean, and the antenna check was clean on every macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 14 16 10 10
+
+   * - Shape
+     - Area (µm²)
+     - dnl (LSB)
+     - inl (LSB)
+     - ifs_error_pct
+     - fine_steps
+     - Spec rows (s)
+   * - bits2_unary0_5ua
+     - 9,766
+     - 6.0e-7
+     - 3.7e-7
+     - +0.010
+     - 1
+     - 16
+   * - bits4_unary0_5ua
+     - 11,376
+     - 1.1e-5
+     - 8.0e-6
+     - +0.010
+     - 1
+     - 28
+   * - bits4_unary1_10ua
+     - 10,535
+     - 2.3e-6
+     - 5.8e-6
+     - +0.007
+     - 1
+     - 22
+   * - bits4_unary3_10ua
+     - 14,972
+     - 1.3e-6
+     - 4.5e-6
+     - +0.009
+     - 1
+     - 27
+   * - bits6_unary2_2ua
+     - 20,733
+     - 2.1e-5
+     - 4.0e-5
+     - +0.006
+     - 1
+     - 55
+   * - bits5_unary2_5ua (left out)
+     - 14,588
+     - 2.4e-6
+     - 1.5e-5
+     - +0.008
+     - 1
+     - 31
+   * - bits7_unary3_2ua (left out)
+     - 30,475
+     - 4.4e-4
+     - 3.6e-3
+     - +0.005
+     - 1
+     - 151
+
+The figures carry no mismatch, so they show the systematic errors of the
+array, the mirror and the switches, which lie far inside the limits. The two
+shapes left out ran 3 min of the shape stage's spec rows and DRC, against a
+stage budget of 3 min for the rows of every shape. Both stay in the grid of
+``make shapes``.
 
 The grid
 --------

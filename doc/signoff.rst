@@ -70,7 +70,7 @@ runner, a report of every broken kind in ``tests/cases/antenna`` and a
 stand-in runner that writes nothing, exits non-zero or logs another layout
 each fail.
 
-Run once on the layouts of commit 996cb80 and the built shapes, one layout
-at a time, every layout was clean. The phase-weight macro took 6.1 s, each
-cell 3.9 s to 6.2 s and each shape macro 4.6 s to 7.6 s, of which about 4 s
-is KLayout starting up.
+In the clean-clone CI run of commit 74e1c23 on two cores, every one of the
+18 layouts was clean, and the stage took 53 s. The phase-weight macro took
+6.5 s and each other layout 4.7 s to 6.5 s, of which about 4 s is KLayout
+starting up.

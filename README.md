@@ -64,17 +64,22 @@ off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit fcf1618 under
-`taskset -c 0,1` with an empty HOME, was 1695 s: 26 s of packages, 56 s of
-unit tests, 18 s of `make` (the sizing, the cells and both macros), 8 s of
-view tests and 1587 s of `signoff run`, which ended in SIGNOFF PASS. Of the
-sign-off, DRC took 55 s and LVS and extraction 42 s, the specification rows
-1542 s and the four faults 43 s. The specification rows run the dc and step
-benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the temperature
-rows), the decoder and kick benches 30 times, 80 mc samples and 2
-superposition samples. Against the stage budget in Build and CI of the
-dartile architecture, the phase-weight rows with the temperature rows took
-25.7 min of 28 min and the faults 0.7 min of 4 min. A clean clone of commit
-078c1c1, whose measures still ran numpy on its default thread pool and whose
-kick bench ran at a 0.5 ns step, took 1721 s of specification rows and
-1900 s in all.
+2-core time, `bash .ci/run` on a clean clone of commit 74e1c23 under
+`taskset -c 0,1` with an empty HOME, was 2017 s, while `make shapes` ran on
+three of the other six cores:
+
+| Stage | Time | Budget, 2 cores |
+|---|---|---|
+| packages, unit tests, `make`, view tests | 26 + 113 + 19 + 10 s = 2.8 min | 3 min |
+| `signoff run` of phase-weight: DRC 37 s, LVS and extraction 39 s | 76 s | with the next two, 6 min |
+| shape views (`make -j2 shape-views`) | 21 s | |
+| antenna check, 18 layouts | 53 s | |
+| phase-weight specification rows, temperature rows included | 1580 s = 26.3 min | 28 min |
+| the five shapes' `signoff run`, DRC beside the spec rows (136 s of rows) | 154 s | 3 min |
+| phase-weight faults | 40 s | 4 min |
+
+Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
+dc and step benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
+temperature rows), the decoder and kick benches 30 times, 80 mc samples and 2
+superposition samples. A clean clone of commit f656299, whose shape list
+still held a 5-bit and a 7-bit shape, took 2309 s, with 426 s of shapes.
