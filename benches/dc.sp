@@ -25,9 +25,7 @@ vrtn rtn vss 0
 * A DC sweep of the code falls back to gmin stepping at every code, so the
 * codes are stepped in a transient and the last point of each hold is read.
 * The truncation error check is off (trtol) because only settled points are
-* read, each solved to reltol. The deck keeps the default solver: with KLU
-* the extracted 5-bit shape with 3 unary MSBs at 5 uA into 5 kOhm made no
-* progress past its first time steps at tt and 3.0 V, and ran in 3 s without.
+* read, each solved to reltol. The linear solver is the configuration's.
 .option method=gear trtol=1e4
 
 .control

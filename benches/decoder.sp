@@ -56,6 +56,10 @@ xgb8 swd gb8 sws vdd sg13_hv_pmos w={switch_w2} l={switch_l} ng=1
 xg9 swd g9 sws vdd sg13_hv_pmos w={switch_w1} l={switch_l} ng=1
 xgb9 swd gb9 sws vdd sg13_hv_pmos w={switch_w1} l={switch_l} ng=1
 
+* the default solver whatever the configuration selects: with KLU the
+* operating point at tt failed in gmin and source stepping
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,7 +24,6 @@ vrtn rtn vss 0
 
 * gear: the trapezoidal rule rings on the stiff edges
 .option method=gear
-.option klu
 
 * reltol 1e-4 in place of the configuration's 1e-5: against 1e-5 the figures
 * moved by at most 0.0002 LSB of hold error and 0.19 ns of settling, at 40 %

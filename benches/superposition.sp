@@ -20,7 +20,6 @@ vrtn rtn vss 0
 
 * only settled points are read, as in the dc bench
 .option method=gear trtol=1e4
-.option klu
 
 .control
 set wr_singlescale

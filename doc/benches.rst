@@ -227,20 +227,30 @@ transient instead.
 
 Every run uses reltol = 1e-5 (the ``[spice]`` options of the configuration),
 gear integration and one thread (``set num_threads=1`` in the configuration's
-spice init). The step, mc and superposition decks select the KLU sparse
-solver (``.option klu``). At tt and 3.3 V and at ff_wcs, 125 °C and 3.0 V, with
-two samples for mc and superposition, it changed no LSB figure by more than
+spice init). The linear solver is the configuration's. The phase-weight
+configuration selects the KLU sparse solver for every bench (``klu`` in its
+``[spice]`` options), and the decoder deck selects the default solver for
+itself (``.option sparse``), because with KLU its operating point at tt
+failed in gmin and source stepping and took 81 s in place of 11 s. On the
+phase-weight macro, at tt and 3.3 V and at ff_wcs, 125 °C and 3.0 V, with
+two samples for mc and superposition, KLU changed no LSB figure by more than
 4e-8 LSB and no other figure by more than 5e-5 of its value (the decoder
-delay, by 16 fs), and it cut the CPU time of those runs by 10 % to 25 %.
-The decoder bench keeps the default solver, because with KLU its operating
-point at tt failed in gmin and source stepping and took 81 s in place of
-11 s. The dc bench, which every shape runs, keeps it too. With KLU the
-transient of the extracted 5-bit shape with 3 unary MSBs at 5 µA into
-5 kΩ made no progress in 5 min of its first 3 µs at tt and 3.0 V, with
-reltol at 1e-4, with trapezoidal integration, with rshunt, gmin or abstol
-set, and with the truncation error check on. Without KLU the same 3 µs ran
-in 3 s, and the schematic of the shape ran in 2 s with KLU. The same stall
-stopped a 7-bit shape at ss_wcs on signoff's 30 minute limit.
+delay, by 16 fs), and it cut the CPU time of the dc, step, mc and
+superposition runs by 10 % to 25 %. Against a full sign-off with the
+default solver for every bench but step, mc and superposition (the 2-core CI
+of commit 742d247), KLU for all but the decoder moved the dc figures by at
+most 6e-8 LSB and kick_30ns_ua by at most 0.019 µA of 0.50 µA (fs_typ,
+3.3 V), and left the unit, switch, load and decoder figures as they were
+(``signoff run`` of both on 8 cores). The shape configuration keeps the
+default solver. With KLU the dc transient of the extracted 5-bit shape with
+3 unary MSBs at 5 µA into 5 kΩ made no progress in 5 min of its first 3 µs
+at tt and 3.0 V, with reltol at 1e-4, with trapezoidal integration, with
+rshunt, gmin or abstol set, and with the truncation error check on. Without
+KLU the same 3 µs ran in 3 s, and the schematic of the shape ran in 2 s
+with KLU. The same stall stopped a 7-bit shape at ss_wcs on signoff's
+30 minute limit. The dc deck on the default solver for phase-weight as well
+took the specification rows from 1580 s to 1856 s in the 2-core CI of
+commit 742d247, past their 28 min budget.
 
 The step deck sets reltol = 1e-4 for itself, and its first transient holds
 code 63 last, after the 32 to 63 step, with a largest step of 500 ns. With

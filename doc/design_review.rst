@@ -258,7 +258,8 @@ part, which stands in ``signoff/pending`` until it is built.
        switch row. Switch pairs are drawn for every segment weight. The
        mirror's first decoupling row sits 0.84 µm above the unit cell. The
        sizing puts the sweep end on its step and names the spec field of
-       every refusal. The dc deck keeps ngspice's default solver.
+       every refusal. The shape configuration keeps ngspice's default
+       solver.
      - the shape sweep (``make signoff-shapes`` in CI), ``make shapes``,
        ``tests/test_switch_pair.py`` (no buried-layer fault over five shapes
        and four switch widths), ``tests/test_mirror.py`` and
@@ -331,8 +332,9 @@ part, which stands in ``signoff/pending`` until it is built.
        core, with gain-weight, the shapes, the temperature rows and the
        gradient study still to come.
      - blocks CI
-     - The KLU solver in the step, mc and superposition decks (the dc deck
-       had it too until KLU stalled on a shape, see Macro benches), the
+     - The KLU solver for the phase-weight benches but the decoder's (the
+       shape configuration keeps the default, on which KLU stalled, see
+       Macro benches), the
        half-width fault on the one-point row dnl_ss_typ, and holds shortened
        only where their figures stay within 0.005 LSB of a 3 µs hold at
        ff_wcs, 125 °C and 3.0 V. The comparison left every hold as it was.

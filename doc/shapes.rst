@@ -166,4 +166,61 @@ the loader or the sizing refuses with a field named counts as refused, any
 other stop of the build or a sign-off that does not pass as failed, and the
 command fails when any point failed.
 
-GRID
+The grid was run once, ``python -m dartile.shapes --jobs 5`` on six cores
+on commit 742d247 (the shapes' dc deck then as now, on the default solver),
+in 41 min: 107 points passed, 78 were refused and 1 failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 30 40
+
+   * - Unit
+     - Load
+     - Signed off
+     - Refused
+   * - 2 µA
+     - 2.5 kΩ
+     - 2 to 7 bits, and 8 bits with 2 or 3 unary MSBs
+     - 8 bits with 0 or 1 unary MSB on unit_current (yield), 9 bits on
+       load.resistance
+   * - 2 µA
+     - 5 kΩ
+     - 2 to 7 bits
+     - 8 and 9 bits on load.resistance
+   * - 5 µA
+     - 2.5 kΩ
+     - 2 to 6 bits, and 7 bits with 2 or 3 unary MSBs
+     - 7 bits with 0 or 1 unary MSB on unit_current (switch), 8 and 9 bits
+       on load.resistance
+   * - 5 µA
+     - 5 kΩ
+     - 2 to 6 bits
+     - 7 to 9 bits on load.resistance
+   * - 10 µA
+     - 2.5 kΩ
+     - 2 to 5 bits (less the failure below), and 6 bits with 2 or 3 unary
+       MSBs
+     - 6 bits with 0 or 1 unary MSB on unit_current (switch), 7 to 9 bits
+       on load.resistance
+   * - 10 µA
+     - 5 kΩ
+     - 2 to 5 bits
+     - 6 to 9 bits on load.resistance
+
+The loader refused the 12 points whose unary count is not below the
+resolution. Of the 66 sizing refusals, 60 name load.resistance (for example
+the 7-bit shape at 5 µA into 5 kΩ, whose OUT reaches 3.67 V at res_wcs
+against a largest load of 3.52 kΩ) and 6 name unit_current. The areas run
+from 9,041 µm² (2 bits at 10 µA) to 40,603 µm² (8 bits with 3 unary MSBs at
+2 µA), and the 6-bit shape with 3 unary MSBs at 5 µA into 5 kΩ is the
+phase-weight macro's 17,500 µm².
+
+The one failure is the 4-bit shape with 3 unary MSBs at 10 µA into 2.5 kΩ.
+Its dc bench stopped at ff_bcs with "timestep too small" on node seg2 at the
+edge from code 10 to 11, 11 µs into the run, and its tt and ss_wcs runs
+passed. The same run went through with the truncation error check at its
+default (36 s in place of 10 s) or with reltol at 1e-4, and stopped again
+with KLU. The shape into 5 kΩ is on the list and passes. The dc deck keeps
+``trtol=1e4``, because the default would lengthen every phase-weight dc run
+against a CI budget that the specification rows nearly fill, so the point
+stands in ``signoff/pending`` as a miss.
