@@ -241,16 +241,17 @@ default solver for every bench but step, mc and superposition (the 2-core CI
 of commit 742d247), KLU for all but the decoder moved the dc figures by at
 most 6e-8 LSB and kick_30ns_ua by at most 0.019 µA of 0.50 µA (fs_typ,
 3.3 V), and left the unit, switch, load and decoder figures as they were
-(``signoff run`` of both on 8 cores). The shape configuration keeps the
-default solver. With KLU the dc transient of the extracted 5-bit shape with
-3 unary MSBs at 5 µA into 5 kΩ made no progress in 5 min of its first 3 µs
-at tt and 3.0 V, with reltol at 1e-4, with trapezoidal integration, with
+(``signoff run`` of the code of commit 3a7c454 on six cores against that CI
+run). The shape configuration keeps the default solver. With KLU the dc
+transient of the extracted 5-bit shape with 3 unary MSBs at 5 µA into 5 kΩ
+made no progress in 5 min of its first 3 µs at tt and 3.0 V, with reltol at 1e-4, with trapezoidal integration, with
 rshunt, gmin or abstol set, and with the truncation error check on. Without
 KLU the same 3 µs ran in 3 s, and the schematic of the shape ran in 2 s
 with KLU. The same stall stopped a 7-bit shape at ss_wcs on signoff's
 30 minute limit. The dc deck on the default solver for phase-weight as well
 took the specification rows from 1580 s to 1856 s in the 2-core CI of
-commit 742d247, past their 28 min budget.
+commit 742d247 (while ``make shapes`` ran on five other cores), past their
+28 min budget.
 
 The step deck sets reltol = 1e-4 for itself, and its first transient holds
 code 63 last, after the 32 to 63 step, with a largest step of 500 ns. With

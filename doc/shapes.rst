@@ -79,11 +79,11 @@ up to 7 bits, which is every shape of the list.
 Results
 -------
 
-From the clean-clone CI run of commit f656299 on two cores (``make
-signoff-shapes``), which also held two shapes that the list has since left
-out for the stage budget. The run of commit 74e1c23 gave the same figures
-for the five shapes of the list, in 154 s of sign-off. Each figure is the worst over tt, ss_wcs and
-ff_bcs at 3.0 V. Every shape ended in ``SIGNOFF PASS`` with DRC, LVS and
+From the clean-clone CI run of commit 3a7c454 on two cores (``make
+signoff-shapes``, 146 s). The two shapes marked left out come from the CI
+run of commit f656299, whose list still held them and whose dc deck still
+selected KLU. Each figure is the worst over tt, ss_wcs and ff_bcs at
+3.0 V. Every shape ended in ``SIGNOFF PASS`` with DRC, LVS and
 the extraction clean, and the antenna check was clean on every macro.
 
 .. list-table::
@@ -99,39 +99,39 @@ the extraction clean, and the antenna check was clean on every macro.
      - Spec rows (s)
    * - bits2_unary0_5ua
      - 9,766
-     - 6.0e-7
-     - 3.7e-7
+     - 5.8e-7
+     - 3.6e-7
      - +0.010
      - 1
-     - 16
+     - 12
    * - bits4_unary0_5ua
      - 11,376
      - 1.1e-5
-     - 8.0e-6
-     - +0.010
+     - 8.3e-6
+     - +0.008
      - 1
-     - 28
+     - 16
    * - bits4_unary1_10ua
      - 10,535
      - 2.3e-6
      - 5.8e-6
      - +0.007
      - 1
-     - 22
+     - 16
    * - bits4_unary3_10ua
      - 14,972
      - 1.3e-6
      - 4.5e-6
      - +0.009
      - 1
-     - 27
+     - 24
    * - bits6_unary2_2ua
      - 20,733
      - 2.1e-5
      - 4.0e-5
      - +0.006
      - 1
-     - 55
+     - 59
    * - bits5_unary2_5ua (left out)
      - 14,588
      - 2.4e-6
@@ -149,8 +149,8 @@ the extraction clean, and the antenna check was clean on every macro.
 
 The figures carry no mismatch, so they show the systematic errors of the
 array, the mirror and the switches, which lie far inside the limits. The two
-shapes left out ran 3 min of the shape stage's spec rows and DRC, against a
-stage budget of 3 min for the rows of every shape. Both stay in the grid of
+shapes left out took 3 min of the shape stage on two cores, against a stage
+budget of 3 min for the rows of every shape. Both stay in the grid of
 ``make shapes``.
 
 The grid

@@ -70,7 +70,6 @@ runner, a report of every broken kind in ``tests/cases/antenna`` and a
 stand-in runner that writes nothing, exits non-zero or logs another layout
 each fail.
 
-In the clean-clone CI run of commit 74e1c23 on two cores, every one of the
-18 layouts was clean, and the stage took 53 s. The phase-weight macro took
-6.5 s and each other layout 4.7 s to 6.5 s, of which about 4 s is KLayout
-starting up.
+In the clean-clone CI run of commit 3a7c454 on two cores, every one of the
+18 layouts was clean, and the stage took 49 s. The phase-weight macro took
+6.9 s, of which about 4 s is KLayout starting up.

@@ -64,22 +64,24 @@ off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 74e1c23 under
-`taskset -c 0,1` with an empty HOME, was 2017 s, while `make shapes` ran on
-three of the other six cores:
+2-core time, `bash .ci/run` on a clean clone of commit 3a7c454 under
+`taskset -c 0,1` with an empty HOME, was 1820 s:
 
 | Stage | Time | Budget, 2 cores |
 |---|---|---|
-| packages, unit tests, `make`, view tests | 26 + 113 + 19 + 10 s = 2.8 min | 3 min |
-| `signoff run` of phase-weight: DRC 37 s, LVS and extraction 39 s | 76 s | with the next two, 6 min |
-| shape views (`make -j2 shape-views`) | 21 s | |
-| antenna check, 18 layouts | 53 s | |
-| phase-weight specification rows, temperature rows included | 1580 s = 26.3 min | 28 min |
-| the five shapes' `signoff run`, DRC beside the spec rows (136 s of rows) | 154 s | 3 min |
-| phase-weight faults | 40 s | 4 min |
+| packages, unit tests, `make`, view tests | 18 + 101 + 15 + 7 s = 2.4 min | 3 min |
+| `signoff run` of phase-weight: DRC 23 s, LVS 21 s and extraction 20 s | 64 s | with the next two, 6 min |
+| shape views (`make -j2 shape-views`) | 18 s | |
+| antenna check, 18 layouts | 49 s | |
+| phase-weight specification rows, temperature rows included | 1433 s = 23.9 min | 28 min |
+| the five shapes' `signoff run`, DRC beside the spec rows (127 s of rows) | 146 s | 3 min |
+| phase-weight faults | 32 s | 4 min |
 
 Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
 dc and step benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
 temperature rows), the decoder and kick benches 30 times, 80 mc samples and 2
-superposition samples. A clean clone of commit f656299, whose shape list
-still held a 5-bit and a 7-bit shape, took 2309 s, with 426 s of shapes.
+superposition samples. Earlier clean clones ran beside `make shapes` on
+other cores: commit f656299, whose shape list still held a 5-bit and a
+7-bit shape, took 2309 s with 426 s of shapes, and commit 742d247, whose dc
+deck ran the phase-weight macro on the default solver, took 2295 s with
+1856 s of specification rows.
