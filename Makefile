@@ -12,7 +12,7 @@ define stage
 endef
 
 .PHONY: all venv sizing cells macros floorplan test-unit test-built signoff shape-views \
-	signoff-shapes shapes antenna check clean
+	signoff-shapes shapes antenna gradient test-gradient yield check clean
 
 all: cells macros
 
@@ -87,7 +87,7 @@ shapes: $(PYTHON)
 	$(PYTHON) -m dartile.shapes --jobs 3
 
 test-unit: $(PYTHON)
-	$(PYTHON) -m pytest -q -m "not built" tests
+	$(PYTHON) -m pytest -q -m "not built and not gradient" tests
 
 test-built: cells macros
 	$(PYTHON) -m pytest -q -m built tests
@@ -95,10 +95,28 @@ test-built: cells macros
 signoff: cells macros
 	signoff run $(SIGNOFF_CONFIG)
 
+# the threshold gradient study at tt and 3.3 V on the extracted macro, then
+# its comparison with the analytic model for the tiler's and a row-major
+# placement
+gradient: cells macros
+	signoff sim $(SIGNOFF_CONFIG) gradient --out build/gradient
+
+test-gradient: gradient
+	$(PYTHON) -m pytest -q -m gradient tests
+
+# 500 Monte Carlo samples at ss_wcs and 3.0 V and 2.7 V, not run by CI; it
+# writes build/yield, so the sign-off report in build/signoff stays whole
+YIELD_JOBS ?= 2
+yield: cells macros
+	signoff sim $(SIGNOFF_CONFIG) mc --samples 500 --corner ss_wcs --at vdd=3.0,2.7 \
+	  --out build/yield -j $(YIELD_JOBS)
+	$(PYTHON) -m dartile.study.yield_report build/yield --samples 500 --vdd 3.0,2.7
+
 check:
 	$(call stage,unit tests,$(MAKE) --no-print-directory test-unit)
 	$(call stage,make,$(MAKE) --no-print-directory all)
 	$(call stage,view tests,$(MAKE) --no-print-directory test-built)
+	$(call stage,gradient,$(MAKE) --no-print-directory test-gradient)
 	$(call stage,signoff run,$(MAKE) --no-print-directory signoff)
 	$(call stage,shape views,$(MAKE) --no-print-directory -j2 shape-views)
 	$(call stage,shapes,$(MAKE) --no-print-directory signoff-shapes)

@@ -138,6 +138,14 @@ def dc_include(spec):
             f".csparam dc_stop={{{len(codes)} * hold}}", *_control(spec)]
 
 
+def gradient_include(spec):
+    """The dc bench's codes, then full scale held once more, over which the
+    gradient study steps every source gate by a common shift."""
+    codes = dc_codes(spec.resolution) + (full_scale(spec.resolution),)
+    return [*_pwl_sources(codes, spec.resolution), *_macro(spec),
+            f".csparam dc_stop={{{len(codes)} * hold}}", *_control(spec)]
+
+
 def mc_include(spec, name="mc"):
     codes = superposition_codes(spec.resolution, spec.unary_msbs)
     if name == "superposition":

@@ -67,11 +67,29 @@ osdi '{osdi}/r3_cmc.osdi'
 """
 
 
-def run_ngspice(deck, folder):
+def log_failures(log, stepping=False):
+    """Lines of an ngspice log that void the run. With STEPPING, a singular
+    matrix warning is passed over when a gmin or source stepping that
+    started before it is reported completed after it."""
+    bad, open_ = [], []
+    for line in log.splitlines():
+        lower = line.lower()
+        if lower.startswith(("error", "fatal")) or "failed!" in line:
+            bad.append(line)
+        elif "singular matrix" in lower:
+            (open_ if stepping else bad).append(line)
+        elif "stepping completed" in lower:
+            open_ = []
+    return bad + open_
+
+
+def run_ngspice(deck, folder, stepping=False):
     """Run one deck in its own folder and return the log text.
 
     The deck must end with an .end line and write what it needs with
-    print or wrdata. A non-zero exit or an error line in the log raises.
+    print or wrdata. A non-zero exit or an error line in the log raises,
+    and so does a singular matrix, unless STEPPING lets log_failures()
+    pass it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,9 +103,7 @@ def run_ngspice(deck, folder):
         capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal"))
-           or "failed!" in line or "singular matrix" in line.lower()]
+    bad = log_failures(log, stepping)
     if result.returncode != 0 or bad:
         sys.stderr.write(log[-3000:])
         raise KitError(f"ngspice failed in {folder}: "

@@ -149,6 +149,17 @@ def switch_name(weight):
     return f"{switch_pair.PREFIX}{weight}"
 
 
+def pitch(box):
+    """Column and row pitch in um of the unit cell's outline BOX."""
+    return (round(box.width(), 6), round(box.height(), 6))
+
+
+def unit_pitch(sizing):
+    """Pitch of the unit cell that SIZING draws, as the array places it."""
+    layout = new_layout()
+    return pitch(unit_source.outline(layout, unit_source.draw(layout, sizing)))
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -221,7 +232,7 @@ def place_array(plan, pen):
     box = unit_source.outline(layout, unit)
     if box != unit.dbbox() or box != plan.cells["dummy"].dbbox():
         raise TilerError("the unit and dummy cells must share one outline")
-    design.pitch = (round(box.width(), 6), round(box.height(), 6))
+    design.pitch = pitch(box)
     design.origin = (0.0, 0.0)
     plan.unit_box = box
     rows, columns = design.rows + 2, design.columns + 2

@@ -191,7 +191,12 @@ when the named check fails on what it built.
        unit_source_half, with the source W halved and rounded down to the
        10 nm grid (1.88 µm in place of 3.76 µm), in both the GDS and the
        SPICE netlist of the macro
-     - spec row dnl at the 31 to 32 carry
+     - the project row dnl_ss_typ, at the 31 to 32 carry
+   * - row_major_gradient
+     - the tiler deals the segments in core order, so that segment k fills
+       row k of the core
+     - the project row gradient_inl (2.312 LSB against 0.5 LSB, see
+       Threshold gradient study)
 
 The dropped strap passes every invariant, because the eight cascode gates of
 that row are still joined to each other by the straps inside the cells. Only
@@ -199,9 +204,8 @@ their link to the VCAS spine, and so to IREF, is missing.
 With the half-width unit planted, ``signoff sim signoff/phase_weight.toml
 dc --corner ss_typ --at vdd=3.3`` on a copy of the project gave dnl_lsb =
 0.483 LSB against the limit of 0.3 LSB, where the clean macro gives 0.0003 LSB
-(see Macro benches). In ``signoff run`` the faults check simulates row dnl at
-all 30 points on the copy, one run at a time on a 2-core machine, which makes
-it the longest fault.
+(see Macro benches). In ``signoff run`` the faults check simulates the
+project row dnl_ss_typ, that one point of the locked dnl row, on the copy.
 
 The half-width unit is planted after the build, because the shared_unit_cell
 invariant would stop the build first. The script finds the unit in the
@@ -218,7 +222,12 @@ one sg13_hv_pmos of W = 1.88 µm and L = 2 µm, the source of XU0_5, beside 101
 of W = 3.76 µm. With segment 3 at 7.5 units in place of 8, the step from
 code 31 to code 32 is 0.5 units and the LSB of the endpoint fit is 62.5 / 63
 units, so a hand estimate gives a DNL of about −0.50 LSB there against the
-0.3 LSB limit. No bench has simulated it yet.
+0.3 LSB limit, close to the 0.483 LSB that the dc bench read.
+
+The row-major fault needs no build. The gradient study takes its placement
+from ``tiler.deal`` at run time, so the patched copy runs the study on the
+signed-off netlist with the row-major shifts, while a build of the copy
+would stop on the centroid invariant.
 
 The script stops with a message and exit status 1 when a view or the sizing
 is missing, when the built unit_source devices differ from the sizing, when

@@ -50,8 +50,9 @@ part, which stands in ``signoff/pending`` until it is built.
      - ``make check`` runs the tests that need no built file, then ``make``,
        the tests of the built views (pytest marker ``built``) and
        ``signoff run``. ``make`` builds no datasheet.
-     - A CI run on a clean clone. ``make gradient`` and ``make datasheet``
-       are not built yet.
+     - A CI run on a clean clone, in which ``make check`` also runs
+       ``make test-gradient`` after the view tests. ``make datasheet`` is not
+       built yet.
    * - R3
      - A 3-bit spec with a 4-unit MSB got two cells a quadrant, so DNL at
        code 4 was +2.2 LSB, or the tiler stopped.
@@ -81,7 +82,12 @@ part, which stands in ``signoff/pending`` until it is built.
      - blocks a required proof
      - Steeper gradient, and the study stops when its row-major prediction is
        below 1.0 LSB.
-     - Not built yet (``make gradient`` and the row_major_gradient fault).
+     - ``make gradient`` and the gradient bench of ``signoff run``, which
+       print the prediction for the built pitch and the simulated gm/ID
+       (2.397 LSB at 4.427 V⁻¹ and 8.46 µm) and fail below 1.0 LSB, the rows
+       gradient_inl and gradient_dnl, the row_major_gradient fault (2.312
+       LSB against 0.5 LSB) and the floor tests of ``tests/test_gradient.py``
+       (see Threshold gradient study).
    * - R6
      - The settling budget left out the cascode drains that OUT charges once
        the switches leave saturation.
@@ -110,14 +116,17 @@ part, which stands in ``signoff/pending`` until it is built.
      - The sizing test against a 200-sample ngspice Monte Carlo at tt, within
        15 %, and a sizing test that refuses equal samples from a run without
        mismatch. The mc bench prints dnl_31_32, and the project row mc_spread
-       holds its sigma over the 40 samples at ss_wcs and 3.0 V (R22). The
-       500-sample comparison comes with ``make yield``, which is not built
-       yet.
+       holds its sigma over the 40 samples at ss_wcs and 3.0 V (R22).
+       ``make yield`` compares the sigma of dnl_31_32 over 500 samples with
+       √15 · σ(Iu)/Iu within 20 %, at 3.0 V and at 2.7 V (see Monte Carlo
+       yield), and the report's tests hold that comparison to its band.
    * - R9
      - ``make yield`` emptied the sign-off report that the datasheet reads.
      - degrades the datasheet
      - ``make yield`` writes to ``build/yield``.
-     - Not built yet (``make yield`` and the datasheet test).
+     - ``make yield`` runs ``signoff sim`` with ``--out build/yield``, which
+       leaves ``build/signoff`` alone. The datasheet test is not built yet
+       (``dartile:view:datasheet`` in ``signoff/pending``).
    * - R10
      - An sg13_hv_pmos switch of 4 µm by 0.45 µm drops about 0.17 V at 40 µA
        at ss, not under 0.1 V.

@@ -18,8 +18,9 @@ Configurations
      - Signs off
    * - ``signoff/phase_weight.toml``
      - the phase-weight macro and every primitive it uses, with the locked
-       phase-weight limits, the project's rows and the four faults (see
-       Phase-weight macro and Macro benches)
+       phase-weight limits, the project's rows, the gradient study and the
+       five faults (see Phase-weight macro, Macro benches and Threshold
+       gradient study)
    * - ``signoff/shape.toml``
      - one shape of ``tests/cases/shapes``, named ``shape-<name>`` and chosen
        with ``-D shape=<name>``, against the locked shape limits (see Shapes)

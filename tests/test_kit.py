@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dartile import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 LOADS = 8
 
@@ -49,3 +51,35 @@ def test_load_leaves_the_shared_temporary_folder_alone(tmp_path):
     output = run.stdout.read()
     assert "opened" not in output, output
     assert list(tmp_path.iterdir()) == []
+
+
+# ngspice logs
+
+STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xdut.seg7
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_fails_a_run():
+    assert kit.log_failures(STEPPED) == ["Warning: singular matrix:  check node xdut.seg7"]
+
+
+def test_singular_matrix_inside_a_completed_stepping_passes():
+    assert kit.log_failures(STEPPED, stepping=True) == []
+
+
+def test_singular_matrix_after_the_stepping_fails():
+    log = STEPPED + "Warning: singular matrix:  check node xdut.out\n"
+    assert kit.log_failures(log, stepping=True) == ["Warning: singular matrix:  check node xdut.out"]
+
+
+def test_stepping_that_does_not_complete_fails():
+    log = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+    assert kit.log_failures(log, stepping=True) == ["Warning: singular matrix:  check node a"]
+
+
+def test_errors_fail_with_stepping():
+    log = STEPPED + "Error: no such vector v(x)\ntran failed!\n"
+    assert kit.log_failures(log, stepping=True) == ["Error: no such vector v(x)",
+                                                    "tran failed!"]

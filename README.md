@@ -9,7 +9,10 @@ a phased-array beamformer.
 ## Set-up
 
     make            # Python environment, sizing, cells and both macros into build/
-    make check      # tests, make, tests of the built views, signoff run, shapes, antenna
+    make check      # tests, make, tests of the built views, the gradient study,
+                    # signoff run, shapes, antenna
+    make gradient   # the threshold gradient study on the extracted macro, build/gradient
+    make yield      # 500 Monte Carlo samples at 3.0 V and 2.7 V and their report, build/yield
     make floorplan  # a picture of the phase-weight floorplan, build/floorplan.png
     make shapes     # every point of the shape grid, table in build/shapes/table.txt
 
@@ -54,6 +57,7 @@ off. Everything not yet met or not yet built is listed in
 | `dartile/benches.py` | the bench includes of a macro: code sources, instance, reference sink, vectors and step edges |
 | `dartile/shapes.py` | `make shapes`: the grid of shapes, each built and signed off or refused |
 | `dartile/antenna.py` | the kit's antenna deck on each signed-off layout |
+| `dartile/study/` | the threshold gradient study and the report of the 500-sample Monte Carlo run |
 | `specs/` | the phase-weight and gain-weight configurations |
 | `benches/` | ngspice decks run by `signoff`: the primitives' benches and the macro's dc, step, mc and superposition benches, which the build copies beside each macro's includes |
 | `signoff/` | the sign-off configurations of phase-weight and of a shape, the locked limits and the pending list |
