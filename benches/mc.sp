@@ -19,7 +19,9 @@ rpace pace 0 1k
 cout out vss 1p
 vrtn rtn vss 0
 
-* only settled points are read, as in the dc bench
+* only settled points are read, as in the dc bench. The largest step is
+* 100 ns: at 200 ns, sample 301 at ss_wcs and 3.0 V stopped with "timestep
+* too small" at OUT just after the 16 to 24 edge.
 .option method=gear trtol=1e4
 
 .control
@@ -27,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 option noopiter
-tran 10n $&mc_stop 0 200n
+tran 10n $&mc_stop 0 100n
 let unit_current = 0 * v(vdd) + $bench_unit_current
 let unary_msbs = 0 * v(vdd) + $bench_unary_msbs
 wrdata mc_tran.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply) $code_vectors

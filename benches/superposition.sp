@@ -18,7 +18,7 @@ rpace pace 0 1k
 cout out vss 1p
 vrtn rtn vss 0
 
-* only settled points are read, as in the dc bench
+* only settled points are read, with the mc bench's largest step
 .option method=gear trtol=1e4
 
 .control
@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 option noopiter
-tran 10n $&superposition_stop 0 200n
+tran 10n $&superposition_stop 0 100n
 let unit_current = 0 * v(vdd) + $bench_unit_current
 let unary_msbs = 0 * v(vdd) + $bench_unary_msbs
 wrdata superposition_tran.txt v(vdd) v(iref) v(out) i(vrtn) i(vsupply) $code_vectors

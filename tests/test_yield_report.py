@@ -232,6 +232,18 @@ def test_missing_post_log_counts_as_failed(tmp_path):
     assert yield_report.share_good(records) == 0.5
 
 
+def test_failed_run_is_named_with_its_error(tmp_path):
+    folder = write_sample(tmp_path, 1)
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text(
+        "No. of Data Rows : 143\n"
+        'doAnalyses: TRAN:  Timestep too small; time = 6.0006e-06, timestep = 2.5e-19: '
+        'trouble with node "out"\n\ntran simulation(s) aborted\n')
+    [record] = yield_report.collect(tmp_path / "spec" / "mc", 1)
+    assert record.reason.startswith("no post.log: doAnalyses: TRAN:  Timestep too small")
+    assert not record.good
+
+
 @pytest.mark.parametrize("text", ["", "\n  \n"])
 def test_empty_post_log_counts_as_failed(tmp_path, text):
     assert _reason_of(tmp_path, text) == "post.log is empty"

@@ -148,6 +148,19 @@ def read_post(text):
     return figures, problems[0] if problems else ""
 
 
+def run_error(path):
+    """The first line of ngspice's run.log that says why the run stopped, as
+    ': LINE', or nothing."""
+    try:
+        lines = (Path(path) / "run.log").read_text(errors="replace").splitlines()
+    except OSError:
+        return ""
+    for line in lines:
+        if re.search(r"too small|error|aborted|failed", line, re.IGNORECASE):
+            return f": {line.strip()[:160]}"
+    return ""
+
+
 def read_sample(path, supply, number):
     path = Path(path)
     if not path.is_dir():
@@ -155,7 +168,7 @@ def read_sample(path, supply, number):
     try:
         text = (path / "post.log").read_text()
     except FileNotFoundError:
-        return Sample(supply, number, path.name, "no post.log")
+        return Sample(supply, number, path.name, "no post.log" + run_error(path))
     except (OSError, UnicodeDecodeError) as error:
         why = error.strerror if isinstance(error, OSError) else "not text"
         return Sample(supply, number, path.name, f"cannot read post.log ({why})")
