@@ -105,11 +105,13 @@ test-gradient: gradient
 	$(PYTHON) -m pytest -q -m gradient tests
 
 # 500 Monte Carlo samples at ss_wcs and 3.0 V and 2.7 V, not run by CI; it
-# writes build/yield, so the sign-off report in build/signoff stays whole
+# writes build/yield, so the sign-off report in build/signoff stays whole.
+# signoff sim exits 1 when a run fails, and the report still counts and
+# names that sample as failed.
 YIELD_JOBS ?= 2
 yield: cells macros
 	signoff sim $(SIGNOFF_CONFIG) mc --samples 500 --corner ss_wcs --at vdd=3.0,2.7 \
-	  --out build/yield -j $(YIELD_JOBS)
+	  --out build/yield -j $(YIELD_JOBS) || echo "make yield: signoff sim exited $$?"
 	$(PYTHON) -m dartile.study.yield_report build/yield --samples 500 --vdd 3.0,2.7
 
 check:
