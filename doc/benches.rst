@@ -207,7 +207,11 @@ after the shield. With the default it runs at every point, and costs about
 20 s more a run. A breakpoint 5 ns before
 every code edge (source ``vpace``) shortens the steps ahead of it, because a
 100 ns step followed by a 0.05 ns step at the edge ends runs with "timestep
-too small" at VCAS.
+too small" at VCAS. In the mc and superposition benches the same source also
+sets a breakpoint every 0.5 ns through each 2 ns edge, because with the
+truncation error check off nothing else limits the step into the edge, and
+one mismatch sample in 1000 stopped 0.6 ns into an edge without them
+(review row R40).
 
 Against 64 operating points at tt and 3.3 V, one a code, the transient values
 lie within 0.0011 LSB at every code, and its DNL and INL (0.00029 and

@@ -10,8 +10,9 @@ and R16, R19 and R20 came with the macro's benches. The review of the
 signed-off macro at its first release candidate added R21 to R33, of which
 R21 to R31 and R33 are mended here. R32 asked that the locked files be
 copied first, which was done when they were locked, so it has no row. R34
-was found while R25 was mended, and is open. Each
-row gives the failing case, its severity, the fix and what covers it now.
+was found while R25 was mended, and is open. R35 to R39 concern the
+blocks of the next release, which are not built yet, and have no row here.
+R40 was found by the first 500-sample run of ``make yield``. Each row gives the failing case, its severity, the fix and what covers it now.
 Where the covering part is not built yet, the row says so and names the
 part, which stands in ``signoff/pending`` until it is built.
 
@@ -417,3 +418,22 @@ part, which stands in ``signoff/pending`` until it is built.
        carries no limit.
      - The comparison on the Macro benches page. The row stays printed as
        measured.
+   * - R40
+     - The mc bench stopped on one mismatch sample in 1000. In the first
+       500-sample run of ``make yield`` (commit 0cae71b), sample 301 at
+       ss_wcs and 3.0 V ended with "timestep too small" at OUT 0.6 ns into
+       the 16 to 24 code edge, so the report counted it as failed (499 of
+       500 good). The same sample ran at 2.7 V.
+     - a required bench cannot run at every sample
+     - The mc and superposition benches set a breakpoint every 0.5 ns
+       through each 2 ns code edge, because with the truncation error check
+       off nothing else limits the step into the edge. On sample 301 the
+       deck as it was failed again and so did the deck without KLU. The
+       default trtol ran in 29 s against 9.5 s. The trapezoidal method ran
+       but read dnl_31_32 0.0008 LSB above a run at the default trtol on
+       sample 1. A largest step of 100 ns in place of 200 ns ran, and was
+       taken at commit 3c6b70d, but its 500-sample run lost sample 405 at
+       the same edge, which had run at 200 ns. The breakpoints ran both
+       samples at 200 ns, and on sample 405 moved dnl_31_32 by 1e-6 LSB.
+     - The 500-sample run of ``make yield`` at commit 7fba8a5 (see Monte
+       Carlo yield) and the mc rows of ``signoff run``.

@@ -144,12 +144,13 @@ gradient_inl.
 Results
 -------
 
-Both tilings on the extracted phase-weight macro at tt and 3.3 V. The
-common-centroid figures are those of ``make gradient``, the row-major ones
-those of the test that runs the study on a row-major placement with the
-same netlist and header, both on the layout built from commit 0cae71b (the
-study's sources were not yet committed). The fault run of the same work
-tree read the same 2.312 LSB.
+Both tilings on the extracted phase-weight macro at tt and 3.3 V, at
+commit 7fba8a5. The common-centroid figures are those of ``make gradient``.
+The row-major ones come from ``python -m dartile.study.gradient`` with
+``--placement`` given the row-major placement that ``tests/test_gradient.py``
+builds, and with the netlist and header of that run. The row_major_gradient
+fault of ``signoff run --only faults`` read the same 2.312 LSB on the work
+tree of commit 8661a7b.
 
 .. list-table::
    :header-rows: 1

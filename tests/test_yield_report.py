@@ -6,7 +6,8 @@ import pytest
 from dartile.study import yield_report
 from dartile.study.yield_report import FIGURES, Sample, YieldError
 
-CASES = Path(__file__).parent / "cases" / "yield"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "yield"
 SIZING = CASES / "sizing.json"
 SIGMA_IU = 0.0075
 RUN = "ss_wcs_dnl_limit_lsb_0.5_vdd_{vdd}"
@@ -439,3 +440,22 @@ def test_broken_samples_file_fails(tmp_path, change, message):
     path.write_text(text.replace(change[0], change[1], 1))
     with pytest.raises(YieldError, match=message):
         yield_report.read_samples(path)
+
+
+# the committed run of make yield
+
+RUN_SAMPLES = CASES / "make_yield_samples.csv"
+RUN_REPORT = CASES / "make_yield_report.txt"
+
+
+@pytest.mark.built
+def test_committed_run_gives_its_report_and_meets_the_comparison():
+    sigma_iu = yield_report.read_sizing(ROOT / "build" / "sizing" / "sizing.json")
+    records = yield_report.read_samples(RUN_SAMPLES)
+    summaries = yield_report.summarize(records, sigma_iu)
+    assert yield_report.report_text(summaries, sigma_iu, "build/yield") == RUN_REPORT.read_text()
+    assert [(summary.supply, summary.samples) for summary in summaries] == [("3.0", 500),
+                                                                            ("2.7", 500)]
+    for summary in summaries:
+        assert 0.8 <= summary.ratio <= 1.2
+        assert summary.passed
