@@ -133,10 +133,11 @@ Tests
 ``tests/test_yield_report.py`` builds sample folders as signoff and the mc
 measure leave them. A hand-made set of six samples, one with good = 0 and
 one without a folder, gives 4 of 6 good, a sigma of 0.03 LSB and a ratio of
-4/√15 = 1.0328 as worked out by hand. Ratios of 0.81 and 1.19 pass, 0.79
-and 1.21 fail. The worst DNL and INL and the least and greatest full scale
-are found at the first and at the last sample. A missing folder, a missing
-or empty ``post.log``, a figure that is missing, not a number or not
-finite, a good that is not 0 or 1, a missing sizing report or one without
-σ(Iu)/Iu, and a supply with no folder each fail or count as failed. The
-samples file written and read back gives the same report.
+4/√15 = 1.0328, the figures of the hand calculation in the test. Ratios of
+0.81 and 1.19 pass, 0.79 and 1.21 fail. The worst DNL and INL and the least
+and greatest full scale are found at the first and at the last sample. A
+missing folder, a missing or empty ``post.log``, a figure that is missing,
+not a number or not finite, a good that is not 0 or 1, a missing sizing
+report or one without σ(Iu)/Iu, and a supply with no folder each fail or
+count as failed. The samples file written and read back gives the same
+report.

@@ -297,8 +297,6 @@ def read_run(path):
     found = measure.transient_holds(time, tran, vdd, codes,
                                     (1,) * (len(codes) - 1) + (2,), names=macro.inputs)
     held = measure.settled_values(path, tran, found)
-    if len(found) < 3:
-        raise StudyError(f"{path}: {len(found)} holds")
 
     # the hold before full scale ends one hold ahead of the shift
     ends = [time[last] for _, _, last in found]

@@ -68,24 +68,27 @@ off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 3a7c454 under
-`taskset -c 0,1` with an empty HOME, was 1820 s:
+2-core time, `bash .ci/run` on a clean clone of commit 65c6339 under
+`taskset -c 0,1` with an empty HOME, was 2162 s:
 
 | Stage | Time | Budget, 2 cores |
 |---|---|---|
-| packages, unit tests, `make`, view tests | 18 + 101 + 15 + 7 s = 2.4 min | 3 min |
-| `signoff run` of phase-weight: DRC 23 s, LVS 21 s and extraction 20 s | 64 s | with the next two, 6 min |
-| shape views (`make -j2 shape-views`) | 18 s | |
-| antenna check, 18 layouts | 49 s | |
-| phase-weight specification rows, temperature rows included | 1433 s = 23.9 min | 28 min |
-| the five shapes' `signoff run`, DRC beside the spec rows (127 s of rows) | 146 s | 3 min |
-| phase-weight faults | 32 s | 4 min |
+| packages, unit tests, `make`, view tests | 29 + 110 + 20 + 11 s = 2.8 min | 3 min |
+| gradient study: `make test-gradient` (71 s) and the gradient row of `signoff run` (19 s) | 90 s | 2 min |
+| `signoff run` of phase-weight: DRC 38 s, LVS 22 s and extraction 22 s | 82 s | with the next two, 7 min |
+| shape views (`make -j2 shape-views`) | 19 s | |
+| antenna check, 18 layouts | 36 s | |
+| phase-weight specification rows, temperature rows included | 1710 s = 28.5 min | 26 min |
+| the five shapes' `signoff run` | 119 s | 3 min |
+| phase-weight faults | 36 s | 2 min |
 
 Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
 dc and step benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
-temperature rows), the decoder and kick benches 30 times, 80 mc samples and 2
-superposition samples. Earlier clean clones ran beside `make shapes` on
-other cores: commit f656299, whose shape list still held a 5-bit and a
-7-bit shape, took 2309 s with 426 s of shapes, and commit 742d247, whose dc
-deck ran the phase-weight macro on the default solver, took 2295 s with
-1856 s of specification rows.
+temperature rows), the decoder and kick benches 30 times, 80 mc samples, 2
+superposition samples and the gradient study once. They vary from run to
+run: a second `signoff run signoff/phase_weight.toml` in the same clone,
+under `taskset -c 0,1` right after, took 1472 s (24.5 min) of rows, with the
+dc runs at 711 s of CPU time against 1006 s in the first. Of the rows' time
+the gradient study adds one run of about 20 s to 35 s, and the breakpoints
+through each code edge of the mc bench about 1.2 s a sample. The clean clone
+of commit 3a7c454 took 1433 s of rows.
