@@ -71,16 +71,16 @@ def log_failures(log, stepping=False):
     """Lines of an ngspice log that void the run. With STEPPING, a singular
     matrix warning is passed over when a gmin or source stepping that
     started before it is reported completed after it."""
-    bad, open_ = [], []
+    bad, pending = [], []
     for line in log.splitlines():
         lower = line.lower()
         if lower.startswith(("error", "fatal")) or "failed!" in line:
             bad.append(line)
         elif "singular matrix" in lower:
-            (open_ if stepping else bad).append(line)
+            (pending if stepping else bad).append(line)
         elif "stepping completed" in lower:
-            open_ = []
-    return bad + open_
+            pending = []
+    return bad + pending
 
 
 def run_ngspice(deck, folder, stepping=False):

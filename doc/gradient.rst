@@ -148,9 +148,9 @@ Both tilings on the extracted phase-weight macro at tt and 3.3 V, at
 commit 7fba8a5. The common-centroid figures are those of ``make gradient``.
 The row-major ones come from ``python -m dartile.study.gradient`` with
 ``--placement`` given the row-major placement that ``tests/test_gradient.py``
-builds, and with the netlist and header of that run. The row_major_gradient
-fault of ``signoff run --only faults`` read the same 2.312 LSB on the work
-tree of commit 8661a7b.
+builds, and with the netlist and header of that run. In the clean-clone CI
+run of commit 65c6339 the gradient rows read the same 0.041 LSB and
+0.042 LSB, and the row_major_gradient fault was caught at 2.312 LSB.
 
 .. list-table::
    :header-rows: 1

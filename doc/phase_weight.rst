@@ -142,6 +142,12 @@ are described on the pages Macro benches and Output measures.
      - 1 (40 of 40)
      - ss_wcs, 2.7 V
 
+The gradient rows hold the transfer under the stated threshold gradient
+at tt and 3.3 V (see Threshold gradient study). In the clean-clone CI run
+of commit 65c6339, which ended in SIGNOFF PASS, gradient_inl read
+0.041 LSB against 0.5 LSB and gradient_dnl 0.042 LSB against 0.3 LSB, and
+the row_major_gradient fault was caught at 2.312 LSB.
+
 The temperature rows hold the dc and step rows at ss_wcs and ff_wcs, and
 the unit rows at ss_bcs and ss_wcs, at 3.0 V and at −40 °C and 125 °C, in
 the same run.
