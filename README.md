@@ -91,4 +91,7 @@ under `taskset -c 0,1` right after, took 1472 s (24.5 min) of rows, with the
 dc runs at 711 s of CPU time against 1006 s in the first. Of the rows' time
 the gradient study adds one run of about 20 s to 35 s, and the breakpoints
 through each code edge of the mc bench about 1.2 s a sample. The clean clone
-of commit 3a7c454 took 1433 s of rows.
+of commit 3a7c454 took 1433 s of rows. A clean clone of commit f8f44b7,
+whose code is that of 65c6339 but for two small changes in the gradient
+study and the kit's log check, took 2108 s in all, with 1588 s (26.5 min)
+of rows, 53 s of gradient stage, 62 s of faults and 180 s of shapes.
