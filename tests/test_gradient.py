@@ -9,6 +9,7 @@ import pytest
 from dartile import benches, spec, tiler
 from dartile.design import SPARE
 from dartile.primitives import unit_source
+from dartile.primitives.decoder import Segmentation
 from dartile.study import gradient
 from dartile.study.gradient import StudyError
 
@@ -19,6 +20,8 @@ PHASE_WEIGHT = spec.load(ROOT / "specs" / "phase_weight.yaml")
 WEIGHTS = tuple(PHASE_WEIGHT.segment_weights)
 PITCH = (6.26, 8.46)
 TINY_WEIGHTS = (2, 1)
+SEGMENTATION = Segmentation(6, 3)
+TINY = Segmentation(2, 0)
 
 
 def row_major(placement):
@@ -69,7 +72,7 @@ def test_placement_in_either_order_gives_the_same_figures():
     forward = gradient.check_placement(placement, WEIGHTS)
     backward = gradient.check_placement(reversed_, WEIGHTS)
     assert forward == backward
-    assert gradient.model(forward, WEIGHTS, 4.5) == gradient.model(backward, WEIGHTS, 4.5)
+    assert gradient.model(forward, SEGMENTATION, 4.5) == gradient.model(backward, SEGMENTATION, 4.5)
 
 
 def _garble(change):
@@ -125,15 +128,15 @@ def test_model_of_a_hand_made_transfer():
     lsb = currents[-1] / 3
     inl = np.abs(currents / lsb - np.arange(4)).max()
     dnl = np.abs(np.diff(currents) / lsb - 1).max()
-    assert gradient.model(shifts, TINY_WEIGHTS, gm_id) == pytest.approx((inl, dnl))
+    assert gradient.model(shifts, TINY, gm_id) == pytest.approx((inl, dnl))
     assert inl == pytest.approx(0.0862, abs=1e-4)
 
 
 def test_model_worst_value_in_both_senses():
     shifts = gradient.check_placement(row_major(gradient.deal(PHASE_WEIGHT, PITCH)), WEIGHTS)
     negated = {owner: [-shift for shift in values] for owner, values in shifts.items()}
-    up = gradient.model(shifts, WEIGHTS, 4.5)
-    down = gradient.model(negated, WEIGHTS, 4.5)
+    up = gradient.model(shifts, SEGMENTATION, 4.5)
+    down = gradient.model(negated, SEGMENTATION, 4.5)
     # the worst INL is positive in one and negative in the other
     assert up[0] > 1.0 and down[0] > 1.0
     assert up[0] == pytest.approx(down[0], rel=0.05)
@@ -145,7 +148,7 @@ def test_model_of_row_major_by_hand():
     gm_id = 4.5
     shifts = gradient.check_placement(row_major(gradient.deal(PHASE_WEIGHT, PITCH)), WEIGHTS)
     a = gm_id * gradient.GRADIENT_Y * PITCH[1]
-    inl, _ = gradient.model(shifts, WEIGHTS, gm_id)
+    inl, _ = gradient.model(shifts, SEGMENTATION, gm_id)
     assert inl == pytest.approx(64 * a, rel=0.08)
     assert gradient.row_major_prediction(8, 8, PITCH[1], gm_id) == pytest.approx(64 * a)
 
@@ -363,3 +366,18 @@ def test_row_major_meets_the_model_and_fails_the_row(common_centroid, tmp_path):
     assert found["gradient_inl_lsb"] == pytest.approx(found["row_major_inl_lsb"], rel=0.10)
     assert found["gm_id_per_v"] == pytest.approx(figures["gm_id_per_v"], rel=0.01)
     assert math.isfinite(found["gradient_ifs_ua"])
+
+
+def test_run_of_another_macro_fails(tmp_path, monkeypatch):
+    placement = tmp_path / "placement.json"
+    placement.write_text(json.dumps(gradient.deal(PHASE_WEIGHT, PITCH)))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = (CASES / "extracted.spice").read_text().replace("tiny", "phase_weight")
+    monkeypatch.setattr(gradient, "study_netlist", lambda *args: netlist)
+    monkeypatch.setattr(gradient.kit, "run_ngspice", lambda *args, **kwargs: "")
+    monkeypatch.setattr(gradient, "read_run", lambda path: (
+        np.arange(4.0), 4.5, gradient.measure.Macro(2, 0, 5e-6)))
+    with pytest.raises(StudyError, match=r"the run's macro has the segments \(2, 1\)"):
+        gradient.run(PHASE_WEIGHT, placement, CASES / "extracted.spice", header,
+                     tmp_path / "study")

@@ -11,7 +11,6 @@ import numpy as np
 
 from dartile import benches, kit, measure, spec as specs, tiler
 from dartile.design import SPARE
-from dartile.primitives.decoder import Segmentation
 
 # stated gradient, in V/um from the array centre
 GRADIENT_X = 0.75e-3
@@ -40,16 +39,21 @@ def threshold_shift(x, y):
 
 # placement
 
+def centre(row, column, rows, columns, pitch):
+    """Centre in um of core cell (ROW, COLUMN) from the array centre."""
+    return ((column + 0.5 - columns / 2) * pitch[0], (row + 0.5 - rows / 2) * pitch[1])
+
+
 def deal(spec, pitch):
     """The tiler's dealing of SPEC as a placement: every core cell with its
     owner and its centre in um from the array centre."""
     rows, columns = tiler.core_shape(spec.resolution)
     weights = tuple(spec.segment_weights)
     assignment = tiler.deal(weights, rows, columns)
-    units = [{"row": row, "column": column, "owner": owner,
-              "x_um": (column + 0.5 - columns / 2) * pitch[0],
-              "y_um": (row + 0.5 - rows / 2) * pitch[1]}
-             for (row, column), owner in sorted(assignment.items())]
+    units = []
+    for (row, column), owner in sorted(assignment.items()):
+        x, y = centre(row, column, rows, columns, pitch)
+        units.append({"row": row, "column": column, "owner": owner, "x_um": x, "y_um": y})
     return {"macro": spec.name, "rows": rows, "columns": columns,
             "pitch_um": list(pitch), "weights": list(weights), "units": units}
 
@@ -116,7 +120,7 @@ def check_placement(placement, weights):
             raise StudyError(f"placement: core cell ({row}, {column}) has the owner {owner!r}")
         x = _number(unit["x_um"], f"x_um of ({row}, {column})")
         y = _number(unit["y_um"], f"y_um of ({row}, {column})")
-        expected = ((column + 0.5 - columns / 2) * pitch[0], (row + 0.5 - rows / 2) * pitch[1])
+        expected = centre(row, column, rows, columns, pitch)
         if max(abs(x - expected[0]), abs(y - expected[1])) > 1e-6:
             raise StudyError(f"placement: core cell ({row}, {column}) is centred at "
                              f"({x:g}, {y:g}) um, the pitch puts it at "
@@ -142,26 +146,16 @@ def read_placement(path, weights):
 
 # analytic model and prediction
 
-def model(shifts, weights, gm_id):
+def model(shifts, segmentation, gm_id):
     """INL and DNL in LSB of the transfer in which every unit carries
-    1 - gm_id * shift of the unit current."""
-    segmentation = _segmentation(weights)
+    1 - gm_id * shift of the unit current, segments switched as the
+    decoder's SEGMENTATION switches them."""
     currents = [sum(1 - gm_id * shift for shift in shifts[segment]) for segment in
-                range(len(weights))]
+                range(segmentation.segments)]
     transfer = [sum(current for current, on in zip(currents, segmentation.on(code)) if on)
                 for code in range(2 ** segmentation.resolution)]
     _, dnl, inl = measure.transfer(transfer)
     return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
-
-
-def _segmentation(weights):
-    resolution = int(round(math.log2(sum(weights) + 1)))
-    unary = int(round(math.log2(list(weights).count(weights[0]) + 1))) if weights[0] > 1 \
-        else 0
-    segmentation = Segmentation(resolution, unary)
-    if list(segmentation.weights) != list(weights):
-        raise StudyError(f"weights {list(weights)} are no segmentation of the decoder")
-    return segmentation
 
 
 def row_major_prediction(rows, columns, row_pitch, gm_id):
@@ -318,20 +312,15 @@ def read_run(path):
     return currents, gm_id, macro
 
 
-def figures(currents, gm_id, shifts, weights, placement):
-    transfer = measure.linearity(currents, _macro_of(weights))
-    model_inl, model_dnl = model(shifts, weights, gm_id)
+def figures(currents, gm_id, shifts, macro, placement):
+    transfer = measure.linearity(currents, macro)
+    model_inl, model_dnl = model(shifts, macro.segmentation, gm_id)
     prediction = row_major_prediction(placement["rows"], placement["columns"],
                                       placement["pitch_um"][1], gm_id)
     return {"gradient_inl_lsb": transfer["inl_lsb"], "gradient_dnl_lsb": transfer["dnl_lsb"],
             "gradient_ifs_ua": transfer["ifs_ua"], "gm_id_per_v": float(gm_id),
             "model_inl_lsb": model_inl, "model_dnl_lsb": model_dnl,
             "row_major_inl_lsb": float(prediction)}
-
-
-def _macro_of(weights):
-    segmentation = _segmentation(weights)
-    return measure.Macro(segmentation.resolution, segmentation.unary_msbs, 1.0)
 
 
 def run(spec, placement_path, netlist_path, header, folder):
@@ -350,10 +339,13 @@ def run(spec, placement_path, netlist_path, header, folder):
     except kit.KitError as error:
         raise StudyError(str(error)) from None
     try:
-        currents, gm_id, _ = read_run(Path(folder) / DATA)
+        currents, gm_id, macro = read_run(Path(folder) / DATA)
     except measure.MeasureError as error:
         raise StudyError(str(error)) from None
-    found = figures(currents, gm_id, shifts, weights, placement)
+    if macro.segmentation.weights != weights:
+        raise StudyError(f"the run's macro has the segments {macro.segmentation.weights}, "
+                         f"the spec {weights}")
+    found = figures(currents, gm_id, shifts, macro, placement)
     (Path(folder) / RESULT).write_text(json.dumps(
         {"figures": found, "currents_a": [float(value) for value in currents],
          "shifts_v": {str(owner): values for owner, values in shifts.items()}}, indent=1))
