@@ -94,4 +94,7 @@ through each code edge of the mc bench about 1.2 s a sample. The clean clone
 of commit 3a7c454 took 1433 s of rows. A clean clone of commit f8f44b7,
 whose code is that of 65c6339 but for two small changes in the gradient
 study and the kit's log check, took 2108 s in all, with 1588 s (26.5 min)
-of rows, 53 s of gradient stage, 62 s of faults and 180 s of shapes.
+of rows, 53 s of gradient stage, 62 s of faults and 180 s of shapes. The
+clean clone of commit 9b2ef1b, the last change to the code, took 2252 s,
+with 1713 s of rows, 58 s of gradient stage, 57 s of faults and 176 s of
+shapes.
