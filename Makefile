@@ -12,7 +12,8 @@ define stage
 endef
 
 .PHONY: all venv sizing cells macros floorplan test-unit test-built signoff shape-views \
-	signoff-shapes shapes antenna gradient test-gradient yield check clean
+	signoff-shapes shapes antenna gradient test-gradient veriloga test-views datasheet \
+	test-datasheet yield check clean
 
 all: cells macros
 
@@ -39,14 +40,19 @@ $(VIEWS) &: build/sizing/sizing.json $(SOURCES)
 
 cells: $(VIEWS)
 
-# the macros: phase-weight on the shared sizing, gain-weight sized on its own
-MACRO_VIEWS := build/gds/phase_weight.gds build/spice/phase_weight.spice
-GAIN_VIEWS := build/gain_weight/gds/gain_weight.gds build/gain_weight/spice/gain_weight.spice
+# the macros: phase-weight on the shared sizing, gain-weight sized on its own;
+# the build writes each macro's LEF and xschem symbol beside its GDS
+MACRO_VIEWS := $(foreach view,gds/phase_weight.gds spice/phase_weight.spice \
+	lef/phase_weight.lef symbol/phase_weight.sym,build/$(view))
+GAIN_VIEWS := $(foreach view,gds/gain_weight.gds spice/gain_weight.spice \
+	lef/gain_weight.lef symbol/gain_weight.sym,build/gain_weight/$(view))
 
-$(MACRO_VIEWS) &: $(VIEWS) $(SPEC) $(DECKS)
+VIEW_SOURCES := dartile/views/lef.py dartile/views/symbol.py
+
+$(MACRO_VIEWS) &: $(VIEWS) $(SPEC) $(DECKS) $(VIEW_SOURCES)
 	$(PYTHON) -m dartile build $(SPEC) --out build --sizing build/sizing/sizing.json
 
-$(GAIN_VIEWS) &: $(PYTHON) specs/gain_weight.yaml $(SOURCES) $(DECKS)
+$(GAIN_VIEWS) &: $(PYTHON) specs/gain_weight.yaml $(SOURCES) $(DECKS) $(VIEW_SOURCES)
 	$(PYTHON) -m dartile build specs/gain_weight.yaml --out build/gain_weight
 
 macros: $(MACRO_VIEWS) $(GAIN_VIEWS)
@@ -87,7 +93,7 @@ shapes: $(PYTHON)
 	$(PYTHON) -m dartile.shapes --jobs 3
 
 test-unit: $(PYTHON)
-	$(PYTHON) -m pytest -q -m "not built and not gradient" tests
+	$(PYTHON) -m pytest -q -m "not built and not gradient and not views and not datasheet" tests
 
 test-built: cells macros
 	$(PYTHON) -m pytest -q -m built tests
@@ -104,6 +110,41 @@ gradient: cells macros
 test-gradient: gradient
 	$(PYTHON) -m pytest -q -m gradient tests
 
+# the Verilog-A model of phase-weight from the dc and step benches on the
+# extracted macro at tt, 3.3 V and 27 C, and a dc run at 10.4 uA of IREF for
+# the slope of the IREF pin; 11 uA would fail the full-scale row, and signoff
+# sim exits 1 on a failed row
+MODEL := build/veriloga
+CHARACTERISE := signoff sim $(SIGNOFF_CONFIG)
+TT := --corner tt --at vdd=3.3 --at temp=27
+
+$(MODEL)/char/dc/spec/values.csv: $(MACRO_VIEWS) $(VIEWS)
+	$(CHARACTERISE) dc $(TT) --out $(MODEL)/char/dc
+
+$(MODEL)/char/step/spec/values.csv: $(MACRO_VIEWS) $(VIEWS)
+	$(CHARACTERISE) step $(TT) --out $(MODEL)/char/step
+
+$(MODEL)/char/dc_iref/spec/values.csv: $(MACRO_VIEWS) $(VIEWS)
+	$(CHARACTERISE) dc $(TT) --at iref=10.4e-6 --out $(MODEL)/char/dc_iref
+
+$(MODEL)/phase_weight.osdi: $(foreach run,dc step dc_iref,$(MODEL)/char/$(run)/spec/values.csv)
+	$(PYTHON) -m dartile.views.veriloga write $(SPEC) --char $(MODEL)/char --out $(MODEL)
+
+veriloga: $(MODEL)/phase_weight.osdi
+
+test-views: veriloga
+	$(PYTHON) -m pytest -q -m views tests
+
+# the datasheet from the last signoff run, with the gradient study and the
+# yield report where they have run; it never starts a run of its own
+datasheet: $(PYTHON)
+	$(PYTHON) -m dartile.views.datasheet --signoff build/signoff/phase_weight \
+	  --config $(SIGNOFF_CONFIG) --spec $(SPEC) --gradient build/gradient --yield build/yield \
+	  --out build/datasheet/phase_weight.html
+
+test-datasheet: datasheet
+	$(PYTHON) -m pytest -q -m datasheet tests
+
 # 500 Monte Carlo samples at ss_wcs and 3.0 V and 2.7 V, not run by CI; it
 # writes build/yield, so the sign-off report in build/signoff stays whole.
 # signoff sim exits 1 when a run fails, and the report still counts and
@@ -118,8 +159,9 @@ check:
 	$(call stage,unit tests,$(MAKE) --no-print-directory test-unit)
 	$(call stage,make,$(MAKE) --no-print-directory all)
 	$(call stage,view tests,$(MAKE) --no-print-directory test-built)
-	$(call stage,gradient,$(MAKE) --no-print-directory test-gradient)
+	$(call stage,gradient and model,$(MAKE) --no-print-directory -j2 test-gradient test-views)
 	$(call stage,signoff run,$(MAKE) --no-print-directory signoff)
+	$(call stage,datasheet,$(MAKE) --no-print-directory test-datasheet)
 	$(call stage,shape views,$(MAKE) --no-print-directory -j2 shape-views)
 	$(call stage,shapes,$(MAKE) --no-print-directory signoff-shapes)
 	$(call stage,antenna,$(MAKE) --no-print-directory antenna)

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from dartile import benches, invariants, kit, netlist, router, sizing, spec as spec_module, tiler
-from dartile.build import build as build_cells
+from dartile.build import build as build_cells, write_gds
+from dartile.views import lef, symbol
 
 
 # sizing sections that the cells read
@@ -40,10 +41,17 @@ def build(spec_path, out, sizing_path=None):
     subcircuits = [(out / "spice" / f"{name}.spice").read_text() for name in names]
     text = netlist.macro(design, subcircuits)
     figures = invariants.run(design, layout, top, text)
+    ports = tiler.macro_ports(spec)
+    abstract = lef.lef_text(layout, top, ports)
+    drawing = symbol.symbol_text(spec.name, ports)
 
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
-    layout.write(str(out / "gds" / f"{spec.name}.gds"))
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "symbol").mkdir(parents=True, exist_ok=True)
+    write_gds(layout, out / "gds" / f"{spec.name}.gds")
+    (out / "lef" / f"{spec.name}.lef").write_text(abstract)
+    (out / "symbol" / f"{spec.name}.sym").write_text(drawing)
     (out / "spice" / f"{spec.name}.spice").write_text(text)
     benches.write(spec, out)
     box = design.outline

@@ -45,6 +45,15 @@ def new_layout():
     return layout
 
 
+def write_gds(layout, path):
+    """Write LAYOUT to the GDS file PATH with the header's time fields zero, so
+    that two builds of the same sources give the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
 def build(sizing_path, out, cells=None):
     sizing = json.loads(Path(sizing_path).read_text())
     out = Path(out)
@@ -60,7 +69,7 @@ def build(sizing_path, out, cells=None):
         module = importlib.import_module(modules[name])
         layout = new_layout()
         cell = module.draw(layout, sizing, name)
-        layout.write(str(out / "gds" / f"{name}.gds"))
+        write_gds(layout, out / "gds" / f"{name}.gds")
         (out / "spice" / f"{name}.spice").write_text(module.spice(sizing, name))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")

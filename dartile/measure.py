@@ -663,10 +663,10 @@ def steps(time, columns, found, vdd, names=DECODER_INPUTS):
     return found_steps
 
 
-def step_figures(found_steps, levels, vdd, macro, probe):
+def step_figures(found_steps, levels, vdd, macro, probe=None):
     """Figures of the step bench from its transitions, the DC v(out) of each
     code in LEVELS, and PROBE, the gate line that turns on at the midscale
-    carry."""
+    carry. Without PROBE the decoder delay is left out."""
     full = macro.full_scale
     lsb = (levels[full] - levels[0]) / full
     if not lsb > 0:
@@ -703,13 +703,16 @@ def step_figures(found_steps, levels, vdd, macro, probe):
                             step.edge, step.edge + GLITCH_WINDOW)
         glitches[f"glitch_{carry_name(pair)}_pvs"] = float(area) * 1e12
 
+    figures = {"settle_ns": float(max(settle.values())) * 1e9,
+               "settle_rise_ns": float(settle[macro.rise]) * 1e9,
+               "settle_fall_ns": float(settle[macro.fall]) * 1e9,
+               "hold_error_lsb": max(errors)} | glitches
+    if probe is None:
+        return figures
     carry = found_steps[macro.carries[-1]]
     delay = falling_crossing(carry.time, carry.columns[probe], vdd / 2,
                              carry.edge) - carry.edge
-    return {"settle_ns": float(max(settle.values())) * 1e9,
-            "settle_rise_ns": float(settle[macro.rise]) * 1e9,
-            "settle_fall_ns": float(settle[macro.fall]) * 1e9,
-            "hold_error_lsb": max(errors)} | glitches | {"decoder_delay_ns": float(delay) * 1e9}
+    return figures | {"decoder_delay_ns": float(delay) * 1e9}
 
 
 # settling estimate
@@ -795,7 +798,14 @@ def dc(folder):
             "fine_up": figures["fine_up"], "monotonic": figures["monotonic"], **carries}
 
 
-def step(folder):
+def settling(folder, probe=False):
+    """Figures of a step run and its load resistance, without the settling
+    estimate, so that no extracted netlist is read. The decoder delay is
+    given only with PROBE, which step_tran.txt must then hold."""
+    return _settling(folder, probe)[0]
+
+
+def _settling(folder, probe):
     folder = Path(folder)
     path = folder / "step_dc.txt"
     macro, found, held = held_transfer(
@@ -808,22 +818,28 @@ def step(folder):
                            "load resistance")
 
     path = folder / "step_tran.txt"
-    time, tran, vdd, stepped = read_transient(path, STEP_COLUMNS, probe=True)
+    time, tran, vdd, stepped = read_transient(path, STEP_COLUMNS, probe=probe)
     if stepped != macro:
         raise MeasureError(f"{path}: another macro ({stepped}) than step_dc.txt ({macro})")
     codes = benches.step_codes(macro.resolution, macro.unary_msbs)
     found = transient_holds(time, tran, vdd, codes, STEP_WEIGHTS + (1,) * (len(codes) - 2),
                             names=macro.inputs)
-    probe = next(name for name in tran if GATE_PROBE.fullmatch(name))
+    line = next(name for name in tran if GATE_PROBE.fullmatch(name)) if probe else None
     figures = step_figures(steps(time, tran, found, vdd, macro.inputs), levels, vdd, macro,
-                           probe)
-    resistance = levels[macro.full_scale] / full
+                           line)
+    return figures | {"rl_ohm": levels[macro.full_scale] / full}, macro
+
+
+def step(folder):
+    folder = Path(folder)
+    figures, macro = _settling(folder, probe=True)
+    resistance = figures["rl_ohm"]
     wiring = output_wiring(folder / "cells.spice")
     delay = figures["decoder_delay_ns"] * 1e-9
     estimate = settle_estimate(resistance, LOAD_CAPACITANCE + wiring, delay,
                                macro.full_scale) * 1e9
     return figures | {
-        "rl_ohm": resistance, "c_wiring_pf": wiring * 1e12, "settle_estimate_ns": estimate,
+        "c_wiring_pf": wiring * 1e12, "settle_estimate_ns": estimate,
         "settle_estimate_ratio": estimate_ratio(estimate, figures["settle_rise_ns"])}
 
 

@@ -40,6 +40,8 @@ Outputs
        spec (16 and 32 included), decoder and rppd_load
    * - ``DIR/gds/<name>.gds``, ``DIR/spice/<name>.spice``
      - the macro, under the name of its specification
+   * - ``DIR/lef/<name>.lef``, ``DIR/symbol/<name>.sym``
+     - the macro's LEF abstract and xschem symbol (see Macro views)
    * - ``DIR/bench/``
      - the macro's bench includes and copies of the dc, step, mc and
        superposition decks beside them (see Macro benches)
@@ -51,8 +53,9 @@ grid position, and the switch pairs are ``XSW<segment>``. Every unit is an
 instance of its own, so that each draws its own mismatch sample. The ports
 are VDD, VSS, IREF, the inputs from the MSB down, OUT and RTN.
 
-The primitive views are written before the invariants run, so a failed build
-leaves them in ``DIR``. It also leaves in place any macro views that an
+Every GDS is written without the time fields of its header, so two builds
+of the same sources give the same bytes. The primitive views are written
+before the invariants run, so a failed build leaves them in ``DIR``. It also leaves in place any macro views that an
 earlier build wrote there.
 
 Errors
@@ -132,6 +135,20 @@ Make targets
      - builds the phase-weight macro into ``build`` on the shared sizing
        (``--sizing build/sizing/sizing.json``), and the gain-weight macro
        into ``build/gain_weight`` with a sizing of its own
+   * - ``make veriloga``
+     - characterises the extracted phase-weight macro with the dc and step
+       benches at tt, 3.3 V and 27 °C into ``build/veriloga/char``, writes
+       the Verilog-A model and compiles it with OpenVAF (see Macro views)
+   * - ``make test-views``
+     - ``make veriloga``, then runs the model on the dc and step decks and
+       compares it with the transistor level
+   * - ``make datasheet``
+     - writes ``build/datasheet/phase_weight.html`` from the last
+       ``signoff run``, the gradient study and the yield report; it starts
+       no run of its own
+   * - ``make test-datasheet``
+     - ``make datasheet``, then compares each figure of the page with the
+       report it came from
    * - ``make floorplan``
      - builds the phase-weight macro if it is out of date and draws
        ``build/floorplan.png`` from its GDS
@@ -150,9 +167,11 @@ Make targets
        ``build/shapes/table.txt``; CI does not run it
    * - ``make check``
      - runs the unit tests that need no built file, ``make``, the tests of
-       the built views, the whole ``signoff run signoff/phase_weight.toml``,
-       the shapes of the list (``make signoff-shapes``) and ``make antenna``,
-       printing the time of each stage, then prints ``signoff/pending``
+       the built views, the gradient study with the model's tests beside it
+       (``make -j2 test-gradient test-views``), the whole ``signoff run
+       signoff/phase_weight.toml``, ``make test-datasheet``, the shapes of
+       the list (``make signoff-shapes``) and ``make antenna``, printing the
+       time of each stage, then prints ``signoff/pending``
 
 Faults
 ------

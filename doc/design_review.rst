@@ -12,7 +12,8 @@ R21 to R31 and R33 are mended here. R32 asked that the locked files be
 copied first, which was done when they were locked, so it has no row. R34
 was found while R25 was mended, and is open. R35 to R39 concern the
 blocks of the next release, which are not built yet, and have no row here.
-R40 was found by the first 500-sample run of ``make yield``. Each row gives the failing case, its severity, the fix and what covers it now.
+R40 was found by the first 500-sample run of ``make yield``, and R41 to R44
+came with the macro views. Each row gives the failing case, its severity, the fix and what covers it now.
 Where the covering part is not built yet, the row says so and names the
 part, which stands in ``signoff/pending`` until it is built.
 
@@ -126,8 +127,11 @@ part, which stands in ``signoff/pending`` until it is built.
      - degrades the datasheet
      - ``make yield`` writes to ``build/yield``.
      - ``make yield`` runs ``signoff sim`` with ``--out build/yield``, which
-       leaves ``build/signoff`` alone. The datasheet test is not built yet
-       (``dartile:view:datasheet`` in ``signoff/pending``).
+       leaves ``build/signoff`` alone. The datasheet reads the sign-off
+       report, the gradient study and the yield report each from its own
+       folder and stops when a row is missing, and ``make test-datasheet``
+       compares each figure of the page with its report (see Macro
+       views).
    * - R10
      - An sg13_hv_pmos switch of 4 µm by 0.45 µm drops about 0.17 V at 40 µA
        at ss, not under 0.1 V.
@@ -437,3 +441,40 @@ part, which stands in ``signoff/pending`` until it is built.
        samples at 200 ns, and on sample 405 moved dnl_31_32 by 1e-6 LSB.
      - The 500-sample run of ``make yield`` at commit 7fba8a5 (see Monte
        Carlo yield) and the mc rows of ``signoff run``.
+   * - R41
+     - Two builds from the same sources gave GDS files that differed in the
+       header, which KLayout stamps with the time of writing, so no view
+       could be compared with an earlier build.
+     - blocks a reproducible release
+     - ``dartile.build.write_gds`` writes every cell and macro with
+       ``gds2_write_timestamps`` off. Nothing else differed between builds.
+     - ``tests/test_reproducible.py``, which builds the macro twice and
+       compares every file byte for byte.
+   * - R42
+     - OpenVAF compiles ``transition()`` and ``absdelay()``, but the
+       compiled model ignores their delays. A probe with
+       ``transition(x, 1n, 0.5n)`` gave no delay in ngspice.
+     - a model without its decoder delay
+     - The model delays each decoder line through a first-order lag
+       compared again at half level.
+     - The model's tests: its decoder delay within 2 % of its parameter,
+       and its rising settle time within 20 % of the transistor level.
+   * - R43
+     - The model settles the same way rising and falling, while the
+       transistor level falls faster: 25.24 ns against the model's 28.74 ns
+       at tt and 3.3 V.
+     - a model figure 14 % off, which no row uses
+     - None. The comparison bounds the rising settle time only, which the
+       settling row and the settling estimate use.
+     - The comparison on the page Macro views prints the falling settle
+       time without a bound.
+   * - R44
+     - The xschem symbol has no schematic, so every netlist xschem writes
+       with it ends with an empty subcircuit of the macro. A testbench whose
+       include of the macro's netlist comes after it simulates the empty
+       one.
+     - a user's testbench can simulate nothing
+     - None in the symbol. The page Macro views says that the include must
+       come first, because ngspice keeps the first definition.
+     - The symbol test checks the empty subcircuit's port line against the
+       macro's, which is how it catches a renamed pin.

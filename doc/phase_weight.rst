@@ -11,8 +11,8 @@ the switch pairs, the rppd unit and load, the guard rings (in ``ring_tile``)
 and the decoder. The tiled macro is built by the tiler and router and signed
 off in drc, lvs and pex (see the pages Tiler and macro floorplan and Macro
 router), and its dc, step and mc benches measure the specification rows on
-the extracted macro (see Macro benches). Its datasheet is not built yet and
-stands in ``signoff/pending``.
+the extracted macro (see Macro benches). Its LEF abstract, xschem symbol,
+Verilog-A model and datasheet are described on the page Macro views.
 
 Ports
 -----

@@ -8,9 +8,12 @@ a phased-array beamformer.
 
 ## Set-up
 
-    make            # Python environment, sizing, cells and both macros into build/
-    make check      # tests, make, tests of the built views, the gradient study,
-                    # signoff run, shapes, antenna
+    make            # Python environment, sizing, cells and both macros into build/,
+                    # each macro with its GDS, netlist, LEF and xschem symbol
+    make check      # tests, make, tests of the built views, the gradient study and
+                    # the model's tests, signoff run, datasheet, shapes, antenna
+    make veriloga   # the Verilog-A model of phase-weight, build/veriloga
+    make datasheet  # the datasheet from the last signoff run, build/datasheet
     make gradient   # the threshold gradient study on the extracted macro, build/gradient
     make yield      # 500 Monte Carlo samples at 3.0 V and 2.7 V and their report, build/yield
     make floorplan  # a picture of the phase-weight floorplan, build/floorplan.png
@@ -22,6 +25,22 @@ The command line builds the macro of any spec that the loader accepts, with
 the primitives it uses and its bench includes, and runs the invariants on
 it, or refuses the spec with the field that the sizing cannot meet.
 
+## Views
+
+| View | File | Checked by |
+|---|---|---|
+| GDS and SPICE netlist | `build/gds/phase_weight.gds`, `build/spice/phase_weight.spice` | `signoff run`: drc, lvs, pex |
+| LEF abstract | `build/lef/phase_weight.lef` | `signoff run`: lef |
+| xschem symbol | `build/symbol/phase_weight.sym` | `tests/test_symbol.py`, netlisted with xschem |
+| Verilog-A model | `build/veriloga/phase_weight.va`, compiled to `phase_weight.osdi` | `make test-views`, against the transistor level at tt and 3.3 V |
+| datasheet | `build/datasheet/phase_weight.html` | `make test-datasheet`, against the sign-off report |
+
+The datasheet is a single HTML file with its plots inline (SVG), which
+opens in any browser and can be handed over as it is. The gain-weight macro
+gets its GDS, netlist, LEF and symbol in `build/gain_weight`; its model and
+datasheet wait for its sign-off. Two builds from the same sources give
+byte-identical GDS, LEF, netlist and symbol.
+
 ## Tools the project needs
 
 | Tool | Used for |
@@ -30,7 +49,9 @@ it, or refuses the spec with the field that the sizing cannot meet.
 | ngspice 45 with the kit's PSP OSDI models | sizing sweeps, Monte Carlo, benches |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, PCells, rule decks |
 | KLayout (`klayout` on `PATH`) | the kit's antenna deck, run by `python -m dartile.antenna` |
-| Python 3.11 | the environment in `.venv`, from `requirements.txt` |
+| xschem 3.4 | the symbol test's netlisting; `.ci/run` installs Debian's package where it is missing |
+| OpenVAF (`openvaf` on `PATH`) | compiling the Verilog-A model; no registry that this machine reaches carries it, so `.ci/run` stops without it |
+| Python 3.11 | the environment in `.venv`, from `requirements.txt` (matplotlib draws the datasheet's plots) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/phase_weight.toml`,
 or from `signoff run signoff/shape.toml -D shape=NAME` for a shape, is signed
@@ -58,6 +79,7 @@ off. Everything not yet met or not yet built is listed in
 | `dartile/shapes.py` | `make shapes`: the grid of shapes, each built and signed off or refused |
 | `dartile/antenna.py` | the kit's antenna deck on each signed-off layout |
 | `dartile/study/` | the threshold gradient study and the report of the 500-sample Monte Carlo run |
+| `dartile/views/` | the LEF, xschem symbol, Verilog-A model and datasheet writers |
 | `specs/` | the phase-weight and gain-weight configurations |
 | `benches/` | ngspice decks run by `signoff`: the primitives' benches and the macro's dc, step, mc and superposition benches, which the build copies beside each macro's includes |
 | `signoff/` | the sign-off configurations of phase-weight and of a shape, the locked limits and the pending list |
