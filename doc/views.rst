@@ -85,7 +85,7 @@ that does not sit on its metal.
    * - file
      - 94008 bytes
 
-The counts are those of the build at commit 1f6b434 with the writer added.
+The counts are those of the build of commit 26b7e4b.
 On that build ``signoff run signoff/phase_weight.toml --only lef`` passed its
 three items: the size, 11 pins each on its own net's metal, and no metal
 outside a PIN or OBS. A copy of the LEF with the Metal1 obstructions removed
@@ -225,9 +225,9 @@ own. The comparison at tt and 3.3 V holds the model to the transistor level:
      - 0.5 %
 
 The figures are those of ``python -m dartile.views.veriloga check`` on the
-runs of ``make test-views`` on the build of commit 1f6b434 with the views
-added. The supply bound of 0.5 % is a third of the bias current's share of
-the supply current, so a model without its bias fails. The model's rising
+runs of ``make test-views`` on the build of commit 26b7e4b. The supply
+bound of 0.5 % is a third of the bias current's share of the supply current,
+so a model without its bias fails. The model's rising
 settle time is also held within 3 % of ln(126) · 5 kΩ · (1 pF + the wiring
 capacitance) plus the decoder delay, 28.93 ns, and its decoder delay within
 2 % of its parameter. Two planted models, each a deliberate test bug in
