@@ -92,8 +92,9 @@ antenna: cells macros shape-views
 shapes: $(PYTHON)
 	$(PYTHON) -m dartile.shapes --jobs 3
 
+# two workers: the unit tests are the longest part of their stage on the 2-core CI
 test-unit: $(PYTHON)
-	$(PYTHON) -m pytest -q -m "not built and not gradient and not views and not datasheet" tests
+	$(PYTHON) -m pytest -q -n 2 -m "not built and not gradient and not views and not datasheet" tests
 
 test-built: cells macros
 	$(PYTHON) -m pytest -q -m built tests

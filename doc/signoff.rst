@@ -3,8 +3,9 @@ Sign-off
 
 ``signoff`` is the project's sign-off. Only a last line of ``SIGNOFF PASS``
 is signed off. It judges what ``make`` has built: the kit's DRC deck, LVS,
-the extraction and the specification rows on the extracted netlists, and
-the faults of each configuration. It builds nothing and does not run the
+the extraction, the LEF abstract of the macro against its layout, the
+specification rows on the extracted netlists, and the faults of each
+configuration. It builds nothing and does not run the
 kit's antenna rules, which the project runs itself (see below).
 
 Configurations

@@ -41,22 +41,23 @@ PLOTS = ("plot_linearity", "plot_full_scale", "plot_steps", "plot_histogram")
 drawings = {}
 
 
-def remembered(draw):
+def remembered(draw, fresh):
     def wrapper(*args, **options):
         key = (draw.__name__, pickle.dumps((args, options)))
-        if key not in drawings:
+        if fresh or key not in drawings:
             drawings[key] = draw(*args, **options)
         return drawings[key]
     return wrapper
 
 
-def remember_plots(monkeypatch):
-    """Reuse the SVG of a plot already drawn from exactly the same data.
-    Drawing takes nearly all of a build's time, and the plots are the same
-    bytes for the same data, which test_plots_are_inline_and_repeatable
-    checks with two builds that both draw."""
+def remember_plots(monkeypatch, fresh=False):
+    """Reuse the SVG of a plot already drawn from exactly the same data,
+    because drawing takes nearly all of a build's time. The written
+    datasheet draws every plot afresh and the second build of
+    test_plots_are_inline_and_repeatable draws without this, so that test
+    compares two real drawings."""
     for name in PLOTS:
-        monkeypatch.setattr(datasheet, name, remembered(getattr(datasheet, name)))
+        monkeypatch.setattr(datasheet, name, remembered(getattr(datasheet, name), fresh))
 
 
 @pytest.fixture
@@ -71,7 +72,7 @@ def written(tmp_path_factory):
     tests that only read it."""
     tree = make_tree(tmp_path_factory.mktemp("written"))
     with pytest.MonkeyPatch.context() as monkeypatch:
-        remember_plots(monkeypatch)
+        remember_plots(monkeypatch, fresh=True)
         assert datasheet.main(arguments(tree)) == 0
     return tree
 
