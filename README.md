@@ -88,35 +88,33 @@ off. Everything not yet met or not yet built is listed in
 
 ## CI
 
-`.ci/run` installs the Debian and PyPI packages it uses, runs `make check`
-and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 65c6339 under
-`taskset -c 0,1` with an empty HOME, was 2162 s:
+`.ci/run` installs the Debian and PyPI packages it uses (xschem from Debian
+where it is missing; it stops where `openvaf` is missing), runs `make check`
+and prints the time of each stage and `signoff/pending`. Clean clones of
+commits 68ce54a and d14badd each ran `bash .ci/run` under `taskset -c 0,1`
+and `taskset -c 2,3` with an empty HOME, at the same time, and both ended
+green, in 2851 s and 2783 s:
 
-| Stage | Time | Budget, 2 cores |
-|---|---|---|
-| packages, unit tests, `make`, view tests | 29 + 110 + 20 + 11 s = 2.8 min | 3 min |
-| gradient study: `make test-gradient` (71 s) and the gradient row of `signoff run` (19 s) | 90 s | 2 min |
-| `signoff run` of phase-weight: DRC 38 s, LVS 22 s and extraction 22 s | 82 s | with the next two, 7 min |
-| shape views (`make -j2 shape-views`) | 19 s | |
-| antenna check, 18 layouts | 36 s | |
-| phase-weight specification rows, temperature rows included | 1710 s = 28.5 min | 26 min |
-| the five shapes' `signoff run` | 119 s | 3 min |
-| phase-weight faults | 36 s | 2 min |
+| Stage | 68ce54a | d14badd | Budget, 2 cores |
+|---|---|---|---|
+| packages | 46 s | 47 s | with the next three, 3 min |
+| unit tests | 140 s | 91 s (two workers) | |
+| `make` | 21 s | 23 s | |
+| view tests | 25 s | 19 s | |
+| gradient study and the model's tests (`make -j2 test-gradient test-views`) | 128 s | 119 s | 2 min |
+| `signoff run` of phase-weight: DRC, LVS, extraction, LEF | 103 s | 132 s | with shape views and antenna, 7 min |
+| phase-weight specification rows, temperature rows included | 2121 s | 2109 s | 26 min |
+| phase-weight faults | 63 s | 69 s | 2 min |
+| datasheet | 9 s | 10 s | |
+| shape views | 27 s | 30 s | |
+| the five shapes' `signoff run` | 192 s | 203 s | 3 min |
+| antenna check, 18 layouts | 78 s | 61 s | |
 
-Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
-dc and step benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
+Every `signoff run` ended in SIGNOFF PASS. The two runs shared the machine,
+so their specification rows took about 400 s more than the 1472 s to 1713 s
+of the earlier clean clones, which ran alone. The rows run the dc and step
+benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
 temperature rows), the decoder and kick benches 30 times, 80 mc samples, 2
-superposition samples and the gradient study once. They vary from run to
-run: a second `signoff run signoff/phase_weight.toml` in the same clone,
-under `taskset -c 0,1` right after, took 1472 s (24.5 min) of rows, with the
-dc runs at 711 s of CPU time against 1006 s in the first. Of the rows' time
-the gradient study adds one run of about 20 s to 35 s, and the breakpoints
-through each code edge of the mc bench about 1.2 s a sample. The clean clone
-of commit 3a7c454 took 1433 s of rows. A clean clone of commit f8f44b7,
-whose code is that of 65c6339 but for two small changes in the gradient
-study and the kit's log check, took 2108 s in all, with 1588 s (26.5 min)
-of rows, 53 s of gradient stage, 62 s of faults and 180 s of shapes. The
-clean clone of commit 9b2ef1b, the last change to the code, took 2252 s,
-with 1713 s of rows, 58 s of gradient stage, 57 s of faults and 176 s of
-shapes.
+superposition samples and the gradient study once. The model's tests add
+three `signoff sim` runs on the extracted macro (dc and step at tt, 3.3 V
+and 27 °C, and dc at 10.4 µA of IREF), which run beside the gradient study.
