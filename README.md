@@ -90,31 +90,37 @@ off. Everything not yet met or not yet built is listed in
 
 `.ci/run` installs the Debian and PyPI packages it uses (xschem from Debian
 where it is missing; it stops where `openvaf` is missing), runs `make check`
-and prints the time of each stage and `signoff/pending`. Clean clones of
-commits 68ce54a and d14badd each ran `bash .ci/run` under `taskset -c 0,1`
-and `taskset -c 2,3` with an empty HOME, at the same time, and both ended
-green, in 2851 s and 2783 s:
+and prints the time of each stage and `signoff/pending`. The last measured
+2-core time, `bash .ci/run` on a clean clone of commit 3ded877 under
+`taskset -c 0,1` with an empty HOME and nothing else running, was 2829 s,
+and it ended green:
 
-| Stage | 68ce54a | d14badd | Budget, 2 cores |
-|---|---|---|---|
-| packages | 46 s | 47 s | with the next three, 3 min |
-| unit tests | 140 s | 91 s (two workers) | |
-| `make` | 21 s | 23 s | |
-| view tests | 25 s | 19 s | |
-| gradient study and the model's tests (`make -j2 test-gradient test-views`) | 128 s | 119 s | 2 min |
-| `signoff run` of phase-weight: DRC, LVS, extraction, LEF | 103 s | 132 s | with shape views and antenna, 7 min |
-| phase-weight specification rows, temperature rows included | 2121 s | 2109 s | 26 min |
-| phase-weight faults | 63 s | 69 s | 2 min |
-| datasheet | 9 s | 10 s | |
-| shape views | 27 s | 30 s | |
-| the five shapes' `signoff run` | 192 s | 203 s | 3 min |
-| antenna check, 18 layouts | 78 s | 61 s | |
+| Stage | Time | Budget, 2 cores |
+|---|---|---|
+| packages, unit tests (two workers), `make`, view tests | 44 + 85 + 20 + 18 s = 2.8 min | 3 min |
+| gradient study and the model's tests (`make -j2 test-gradient test-views`) | 122 s | 2 min |
+| `signoff run` of phase-weight: DRC 51 s, LVS 26 s, extraction 25 s, LEF 2 s | 104 s | with the next two, 7 min |
+| shape views (`make -j2 shape-views`) | 25 s | |
+| antenna check, 18 layouts | 52 s | |
+| phase-weight specification rows, temperature rows included | 2236 s = 37.3 min | 26 min |
+| the five shapes' `signoff run` | 160 s | 3 min |
+| phase-weight faults | 58 s | 2 min |
+| datasheet (`make test-datasheet`) | 9 s | |
 
-Every `signoff run` ended in SIGNOFF PASS. The two runs shared the machine,
-so their specification rows took about 400 s more than the 1472 s to 1713 s
-of the earlier clean clones, which ran alone. The rows run the dc and step
-benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
+Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
+dc and step benches 34 times each (the 15 corners at 3.0 V and 3.3 V and the
 temperature rows), the decoder and kick benches 30 times, 80 mc samples, 2
 superposition samples and the gradient study once. The model's tests add
 three `signoff sim` runs on the extracted macro (dc and step at tt, 3.3 V
 and 27 °C, and dc at 10.4 µA of IREF), which run beside the gradient study.
+
+The rows took 1472 s to 1713 s in the clean clones of earlier commits, the
+last of them 9b2ef1b. The machine was slower on the day of this run: the
+step bench at tt and 3.3 V took 42 s in it against 25 s in the clean clone
+of 9b2ef1b, and `signoff sim ... step --corner tt --at vdd=3.3 --at temp=27`
+on the build of commit 1f6b434 and on that of 3ded877, run side by side on
+two free cores, took 45.9 s and 47.3 s with the same figures. Two earlier
+clean clones of this issue's commits 68ce54a and d14badd, run at the same
+time on cores 0 and 1 and cores 2 and 3, were green in 2851 s and 2783 s,
+with 2121 s and 2109 s of rows and 128 s and 119 s of gradient and model
+stage.
