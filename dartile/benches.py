@@ -115,7 +115,8 @@ def _pulse_sources(resolution):
     return lines
 
 
-def _macro(spec):
+def macro_lines(spec):
+    """The reference current, the macro's instance and its IREF sink."""
     bits = " ".join(f"d{bit}" for bit in reversed(range(spec.resolution)))
     return [f".param iref={spec.reference_current:g}",
             f"xdut vdd vss iref {bits} out rtn {spec.name}",
@@ -134,7 +135,7 @@ def _control(spec, **variables):
 
 def dc_include(spec):
     codes = dc_codes(spec.resolution)
-    return [*_pulse_sources(spec.resolution), *_macro(spec),
+    return [*_pulse_sources(spec.resolution), *macro_lines(spec),
             f".csparam dc_stop={{{len(codes)} * hold}}", *_control(spec)]
 
 
@@ -142,7 +143,7 @@ def gradient_include(spec):
     """The dc bench's codes, then full scale held once more, over which the
     gradient study steps every source gate by a common shift."""
     codes = dc_codes(spec.resolution) + (full_scale(spec.resolution),)
-    return [*_pwl_sources(codes, spec.resolution), *_macro(spec),
+    return [*_pwl_sources(codes, spec.resolution), *macro_lines(spec),
             f".csparam dc_stop={{{len(codes)} * hold}}", *_control(spec)]
 
 
@@ -150,14 +151,14 @@ def mc_include(spec, name="mc"):
     codes = superposition_codes(spec.resolution, spec.unary_msbs)
     if name == "superposition":
         codes += dc_codes(spec.resolution)
-    return [*_pwl_sources(codes, spec.resolution), *_macro(spec),
+    return [*_pwl_sources(codes, spec.resolution), *macro_lines(spec),
             f".csparam {name}_stop={{{len(codes)} * hold}}", *_control(spec)]
 
 
 def step_include(spec):
     codes = step_dc_codes(spec.resolution, spec.unary_msbs)
     line = probe_line(spec.resolution, spec.unary_msbs)
-    return [*_pwl_sources(codes, spec.resolution), *_macro(spec),
+    return [*_pwl_sources(codes, spec.resolution), *macro_lines(spec),
             f".csparam step_dc_stop={{{len(codes)} * hold}}",
             *_control(spec, step_probe=f"v(xdut.g{line})")]
 

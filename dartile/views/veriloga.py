@@ -442,13 +442,10 @@ def delay_deck(spec):
         first, second = ("{vdd}" if code >> bit & 1 else "0" for code in (before, after))
         sources.append(f"vd{bit} d{bit} 0 pwl(0 {first} {DELAY_EDGE:g} {first} "
                        f"{DELAY_EDGE + edge:g} {second})")
-    bits = " ".join(f"d{bit}" for bit in reversed(range(spec.resolution)))
     vectors = " ".join(f"v(d{bit})" for bit in reversed(range(spec.resolution)))
-    return "\n".join(sources + [
+    return "\n".join(sources + benches.macro_lines(spec) + [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        f"biref iref vss i = {spec.reference_current:g} * tanh(v(iref) / 0.1)",
-        f"xdut vdd vss iref {bits} out rtn {spec.name}",
         "cout out vss 1p",
         "vrtn rtn vss 0",
         ".control",
