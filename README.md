@@ -125,3 +125,9 @@ alone on the machine, was green in 2829 s, with 2236 s of rows and 122 s of
 gradient and model stage. Two earlier clean clones of commits 68ce54a and
 d14badd, run at the same time on cores 0 and 1 and cores 2 and 3, were green
 in 2851 s and 2783 s.
+
+The clean clone of commit 1796e4a, whose only change against 9dac726 is the
+model's delay deck taking its instance line from the bench includes, was
+green in 2752 s under the same conditions: 42 + 91 + 23 + 19 s before the
+gradient stage, 106 s of gradient and model stage, 2118 s of rows, 59 s of
+faults, 198 s of shapes and 58 s of antenna check.
