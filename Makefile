@@ -30,8 +30,10 @@ build/sizing/sizing.json: $(PYTHON) $(SPEC) dartile/sizing.py dartile/kit.py dar
 
 sizing: build/sizing/sizing.json
 
+# each cell's views under its name in the macro, as MACRO_CELL
+MACRO := $(basename $(notdir $(SPEC)))
 CELLS := $(shell sed -n 's/^    "\([a-z0-9_]*\)": "dartile\.primitives\..*/\1/p' dartile/build.py)
-VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/spice/$(cell).spice)
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(MACRO)_$(cell).gds build/spice/$(MACRO)_$(cell).spice)
 SOURCES := $(wildcard dartile/*.py dartile/primitives/*.py)
 DECKS := $(wildcard benches/*.sp)
 
@@ -81,7 +83,7 @@ signoff-shapes: shape-views
 	done; if [ -n "$$failed" ]; then echo "shapes not signed off:$$failed"; exit 1; fi
 
 # the kit's antenna deck on every layout that a configuration signs off
-ANTENNA_LAYOUTS := $(foreach cell,$(CELLS) phase_weight,build/gds/$(cell).gds) \
+ANTENNA_LAYOUTS := $(foreach cell,$(CELLS),build/gds/$(MACRO)_$(cell).gds) build/gds/$(MACRO).gds \
 	build/gain_weight/gds/gain_weight.gds \
 	$(foreach shape,$(CI_SHAPES),build/shapes/$(shape)/gds/$(shape).gds)
 

@@ -28,7 +28,7 @@ bd1 d1 0 v = {vdd} * (floor(v(code) / 2 + 0.01) - 2 * floor(v(code) / 4 + 0.01) 
 bd0 d0 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(code) / 2 + 0.01) + v(u0))
 
 xdut vdd vss d5 d4 d3 d2 d1 d0 g0 gb0 g1 gb1 g2 gb2 g3 gb3 g4 gb4 g5 gb5 g6 gb6
-+ g7 gb7 g8 gb8 g9 gb9 decoder
++ g7 gb7 g8 gb8 g9 gb9 phase_weight_decoder
 
 * switch gates: these devices stand in for the switch pairs of the ten
 * segments, one per gate line at the switch size, source and drain at the

@@ -3,7 +3,7 @@ rppd load resistance between OUT and RTN
 * 5 kOhm) and for the 0 V return that the macro benches put on RTN
 vout out 0 1.575
 vrtn rtn 0 0
-xload out rtn 0 rppd_load
+xload out rtn 0 phase_weight_rppd_load
 
 .control
 op

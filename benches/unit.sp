@@ -10,10 +10,10 @@ vsense vcas sink 0
 iref sink 0 {iref}
 .nodeset v(vcas)=1.5
 
-xmirror vdd vss vg vcas cascode_mirror
+xmirror vdd vss vg vcas phase_weight_cascode_mirror
 
 * unit under test, drain at OUT for code 63 plus the switch drop
-xdut vdd vg vcas drain unit_source
+xdut vdd vg vcas drain phase_weight_unit_source
 vdrain drain 0 {vout_worst}
 
 * replicas of the source and cascode devices for their saturation voltages,

@@ -36,8 +36,8 @@ def build(spec_path, out, sizing_path=None):
         raise BuildError(f"{sizing_path} was sized for another segmentation than {spec_path}")
 
     design, layout, top = tiler.build(spec, data)
-    names = sorted({instance.cell for instance in design.instances})
-    build_cells(sizing_path, out, names)
+    cells = sorted({instance.cell for instance in design.instances})
+    names = build_cells(sizing_path, out, cells, spec.name)
     subcircuits = [(out / "spice" / f"{name}.spice").read_text() for name in names]
     text = netlist.macro(design, subcircuits)
     figures = invariants.run(design, layout, top, text)

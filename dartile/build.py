@@ -6,9 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from dartile import netlist
+from dartile.design import cell_name
 from dartile.primitives import switch_pair
+from dartile.primitives.geometry import prefix_cells
 
-# cell name -> module that draws it and writes its netlist
+# cell -> module that draws it and writes its netlist; the views name it as a
+# cell of the macro that the sizing was made for
 CELLS = {
     "unit_source": "dartile.primitives.unit_source",
     "dummy": "dartile.primitives.unit_source",
@@ -54,25 +58,43 @@ def write_gds(layout, path):
     layout.write(str(path), options)
 
 
-def build(sizing_path, out, cells=None):
+def cell_spice(sizing, cell, macro):
+    """The netlist of CELL as a cell of MACRO."""
+    module = importlib.import_module(module_name(cell, sizing))
+    return netlist.prefixed(module.spice(sizing, cell), macro)
+
+
+def build(sizing_path, out, cells=None, macro=None):
+    """Views of CELLS (default every cell) as cells of MACRO, by default the
+    macro that the sizing was made for; returns the names of the cells."""
     sizing = json.loads(Path(sizing_path).read_text())
     out = Path(out)
-    names = list(CELLS) if cells is None else list(cells)
-    modules = {name: module_name(name, sizing) for name in names}
-    unknown = [name for name, module in modules.items() if module is None]
+    if macro is None:
+        segments = sizing.get("segments") if isinstance(sizing, dict) else None
+        macro = segments.get("name") if isinstance(segments, dict) else None
+        if not isinstance(macro, str) or not macro:
+            raise KeyError(f"{sizing_path}: no segments name, which names the cells")
+    roles = list(CELLS) if cells is None else list(cells)
+    modules = {role: module_name(role, sizing) for role in roles}
+    unknown = [role for role, module in modules.items() if module is None]
     if unknown:
         raise KeyError(f"no such cell: {', '.join(unknown)}")
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
 
-    for name in names:
-        module = importlib.import_module(modules[name])
+    names = []
+    for role in roles:
+        module = importlib.import_module(modules[role])
         layout = new_layout()
-        cell = module.draw(layout, sizing, name)
+        cell = module.draw(layout, sizing, role)
+        prefix_cells(layout, macro)
+        name = cell_name(macro, role)
         write_gds(layout, out / "gds" / f"{name}.gds")
-        (out / "spice" / f"{name}.spice").write_text(module.spice(sizing, name))
+        (out / "spice" / f"{name}.spice").write_text(cell_spice(sizing, role, macro))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+        names.append(name)
+    return names
 
 
 def main(argv=None):

@@ -3,6 +3,13 @@ from dataclasses import dataclass, field
 SPARE = "spare"
 
 
+def cell_name(macro, cell):
+    """Name in the GDS and the netlist of CELL of MACRO, a primitive or a kit
+    PCell variant: unique to the macro, so that macros of different specs
+    share one layout and one netlist."""
+    return f"{macro}_{cell}"
+
+
 def drain_net(owner):
     """The drain net of a segment's units; the spare's drain is tied to VSS."""
     return "VSS" if owner == SPARE else f"seg{owner}"
@@ -66,6 +73,10 @@ class Design:
         rows, columns = self.rows + 2, self.columns + 2
         return [(row, column) for row in range(rows) for column in range(columns)
                 if row in (0, rows - 1) or column in (0, columns - 1)]
+
+    def cell_name(self, cell):
+        """Name of the primitive CELL in this macro's GDS and netlist."""
+        return cell_name(self.name, cell)
 
     def instance(self, name):
         for instance in self.instances:

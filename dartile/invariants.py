@@ -106,9 +106,9 @@ def shared_unit_cell(design, layout, top):
         names = sorted({child.name for child in cells})
         raise InvariantError(check, f"the core holds {len(indices)} different cells "
                                     f"({_listed(names)}), not one shared unit cell")
-    name = cells[0].name
-    if name != UNIT:
-        raise InvariantError(check, f"the core holds cell {name}, not {UNIT}")
+    name, unit = cells[0].name, design.cell_name(UNIT)
+    if name != unit:
+        raise InvariantError(check, f"the core holds cell {name}, not {unit}")
     return {"units": len(core)}
 
 
@@ -120,11 +120,12 @@ def dummy_ring(design, layout, top):
     missing = [position for position in positions if not placed.get(position)]
     if missing:
         raise InvariantError(check, f"ring positions {_listed(missing)} hold no cell")
+    dummy = design.cell_name(DUMMY)
     wrong = [f"{position} {', '.join(child.name for child in placed[position])}"
              for position in positions
-             if [child.name for child in placed[position]] != [DUMMY]]
+             if [child.name for child in placed[position]] != [dummy]]
     if wrong:
-        raise InvariantError(check, f"ring positions hold other cells than one {DUMMY}: "
+        raise InvariantError(check, f"ring positions hold other cells than one {dummy}: "
                                     f"{_listed(wrong)}")
     return {"dummies": len(positions)}
 
@@ -369,13 +370,14 @@ def segment_weights(design, netlist_text, top):
 
     # netlist units, by drain net
     _, lines = _top_subcircuit(subcircuits(netlist_text, check), top, check)
+    unit = design.cell_name(UNIT)
     drains = Counter()
     for number, words in lines:
         nodes, model, params = instance(number, words, check)
-        if model != UNIT:
+        if model != unit:
             continue
         if len(nodes) != 4:
-            raise InvariantError(check, f"netlist line {number}: {UNIT} with {len(nodes)} "
+            raise InvariantError(check, f"netlist line {number}: {unit} with {len(nodes)} "
                                         "nodes, not 4")
         drain = nodes[3].lower()
         match = re.fullmatch(r"seg(\d+)", drain)

@@ -1,3 +1,6 @@
+from dartile.design import cell_name
+
+
 def mos(name, drain, gate, source, bulk, device, model="sg13_hv_pmos", m=1):
     return f"X{name} {drain} {gate} {source} {bulk} {model} {device.spice()} m={m}"
 
@@ -25,6 +28,27 @@ def dummy(sizes, name="dummy"):
 
 
 MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+KIT_DEVICES = (*MOS_MODELS, "rppd")
+
+
+def prefixed(text, macro):
+    """TEXT with every subcircuit that it defines or instantiates but the
+    kit's devices named as a cell of MACRO."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            place = 1
+        elif words and words[0].upper().startswith("X"):
+            place = max(index for index, word in enumerate(words) if "=" not in word)
+        else:
+            lines.append(line)
+            continue
+        if place and words[place] not in KIT_DEVICES:
+            words[place] = cell_name(macro, words[place])
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def devices(text):
@@ -53,5 +77,5 @@ def macro(design, subcircuits):
     lines = []
     for instance in design.instances:
         nets = " ".join(net for _, net in instance.nets)
-        lines.append(f"X{instance.name} {nets} {instance.cell}")
+        lines.append(f"X{instance.name} {nets} {design.cell_name(instance.cell)}")
     return "\n".join([*subcircuits, subckt(design.name, " ".join(design.ports), lines)])

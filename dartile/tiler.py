@@ -5,7 +5,7 @@ import klayout.db as db
 from dartile import kit, router
 from dartile.design import SPARE, Design, Instance, drain_net
 from dartile.primitives import decoder, guard_ring, mirror, rppd, switch_pair, unit_source
-from dartile.primitives.geometry import Drawing, pin_box, pin_boxes
+from dartile.primitives.geometry import Drawing, pin_box, pin_boxes, prefix_cells
 
 
 class TilerError(ValueError):
@@ -206,7 +206,8 @@ class Floorplan:
 
 def build(spec, sizing):
     """Deal, place and route the macro of SPEC; returns the design, the layout
-    and its top cell."""
+    and its top cell. Every cell below the top is named as a cell of the
+    macro."""
     layout = new_layout()
     weights = tuple(spec.segment_weights)
     rows, columns = core_shape(spec.resolution)
@@ -223,6 +224,7 @@ def build(spec, sizing):
     close(plan, pen)
     for instance in design.instances:
         pen.place(cells[instance.cell], instance.x, instance.y)
+    prefix_cells(layout, spec.name, keep=(spec.name,))
     return design, layout, top
 
 

@@ -34,10 +34,10 @@ Outputs
      - the sizing report (``sizing.json``, ``sizing.param``, ``report.txt``,
        the gm/ID tables and the ngspice runs), only when ``--sizing`` is not
        given
-   * - ``DIR/gds/<cell>.gds``, ``DIR/spice/<cell>.spice``
-     - each primitive that the macro uses: unit_source, dummy,
-       cascode_mirror, one switch_pair_<w> for each segment weight of the
-       spec (16 and 32 included), decoder and rppd_load
+   * - ``DIR/gds/<name>_<cell>.gds``, ``DIR/spice/<name>_<cell>.spice``
+     - each primitive that the macro uses, as a cell of the macro: unit_source,
+       dummy, cascode_mirror, one switch_pair_<w> for each segment weight of
+       the spec (16 and 32 included), decoder and rppd_load
    * - ``DIR/gds/<name>.gds``, ``DIR/spice/<name>.spice``
      - the macro, under the name of its specification
    * - ``DIR/lef/<name>.lef``, ``DIR/symbol/<name>.sym``
@@ -52,6 +52,17 @@ subcircuit with one instance for each placed cell. Units are named
 grid position, and the switch pairs are ``XSW<segment>``. Every unit is an
 instance of its own, so that each draws its own mismatch sample. The ports
 are VDD, VSS, IREF, the inputs from the MSB down, OUT and RTN.
+
+Every cell below the top carries the macro's name as a prefix, in the GDS and
+the netlist alike. The phase-weight unit is ``phase_weight_unit_source`` and
+its decoder ``phase_weight_decoder``, and the kit's PCell variants follow
+(``phase_weight_pmosHV$3``), so that macros of different specifications can
+be read into one layout and one netlist. The kit's device subcircuits
+(sg13_hv_pmos, sg13_hv_nmos and rppd) keep their names.
+``tests/test_macro_names.py`` reads the phase-weight and gain-weight GDS
+into one layout and fails on a cell name that both hold with different
+contents, and runs both netlists in one ngspice deck at tt and 3.3 V, where
+each macro must give the output level of a deck of its own.
 
 Every GDS is written without the time fields of its header, so two builds
 of the same sources give the same bytes. The primitive views are written
@@ -129,7 +140,8 @@ Make targets
    * - ``make``
      - creates the Python environment if needed, checks both specifications,
        sizes the phase-weight configuration into ``build/sizing``, builds
-       every primitive cell into ``build``, and builds both macros as
+       every primitive cell into ``build`` as a cell of phase-weight
+       (``build/gds/phase_weight_<cell>.gds``), and builds both macros as
        ``make macros`` does
    * - ``make macros``
      - builds the phase-weight macro into ``build`` on the shared sizing
@@ -207,7 +219,7 @@ when the named check fails on what it built.
    * - half_width_unit
      - ``tests/faults/half_width_unit.py``, run on the built views, redraws
        the first unit of segment 3 in netlist order (XU0_5) as the cell
-       unit_source_half, with the source W halved and rounded down to the
+       phase_weight_unit_source_half, with the source W halved and rounded down to the
        10 nm grid (1.88 µm in place of 3.76 µm), in both the GDS and the
        SPICE netlist of the macro
      - the project row dnl_ss_typ, at the 31 to 32 carry
@@ -249,9 +261,10 @@ signed-off netlist with the row-major shifts, while a build of the copy
 would stop on the centroid invariant.
 
 The script stops with a message and exit status 1 when a view or the sizing
-is missing, when the built unit_source devices differ from the sizing, when
-no unit is on seg3, when no single unit_source instance lies at the unit's
-core position in the GDS, or when the views already hold unit_source_half.
+is missing, when the built unit devices differ from the sizing, when no unit
+is on seg3, when no single phase_weight_unit_source instance lies at the
+unit's core position in the GDS, or when the views already hold
+phase_weight_unit_source_half.
 The kit's PCell library writes and deletes one fixed file in the temp folder
 while it is imported, so two processes that import it at the same moment
 collide. Sign-off runs the fault builds side by side, and in a first run the

@@ -12,8 +12,9 @@ R21 to R31 and R33 are mended here. R32 asked that the locked files be
 copied first, which was done when they were locked, so it has no row. R34
 was found while R25 was mended, and is open. R35 to R39 concern the
 blocks of the next release, which are not built yet, and have no row here.
-R40 was found by the first 500-sample run of ``make yield``, and R41 to R44
-came with the macro views. Each row gives the failing case, its severity, the fix and what covers it now.
+R40 was found by the first 500-sample run of ``make yield``, R41 to R44
+came with the macro views, and R45 with the first reading of two macros in
+one layout. Each row gives the failing case, its severity, the fix and what covers it now.
 Where the covering part is not built yet, the row says so and names the
 part, which stands in ``signoff/pending`` until it is built.
 
@@ -38,9 +39,10 @@ part, which stands in ``signoff/pending`` until it is built.
        ptap strip, the rppd strings a ptap strip, the decoder a tie on every
        gate, and ``ring_tile`` shows the two guard rings, whose contacts lie
        at most 1 µm apart.
-     - ``signoff run`` drc of ``unit_source``, ``dummy``,
-       ``cascode_mirror``, ``switch_pair_8`` to ``switch_pair_1``,
-       ``rppd_unit``, ``rppd_load``, ``ring_tile`` and ``decoder``, which
+     - ``signoff run`` drc of the cells ``phase_weight_unit_source``,
+       ``_dummy``, ``_cascode_mirror``, ``_switch_pair_8`` to
+       ``_switch_pair_1``, ``_rppd_unit``, ``_rppd_load``, ``_ring_tile``
+       and ``_decoder``, which
        judges the contacts along each tie by LU.c and LU.d. The macro
        carries an ntap ring round the array's well and a ptap ring round
        everything, and passes drc, and the guard ring invariant checks that
@@ -478,3 +480,9 @@ part, which stands in ``signoff/pending`` until it is built.
        come first, because ngspice keeps the first definition.
      - The symbol test checks the empty subcircuit's port line against the
        macro's, which is how it catches a renamed pin.
+   * - R45
+     - Phase-weight and gain-weight gave different cells the same names.
+     - a chip holding both fails LVS
+     - Every cell below a macro's top, PCell variants included, is named
+       with the macro's name as a prefix.
+     - ``tests/test_macro_names.py``

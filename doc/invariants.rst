@@ -132,10 +132,10 @@ prints the count of each device kind on both sides. It exits with status 1
 when a check fails. The counts below come from
 ``.venv/bin/python -m dartile.build --cells unit_source cascode_mirror decoder
 --out build`` with the current sizing, followed by
-``.venv/bin/python -m dartile.invariants build/gds/cascode_mirror.gds
-build/spice/unit_source.spice build/spice/cascode_mirror.spice`` and
-``.venv/bin/python -m dartile.invariants build/gds/decoder.gds
-build/spice/decoder.spice``. The netlist column agrees with a count made by
+``.venv/bin/python -m dartile.invariants build/gds/phase_weight_cascode_mirror.gds
+build/spice/phase_weight_unit_source.spice build/spice/phase_weight_cascode_mirror.spice``
+and ``.venv/bin/python -m dartile.invariants build/gds/phase_weight_decoder.gds
+build/spice/phase_weight_decoder.spice``. The netlist column agrees with a count made by
 reading each netlist.
 
 .. list-table::
@@ -151,7 +151,7 @@ reading each netlist.
      - 2
      - 2
    * - cascode_mirror
-     - sg13_hv_pmos W = 3.05 µm, L = 0.5 µm, ng = 1 (reference cascodes)
+     - sg13_hv_pmos W = 3.09 µm, L = 0.5 µm, ng = 1 (reference cascodes)
      - 2
      - 2
    * - cascode_mirror
@@ -159,9 +159,9 @@ reading each netlist.
      - 4
      - 4
    * - cascode_mirror
-     - rppd W = 1 µm, L = 25.27 µm, b = 0 (level shift)
-     - 6
-     - 6
+     - rppd W = 1 µm, L = 26.68 µm, b = 0 (level shift)
+     - 7
+     - 7
    * - decoder
      - sg13_hv_pmos L = 0.45 µm, W = 0.8, 1.0, 1.6, 2.4 and 3.2 µm
      - 10, 20, 20, 7, 3
@@ -171,5 +171,5 @@ reading each netlist.
      - 30, 7, 3, 20
      - 30, 7, 3, 20
 
-The ntap1 and ptap1 PCells of both cells are left out of the layout column. The mirror netlist needs the unit_source subcircuit
-ahead of it, because its reference units are instances of that cell.
+The ntap1 and ptap1 PCells of both cells are left out of the layout column. The mirror netlist needs the phase_weight_unit_source
+subcircuit ahead of it, because its reference units are instances of that cell.

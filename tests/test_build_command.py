@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import __main__ as command, build, netlist, sizing
+from dartile import __main__ as command, build, kit, netlist, sizing
+from dartile.design import cell_name
 from dartile.primitives.geometry import layer_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,7 @@ SPECS = ROOT / "tests" / "cases" / "spec"
 SIZING_CASES = ROOT / "tests" / "cases" / "sizing"
 SHAPE = ROOT / "tests" / "cases" / "tiler" / "s7b2u2ua.yaml"
 SHAPE_SIZING = ROOT / "tests" / "cases" / "tiler" / "sizing_s7b2u2ua.json"
+PREFIX = "phase_weight_"
 
 
 def _build(*args):
@@ -26,12 +28,41 @@ def test_phase_weight_builds_from_a_given_sizing(tmp_path):
     result = _build(ROOT / "specs" / "phase_weight.yaml", "--out", tmp_path, "--sizing", SIZING)
     assert result.returncode == 0, result.stderr
     assert "invariants passed" in result.stdout
-    for path in ("gds/phase_weight.gds", "spice/phase_weight.spice", "gds/unit_source.gds",
-                 "spice/decoder.spice", "bench/dc.sp", "bench/dc.inc", "bench/step_edges.inc"):
+    for path in ("gds/phase_weight.gds", "spice/phase_weight.spice",
+                 "gds/phase_weight_unit_source.gds", "spice/phase_weight_decoder.spice",
+                 "bench/dc.sp", "bench/dc.inc", "bench/step_edges.inc"):
         assert (tmp_path / path).is_file(), path
     text = (tmp_path / "spice" / "phase_weight.spice").read_text()
     units = [line for line in text.splitlines() if line.startswith("XU")]
-    assert len(units) == 64 and all(line.endswith(" unit_source") for line in units)
+    assert len(units) == 64 and all(line.endswith(" phase_weight_unit_source") for line in units)
+
+
+def test_phase_weight_prefixes_every_cell_below_the_top(tmp_path):
+    result = _build(ROOT / "specs" / "phase_weight.yaml", "--out", tmp_path, "--sizing", SIZING)
+    assert result.returncode == 0, result.stderr
+
+    # layout, PCell variants included
+    kit.load_pcells()
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "phase_weight.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["phase_weight"]
+    below = [cell for cell in layout.each_cell() if cell.name != "phase_weight"]
+    assert [cell.name for cell in below if not cell.name.startswith(PREFIX)] == []
+    variants = {cell.name.split("$")[0] for cell in below if cell.is_pcell_variant()}
+    kinds = ("pmosHV", "nmosHV", "rppd", "ntap1", "ptap1")
+    assert {PREFIX + kind for kind in kinds} <= variants
+
+    # netlist
+    lines = (tmp_path / "spice" / "phase_weight.spice").read_text().splitlines()
+    defined = [line.split()[1] for line in lines if line.startswith(".subckt ")]
+    assert [name for name in defined if not name.startswith(PREFIX)] == ["phase_weight"]
+    top = lines.index(next(line for line in lines
+                           if line.split()[:2] == [".subckt", "phase_weight"]))
+    body = lines[top + 1:lines.index(".ends", top)]
+    assert body and all(line.startswith("X") for line in body)
+    used = {[word for word in line.split() if "=" not in word][-1] for line in body}
+    assert [name for name in used if not name.startswith(PREFIX)] == []
+    assert used <= set(defined)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -84,8 +115,8 @@ def test_sizing_without_a_section_fails(tmp_path, drop):
 
 @pytest.mark.parametrize("weight, width", [(32, "17.43u"), (16, "8.72u")])
 def test_switch_pairs_of_heavy_segments_are_drawn_and_netlisted(tmp_path, weight, width):
-    name = f"switch_pair_{weight}"
-    build.build(SHAPE_SIZING, tmp_path, [name])
+    name = cell_name("s7b2u2ua", f"switch_pair_{weight}")
+    assert build.build(SHAPE_SIZING, tmp_path, [f"switch_pair_{weight}"]) == [name]
     devices = netlist.devices((tmp_path / "spice" / f"{name}.spice").read_text())
     assert devices == [("sg13_hv_pmos", width, "0.4u", devices[0][3], "1")] * 2
     layout = db.Layout()
@@ -105,8 +136,9 @@ def test_shape_with_a_32_unit_segment_builds(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "invariants passed" in result.stdout
     text = (tmp_path / "spice" / "s7b2u2ua.spice").read_text()
-    assert ".subckt switch_pair_32 " in text and ".subckt switch_pair_16 " in text
-    assert sum(line.endswith(" switch_pair_32") for line in text.splitlines()) == 3
+    for weight in (32, 16):
+        assert f".subckt s7b2u2ua_switch_pair_{weight} " in text
+    assert sum(line.endswith(" s7b2u2ua_switch_pair_32") for line in text.splitlines()) == 3
 
 
 def test_spec_past_the_headroom_stops_before_any_sweep(tmp_path):

@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from dartile import build, kit, netlist
+from dartile.design import cell_name
 from dartile.primitives import unit_source
 from dartile.primitives.unit_source import Device, UnitSizes
 
@@ -13,11 +15,14 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
 UNIT_CELLS = ("unit_source", "dummy")
+MACRO = "phase_weight"
+KIT_DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos", "rppd")
+KIT_PCELLS = ("pmosHV", "nmosHV", "rppd", "ntap1", "ptap1")
 
 
 def _read(name):
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, name)}.gds"))
     return layout, layout.top_cell()
 
 
@@ -32,7 +37,7 @@ def test_unit_and_dummy_share_the_outline():
     outlines = []
     for name in UNIT_CELLS:
         layout, cell = _read(name)
-        assert cell.name == name
+        assert cell.name == cell_name(MACRO, name)
         outlines.append(unit_source.outline(layout, cell))
     assert outlines[0] == outlines[1]
 
@@ -43,13 +48,13 @@ def test_netlists_carry_the_sized_devices():
     expected = [("sg13_hv_pmos", f"{d.w:g}u", f"{d.l:g}u", str(d.ng), "1")
                 for d in (sizes.source, sizes.cascode)]
     for name in UNIT_CELLS:
-        text = (BUILD / "spice" / f"{name}.spice").read_text()
+        text = (BUILD / "spice" / f"{cell_name(MACRO, name)}.spice").read_text()
         assert netlist.devices(text) == expected
 
 
 @pytest.mark.built
 def test_dummy_devices_have_every_terminal_on_vdd():
-    text = (BUILD / "spice" / "dummy.spice").read_text()
+    text = (BUILD / "spice" / f"{cell_name(MACRO, 'dummy')}.spice").read_text()
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(lines) == 2
     for words in lines:
@@ -65,6 +70,34 @@ def test_unit_pins_are_labelled_on_metal():
         for shape in cell.shapes(index).each():
             labels.add(shape.text.string)
     assert {"VDD", "VG", "VCAS", "D"} <= labels
+
+
+def _models(text):
+    """Model or subcircuit of every instance line."""
+    return [[word for word in line.split() if "=" not in word][-1]
+            for line in text.splitlines() if line.upper().startswith("X")]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("name", list(build.CELLS))
+def test_every_cell_is_named_as_a_cell_of_the_macro(name):
+    prefix = f"{MACRO}_"
+    layout, top = _read(name)
+    assert top.name == cell_name(MACRO, name)
+    names = [cell.name for cell in layout.each_cell()]
+    assert [found for found in names if not found.startswith(prefix)] == []
+    variants = [found for found in names if found[len(prefix):].split("$")[0] in KIT_PCELLS]
+    assert variants, names
+
+    text = (BUILD / "spice" / f"{cell_name(MACRO, name)}.spice").read_text()
+    subcircuits = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert cell_name(MACRO, name) in subcircuits
+    assert [found for found in subcircuits if not found.startswith(prefix)] == []
+    models = _models(text)
+    assert set(models) & set(KIT_DEVICES)
+    for model in models:
+        if model not in KIT_DEVICES:
+            assert model.startswith(prefix) and model[len(prefix):] not in KIT_DEVICES, model
 
 
 # drawing inputs
@@ -87,7 +120,7 @@ def test_missing_sizing_fails(tmp_path):
 
 
 def test_garbled_sizing_fails(tmp_path):
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match="cascode"):
         build.build(CASES / "sizing_no_cascode.json", tmp_path, UNIT_CELLS)
 
 
@@ -97,9 +130,20 @@ def test_unknown_pcell_fails():
         kit.pcell(layout, "nokit_device")
 
 
+def test_sizing_without_a_segments_name_fails(tmp_path):
+    sizing = json.loads((CASES / "sizing_plan.json").read_text())
+    del sizing["segments"]["name"]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(KeyError, match=re.escape(f"{path}: no segments name")):
+        build.build(path, tmp_path, UNIT_CELLS)
+    assert not (tmp_path / "gds").exists()
+
+
 def test_cells_draw_from_a_sizing_case(tmp_path):
-    build.build(CASES / "sizing_plan.json", tmp_path, UNIT_CELLS)
-    text = (tmp_path / "spice" / "unit_source.spice").read_text()
+    names = build.build(CASES / "sizing_plan.json", tmp_path, UNIT_CELLS)
+    assert names == [cell_name(MACRO, name) for name in UNIT_CELLS]
+    text = (tmp_path / "spice" / f"{cell_name(MACRO, 'unit_source')}.spice").read_text()
     assert netlist.devices(text) == [
         ("sg13_hv_pmos", "4u", "2u", "1", "1"),
         ("sg13_hv_pmos", "8u", "0.5u", "2", "1")]

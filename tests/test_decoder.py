@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from dartile import build, kit, measure, netlist
+from dartile.design import cell_name
 from dartile.primitives import decoder
 from dartile.primitives.decoder import DecoderError, Segmentation
 from dartile.primitives.geometry import pin_boxes
@@ -19,6 +20,7 @@ DECK = ROOT / "benches" / "decoder.sp"
 CASES = ROOT / "tests" / "cases" / "decoder"
 CELL_CASES = ROOT / "tests" / "cases" / "cells"
 HOLD = 4.0
+MACRO = "phase_weight"
 
 # (resolution, unary MSBs): both ends of the loader's ranges and the two shipped ones
 SHAPES = ((2, 0), (2, 1), (3, 1), (6, 3), (9, 3))
@@ -251,9 +253,10 @@ def test_no_sizing_fails():
 
 def test_decoder_draws_from_a_sizing_case(tmp_path):
     build.build(CELL_CASES / "sizing_plan.json", tmp_path, ["decoder"])
-    assert (tmp_path / "gds" / "decoder.gds").stat().st_size > 0
-    assert ((tmp_path / "spice" / "decoder.spice").read_text()
-            == (CASES / "phase_weight.spice").read_text())
+    name = cell_name(MACRO, "decoder")
+    assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
+    assert ((tmp_path / "spice" / f"{name}.spice").read_text()
+            == netlist.prefixed((CASES / "phase_weight.spice").read_text(), MACRO))
 
 
 # layout
@@ -444,7 +447,7 @@ def test_deck_loads_every_gate_line():
 
 def _read():
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / "decoder.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, 'decoder')}.gds"))
     return layout, layout.top_cell()
 
 
@@ -472,7 +475,9 @@ def test_built_cell_has_every_device():
         name = layout.cell(instance.cell_index).name.split("$")[0]
         counts[name] = counts.get(name, 0) + 1
     devices = len(netlist.devices(decoder.spice(_built_sizing()))) // 2
-    assert counts["pmosHV"] == counts["nmosHV"] == devices
-    assert counts["ntap1"] == counts["ptap1"] == 1
-    text = (BUILD / "spice" / "decoder.spice").read_text()
-    assert text == decoder.spice(_built_sizing())
+    pmos, nmos, ntap, ptap = (cell_name(MACRO, device)
+                              for device in ("pmosHV", "nmosHV", "ntap1", "ptap1"))
+    assert counts[pmos] == counts[nmos] == devices
+    assert counts[ntap] == counts[ptap] == 1
+    text = (BUILD / "spice" / f"{cell_name(MACRO, 'decoder')}.spice").read_text()
+    assert text == netlist.prefixed(decoder.spice(_built_sizing()), MACRO)

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from dartile import kit, netlist, spec, tiler
+from dartile.design import cell_name
 from dartile.primitives.geometry import layer_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,8 @@ BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "faults"
 SCRIPT = ROOT / "tests" / "faults" / "half_width_unit.py"
 VIEWS = ("gds/phase_weight.gds", "spice/phase_weight.spice", "sizing/sizing.json")
+UNIT = cell_name("phase_weight", "unit_source")
+HALF = cell_name("phase_weight", "unit_source_half")
 
 
 def _load_script():
@@ -57,19 +60,20 @@ def test_width_without_a_half_on_the_grid_fails():
 def test_first_unit_of_the_segment_in_netlist_order():
     lines = _lines("units.spice")
     assert fault.first_unit(lines, 3)[1:] == ("XU5_1", 5, 1)
-    top = next(index for index, line in enumerate(lines) if line.startswith(".subckt phase"))
+    top = next(index for index, line in enumerate(lines)
+               if line.split()[:2] == [".subckt", "phase_weight"])
     body = lines[top + 1:-1]
     reordered = lines[:top + 1] + body[::-1] + lines[-1:]
     assert fault.first_unit(reordered, 3)[1:] == ("XU0_5", 0, 5)
 
 
 def test_netlist_without_a_unit_of_the_segment_fails():
-    with pytest.raises(fault.FaultError, match="no unit_source instance on seg4"):
+    with pytest.raises(fault.FaultError, match=f"no {UNIT} instance on seg4"):
         fault.first_unit(_lines("units.spice"), 4)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_top.spice", "no .subckt phase_weight"),
+    ("no_top.spice", r"no \.subckt phase_weight$"),
     ("short_unit_line.spice", "3 nodes for 4 ports"),
     ("unnamed_unit.spice", "not named XU<row>_<column>"),
 ])
@@ -112,19 +116,19 @@ def test_first_unit_of_segment_3_is_planted_in_the_schematic(planted):
     folder, output = planted
     clean = (BUILD / "spice" / "phase_weight.spice").read_text().splitlines()
     first = next(line.split() for line in clean
-                 if line.startswith("XU") and line.split()[-2:] == ["seg3", "unit_source"])
+                 if line.startswith("XU") and line.split()[-2:] == ["seg3", UNIT])
     assert f"{first[0]} (core row" in output
 
     text = (folder / "build" / "spice" / "phase_weight.spice").read_text()
     changed = [line.split() for line in text.splitlines()
-               if line.split()[-1:] == ["unit_source_half"]]
-    assert changed == [first[:-1] + ["unit_source_half"]]
-    assert sum(line.startswith("XU") and line.split()[-1] == "unit_source"
+               if line.split()[-1:] == [HALF]]
+    assert changed == [first[:-1] + [HALF]]
+    assert sum(line.startswith("XU") and line.split()[-1] == UNIT
                for line in text.splitlines()) == 63
 
     sizing = _sizing()
     width = sizing["source"]["w_um"]
-    start = text.index(".subckt unit_source_half ")
+    start = text.index(f".subckt {HALF} ")
     devices = netlist.devices(text[start:text.index(".ends", start)])
     half = float(devices[0][1].rstrip("u"))
     assert abs(half - width / 2) <= 0.005 and round(half * 100) == half * 100
@@ -152,8 +156,8 @@ def test_the_same_unit_is_planted_in_the_layout(planted):
     layout = db.Layout()
     layout.read(str(folder / "build" / "gds" / "phase_weight.gds"))
     top = layout.cell("phase_weight")
-    half = layout.cell("unit_source_half")
-    unit = layout.cell("unit_source")
+    half = layout.cell(HALF)
+    unit = layout.cell(UNIT)
     assert half.bbox() == unit.bbox()
 
     # placement from the tiler, not from the script's grid arithmetic
@@ -189,17 +193,17 @@ def test_second_run_fails(planted):
     folder, _ = planted
     result = _run(folder)
     assert result.returncode != 0
-    assert "already holds unit_source_half" in result.stderr
+    assert f"already holds {HALF}" in result.stderr
 
 
 @pytest.mark.built
 def test_netlist_without_a_segment_3_unit_fails(tmp_path):
     _copy_views(tmp_path)
     path = tmp_path / "build" / "spice" / "phase_weight.spice"
-    path.write_text(path.read_text().replace(" seg3 unit_source", " seg2 unit_source"))
+    path.write_text(path.read_text().replace(f" seg3 {UNIT}", f" seg2 {UNIT}"))
     result = _run(tmp_path)
     assert result.returncode != 0
-    assert "no unit_source instance on seg3" in result.stderr
+    assert f"no {UNIT} instance on seg3" in result.stderr
 
 
 @pytest.mark.built
@@ -208,7 +212,7 @@ def test_layout_without_the_unit_fails(tmp_path):
     path = tmp_path / "build" / "gds" / "phase_weight.gds"
     clean = (BUILD / "spice" / "phase_weight.spice").read_text()
     name = next(line.split()[0] for line in clean.splitlines()
-                if line.startswith("XU") and line.split()[-2:] == ["seg3", "unit_source"])
+                if line.startswith("XU") and line.split()[-2:] == ["seg3", UNIT])
     design, _, _ = tiler.build(spec.load(ROOT / "specs" / "phase_weight.yaml"), _sizing())
     placed = design.instance(name[1:])
     kit.load_pcells()
@@ -222,7 +226,7 @@ def test_layout_without_the_unit_fails(tmp_path):
     layout.write(str(path))
     result = _run(tmp_path)
     assert result.returncode != 0
-    assert "no single unit_source instance of phase_weight at core position" in result.stderr
+    assert f"no single {UNIT} instance of phase_weight at core position" in result.stderr
 
 
 def test_garbled_sizing_fails(tmp_path):

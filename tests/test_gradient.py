@@ -311,7 +311,8 @@ def test_placement_equals_the_built_macro():
     sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
     design, layout, _ = tiler.build(PHASE_WEIGHT, sizing)
     assert tiler.unit_pitch(sizing) == design.pitch
-    outline = unit_source.outline(layout, layout.cell("unit_source")).center()
+    cell = layout.cell(design.cell_name("unit_source"))
+    outline = unit_source.outline(layout, cell).center()
     centre = design.core_centre()
     for unit in gradient.deal(PHASE_WEIGHT, design.pitch)["units"]:
         placed = design.instance(f"U{unit['row']}_{unit['column']}")

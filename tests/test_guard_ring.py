@@ -5,12 +5,14 @@ import klayout.db as db
 import pytest
 
 from dartile import build, kit
+from dartile.design import cell_name
 from dartile.primitives import guard_ring
 from dartile.primitives.geometry import Drawing
 from dartile.primitives.guard_ring import RingError
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+MACRO = "phase_weight"
 INNER = db.DBox(0, 0, 20, 20)
 OUTER = INNER.enlarged(1, 1)
 
@@ -265,10 +267,10 @@ def test_well_on_a_wrong_datatype_cannot_be_checked():
 
 def _built():
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / "ring_tile.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, 'ring_tile')}.gds"))
     sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
     _, rings = guard_ring.draw_tile(build.new_layout(), sizing)
-    return layout, layout.cell("ring_tile"), rings
+    return layout, layout.cell(cell_name(MACRO, "ring_tile")), rings
 
 
 @pytest.mark.built

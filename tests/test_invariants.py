@@ -10,7 +10,7 @@ from dartile import build, invariants, kit, netlist, spec, tiler
 from dartile.design import SPARE, Design
 from dartile.invariants import InvariantError
 from dartile.primitives import guard_ring, unit_source
-from dartile.primitives.geometry import Drawing
+from dartile.primitives.geometry import Drawing, prefix_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "invariants"
@@ -50,16 +50,17 @@ class Macro:
 
 
 def _netlist(name, design, sizes):
+    unit, dummy = design.cell_name("unit_source"), design.cell_name("dummy")
     lines = []
     for row in range(design.rows + 2):
         for column in range(design.columns + 2):
             owner = design.assignment.get((row - 1, column - 1))
             if owner is None:
-                lines.append(f"Xdummy_{row}_{column} VDD dummy")
+                lines.append(f"Xdummy_{row}_{column} VDD {dummy}")
             else:
                 drain = "VSS" if owner == SPARE else f"seg{owner}"
-                lines.append(f"Xunit_{row}_{column} VDD VG IREF {drain} unit_source")
-    return (netlist.unit_source(sizes) + netlist.dummy(sizes)
+                lines.append(f"Xunit_{row}_{column} VDD VG IREF {drain} {unit}")
+    return (netlist.unit_source(sizes, unit) + netlist.dummy(sizes, dummy)
             + netlist.subckt(name, PORTS[name], lines))
 
 
@@ -87,6 +88,7 @@ def _macro(name="gain_weight"):
     ntap = guard_ring.ntap_ring(pen, grid.enlarged(guard_ring.RING_GAP, guard_ring.RING_GAP))
     ptap = guard_ring.ptap_ring(pen, guard_ring.ptap_inner(ntap))
     design.rings = (ntap, ptap)
+    prefix_cells(layout, name, keep=(name,))
     macro.netlist = _netlist(name, design, unit_source.UnitSizes.from_sizing(SIZING))
     return macro
 
@@ -108,8 +110,17 @@ def _delete(macro, row, column):
     macro.at(row, column).delete()
 
 
+def _draw(macro, draw, *args, **kwargs):
+    """A cell drawn into the macro's layout and named as a cell of the macro,
+    as the tiler names every cell below the top."""
+    drawn = {cell.name for cell in macro.layout.each_cell()}
+    cell = draw(macro.layout, *args, **kwargs)
+    prefix_cells(macro.layout, macro.design.name, keep=drawn)
+    return cell
+
+
 def _add_pcell(macro, name, x, y, rows=1, columns=1, **params):
-    cell = kit.pcell(macro.layout, name, **params)
+    cell = _draw(macro, kit.pcell, name, **params)
     step = 20000
     macro.top.insert(db.CellInstArray(
         cell.cell_index(), db.Trans(db.Vector(round(x * 1000), round(y * 1000))),
@@ -155,11 +166,12 @@ def test_first_failure_stops_the_run(macro):
 # shared unit cell
 
 def test_second_copy_of_the_unit_cell_fails(macro):
-    copy = unit_source.draw_sizes(macro.layout, unit_source.UnitSizes.from_sizing(SIZING),
-                                  "unit_source_copy")
+    copy = _draw(macro, unit_source.draw_sizes, unit_source.UnitSizes.from_sizing(SIZING),
+                 "unit_source_copy")
     _delete(macro, 2, 3)
     macro.place(copy, 2, 3)
-    _fails("shared_unit_cell", r"2 different cells \(unit_source, unit_source_copy\)",
+    _fails("shared_unit_cell",
+           r"2 different cells \(gain_weight_unit_source, gain_weight_unit_source_copy\)",
            invariants.shared_unit_cell, macro.design, macro.layout, macro.top)
 
 
@@ -179,7 +191,7 @@ def test_core_of_dummies_fails(macro):
     for row in (1, 2):
         for column in range(1, 5):
             macro.at(row, column).cell_index = macro.cells["dummy"].cell_index()
-    _fails("shared_unit_cell", "holds cell dummy, not unit_source",
+    _fails("shared_unit_cell", "holds cell gain_weight_dummy, not gain_weight_unit_source",
            invariants.shared_unit_cell, macro.design, macro.layout, macro.top)
 
 
@@ -208,11 +220,11 @@ def test_position_missing_from_the_assignment_fails(macro):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("IREF seg1 unit_source", "IREF seg0 unit_source",
+    ("IREF seg1 gain_weight_unit_source", "IREF seg0 gain_weight_unit_source",
      r"segment 0 5 \(weight 4\), segment 1 1 \(weight 2\)"),
-    ("IREF seg0 unit_source", "IREF seg1 unit_source",
+    ("IREF seg0 gain_weight_unit_source", "IREF seg1 gain_weight_unit_source",
      r"segment 0 3 \(weight 4\), segment 1 3 \(weight 2\)"),
-    ("IREF VSS unit_source", "IREF seg2 unit_source",
+    ("IREF VSS gain_weight_unit_source", "IREF seg2 gain_weight_unit_source",
      r"segment 2 2 \(weight 1\), spare 0 \(weight 1\)")])
 def test_netlist_segment_too_many_or_too_few_fails(macro, old, new, message):
     text = macro.netlist.replace(old, new, 1)
@@ -221,13 +233,15 @@ def test_netlist_segment_too_many_or_too_few_fails(macro, old, new, message):
 
 
 def test_unit_on_an_unknown_drain_fails(macro):
-    text = macro.netlist.replace("IREF seg1 unit_source", "IREF OUT unit_source", 1)
+    text = macro.netlist.replace("IREF seg1 gain_weight_unit_source",
+                                 "IREF OUT gain_weight_unit_source", 1)
     _fails("segment_weights", "unit drain OUT is neither",
            invariants.segment_weights, macro.design, text, "gain_weight")
 
 
 def test_unit_multiplier_counts(macro):
-    text = macro.netlist.replace("IREF seg1 unit_source\n", "IREF seg1 unit_source m=2\n", 1)
+    text = macro.netlist.replace("IREF seg1 gain_weight_unit_source\n",
+                                 "IREF seg1 gain_weight_unit_source m=2\n", 1)
     _fails("segment_weights", r"segment 1 3 \(weight 2\)",
            invariants.segment_weights, macro.design, text, "gain_weight")
 
@@ -249,7 +263,7 @@ def test_missing_dummy_row_fails(macro):
 
 def test_unit_in_the_ring_fails(macro):
     macro.at(0, 2).cell_index = macro.cells["unit_source"].cell_index()
-    _fails("dummy_ring", r"\(0, 2\) unit_source",
+    _fails("dummy_ring", r"\(0, 2\) gain_weight_unit_source",
            invariants.dummy_ring, macro.design, macro.layout, macro.top)
 
 
@@ -396,7 +410,7 @@ def test_changed_width_in_the_netlist_fails(macro):
 def test_changed_width_in_the_layout_fails(macro):
     sizes = unit_source.UnitSizes.from_sizing(SIZING)
     wide = replace(sizes, source=replace(sizes.source, w=4.5))
-    other = unit_source.draw_sizes(macro.layout, wide, "dummy_wide", dummy=True)
+    other = _draw(macro, unit_source.draw_sizes, wide, "dummy_wide", dummy=True)
     macro.at(0, 0).cell_index = other.cell_index()
     message = _fails("device_list", "differ",
                      invariants.device_list, macro.layout, macro.top, macro.netlist)
@@ -419,16 +433,17 @@ def test_array_and_multiplier_count(macro, m, passes):
 
 def test_multiplicity_through_the_hierarchy(macro):
     layout = macro.layout
-    pair = layout.create_cell("pair")
-    resistor = kit.pcell(layout, "rppd", w="2u", l="10u", b=0)
+    pair = layout.create_cell(macro.design.cell_name("pair"))
+    resistor = _draw(macro, kit.pcell, "rppd", w="2u", l="10u", b=0)
     pair.insert(db.CellInstArray(resistor.cell_index(), db.Trans()))
     pair.insert(db.CellInstArray(resistor.cell_index(), db.Trans(db.Vector(5000, 0))))
     macro.top.insert(db.CellInstArray(pair.cell_index(), db.Trans(db.Vector(-60000, 0)),
                                       db.Vector(0, 30000), db.Vector(0, 0), 2, 1))
-    load = netlist.subckt("load", "A B VSS", [
+    name = macro.design.cell_name("load")
+    load = netlist.subckt(name, "A B VSS", [
         netlist.rppd("R1", "A", "mid", "VSS", 2, 10),
         netlist.rppd("R2", "mid", "B", "VSS", 2, 10)])
-    text = load + _top_lines(macro.netlist, "Xload OUT RTN VSS load m=2")
+    text = load + _top_lines(macro.netlist, f"Xload OUT RTN VSS {name} m=2")
     figures = invariants.device_list(macro.layout, macro.top, text)
     assert figures == {"devices": 52, "device_kinds": 3}
     _fails("device_list", r"rppd w=2u l=10u b=0 \(layout 4, netlist 2\)",
@@ -453,7 +468,7 @@ def test_pcell_multiplier_fails(macro):
     ("empty.spice", "the netlist is empty"),
     ("garbled_device.spice", r"cannot read w of netlist line 3 '4x'"),
     ("no_top.spice", "the netlist has no subcircuit gain_weight"),
-    ("undefined_subckt.spice", "subcircuit cascode_mirror is not defined"),
+    ("undefined_subckt.spice", "subcircuit gain_weight_cascode_mirror is not defined"),
     ("short_rppd.spice", "rppd with 2 terminals, not 3")])
 def test_bad_netlist_fails(macro, case, message):
     text = (CASES / case).read_text()
@@ -467,7 +482,7 @@ def test_bad_netlist_fails(macro, case, message):
     ("XM1 OUT D0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1 ; note", "after the parameters"),
     ("M1 OUT D0 VSS VSS sg13_hv_nmos w=1u l=0.45u", "cannot read 'M1 OUT"),
     ("Xloop VDD VSS IREF D2 D1 D0 OUT RTN gain_weight", "gain_weight instantiates itself"),
-    ("Xunit VDD VG unit_source", "2 nodes on unit_source of 4 ports")])
+    ("Xunit VDD VG gain_weight_unit_source", "2 nodes on gain_weight_unit_source of 4 ports")])
 def test_bad_netlist_line_fails(macro, line, message):
     _fails("device_list", message, invariants.device_list, macro.layout, macro.top,
            _top_lines(macro.netlist, line))
@@ -502,9 +517,9 @@ def test_continuation_lines_are_joined(macro):
 def test_command_line_counts_a_written_cell(macro, tmp_path, capsys):
     gds = tmp_path / "gain_weight.gds"
     macro.layout.write(str(gds))
-    primitives, top = macro.netlist.split(".subckt gain_weight")
+    primitives, head, top = macro.netlist.partition(".subckt gain_weight ")
     (tmp_path / "primitives.spice").write_text(primitives)
-    (tmp_path / "top.spice").write_text(".subckt gain_weight" + top)
+    (tmp_path / "top.spice").write_text(head + top)
     assert invariants.main([str(gds), str(tmp_path / "primitives.spice"),
                             str(tmp_path / "top.spice")]) == 0
     output = capsys.readouterr().out

@@ -6,16 +6,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from dartile import kit, spec as spec_module
+from dartile import build, kit, netlist, spec as spec_module
+from dartile.primitives.geometry import prefix_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 MACROS = {"phase_weight": BUILD, "gain_weight": BUILD / "gain_weight"}
 VDD = 3.3
-
-# listed miss dartile:miss:macro_cell_names until the cells carry the macro's name
-SHARED_NAMES = pytest.mark.xfail(strict=True, reason="both macros name their primitive "
-                                  "cells by function alone")
 
 
 def signature(layout, cell):
@@ -76,14 +73,12 @@ def test_clashes_finds_a_shared_name_with_other_contents():
 
 
 @pytest.mark.built
-@SHARED_NAMES
 def test_no_cell_name_is_shared_with_other_contents(alone):
     found = clashes(alone["phase_weight"], alone["gain_weight"])
     assert not found, f"{len(found)} cell names with other contents in each macro: {found}"
 
 
 @pytest.mark.built
-@SHARED_NAMES
 def test_one_layout_keeps_each_macro_whole(alone):
     """Both GDS files read into one layout, as a chip assembly does; each cell
     below each top keeps the contents that it has in its own file."""
@@ -119,7 +114,7 @@ def levels(log):
 
 
 def run(instances, includes, folder):
-    log = kit.run_ngspice(deck(instances, includes), folder)
+    log = kit.run_ngspice(deck(instances, includes), folder, stepping=True)
     assert "redefinition" not in log.lower(), log[-2000:]
     found = levels(log)
     assert set(found) == {f"out_{name}" for name in instances}, log[-2000:]
@@ -133,7 +128,6 @@ def test_levels_reads_every_probe_and_fails_on_none():
 
 
 @pytest.mark.built
-@SHARED_NAMES
 def test_one_netlist_holds_both_macros(tmp_path):
     """Both macro netlists in one deck, one instance of each, operating point at
     tt and 3.3 V: no redefinition, and each macro's output level at full code
@@ -142,3 +136,55 @@ def test_one_netlist_holds_both_macros(tmp_path):
     for name in MACROS:
         own = run([name], [spice(name)], tmp_path / name)
         assert both[f"out_{name}"] == pytest.approx(own[f"out_{name}"], rel=1e-6), name
+        # hand value: every unit on into the load
+        spec = spec_module.load(ROOT / "specs" / f"{name}.yaml")
+        full = (2 ** spec.resolution - 1) * spec.unit_current * spec.load_resistance
+        assert both[f"out_{name}"] == pytest.approx(full, rel=0.02), name
+
+
+def test_prefixed_names_defined_and_instantiated_subcircuits_but_kit_devices():
+    text = "\n".join([".subckt unit_source VDD VG VCAS D",
+                      "XMS mid VG VDD VDD sg13_hv_pmos w=3.76u l=2u ng=1 m=1",
+                      "XR1 a b VSS rppd w=1u l=9.4u b=0 m=1",
+                      ".ends",
+                      ".subckt cascode_mirror VDD VSS VG VCAS",
+                      "Xref1 VDD VG VCAS VG unit_source",
+                      "Xcap VDD VG VDD VDD sg13_hv_nmos w=1u l=1u ng=1 m=2",
+                      ".ends", ""])
+    lines = netlist.prefixed(text, "gain_weight").split("\n")
+    assert lines[0] == ".subckt gain_weight_unit_source VDD VG VCAS D"
+    assert lines[1] == "XMS mid VG VDD VDD sg13_hv_pmos w=3.76u l=2u ng=1 m=1"
+    assert lines[2] == "XR1 a b VSS rppd w=1u l=9.4u b=0 m=1"
+    assert lines[4] == ".subckt gain_weight_cascode_mirror VDD VSS VG VCAS"
+    assert lines[5] == "Xref1 VDD VG VCAS VG gain_weight_unit_source"
+    assert lines[6].endswith("sg13_hv_nmos w=1u l=1u ng=1 m=2")
+    assert lines[7] == ".ends" and lines[8] == ""
+
+
+def test_prefix_cells_renames_pcell_variants_and_keeps_the_top():
+    layout = build.new_layout()
+    top = layout.create_cell("phase_weight")
+    unit = layout.create_cell("unit_source")
+    device = kit.pcell(layout, "pmosHV", w="1u", l="0.5u", ng=1)
+    unit.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(unit.cell_index(), db.Trans()))
+    prefix_cells(layout, "phase_weight", keep=("phase_weight",))
+    names = sorted(cell.name for cell in layout.each_cell())
+    assert names == ["phase_weight", f"phase_weight_{device.basic_name()}",
+                     "phase_weight_unit_source"]
+    assert device.is_pcell_variant()
+    assert device.pcell_parameters_by_name()["w"] == "1u"
+
+
+def test_a_missing_gds_stops_the_reading(tmp_path):
+    with pytest.raises(RuntimeError):
+        read(tmp_path / "absent.gds")
+
+
+def test_prefix_cells_never_gives_two_cells_one_name():
+    layout = build.new_layout()
+    layout.create_cell("phase_weight_pmosHV")
+    layout.create_cell("pmosHV")
+    prefix_cells(layout, "phase_weight", keep=("phase_weight_pmosHV",))
+    names = [cell.name for cell in layout.each_cell()]
+    assert len(set(names)) == 2 and "phase_weight_pmosHV" in names

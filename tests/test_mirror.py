@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from dartile import build, kit, netlist, router, spec, tiler
+from dartile.design import cell_name
 from dartile.primitives import mirror, rppd
 from dartile.primitives.unit_source import UnitSizes
 
@@ -14,6 +15,7 @@ BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "cells"
 TILER_CASES = ROOT / "tests" / "cases" / "tiler"
 PHASE = spec.load(ROOT / "specs" / "phase_weight.yaml")
+MACRO = "phase_weight"
 
 
 def _plan_sizing():
@@ -84,7 +86,7 @@ def test_mirror_draws_from_a_sizing_case(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sizing))
     build.build(path, tmp_path, ["cascode_mirror"])
-    assert (tmp_path / "gds" / "cascode_mirror.gds").stat().st_size > 0
+    assert (tmp_path / "gds" / f"{cell_name(MACRO, 'cascode_mirror')}.gds").stat().st_size > 0
 
 
 # second simulations
@@ -177,8 +179,8 @@ def test_vcas_link_reaches_every_strap_and_keeps_off_vg(monkeypatch, ohm):
 @pytest.mark.built
 def test_mirror_pins_are_labelled():
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / "cascode_mirror.gds"))
-    cell = layout.cell("cascode_mirror")
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, 'cascode_mirror')}.gds"))
+    cell = layout.cell(cell_name(MACRO, "cascode_mirror"))
     labels = set()
     for name in ("Metal1.text", "Metal2.text"):
         for shape in cell.shapes(layout.find_layer(*kit.LAYERS[name])).each():
@@ -189,7 +191,8 @@ def test_mirror_pins_are_labelled():
 @pytest.mark.built
 def test_mirror_netlist_matches_the_sizing():
     sizing = json.loads((BUILD / "sizing" / "sizing.json").read_text())
-    assert (BUILD / "spice" / "cascode_mirror.spice").read_text() == mirror.spice(sizing)
+    text = (BUILD / "spice" / f"{cell_name(MACRO, 'cascode_mirror')}.spice").read_text()
+    assert text == netlist.prefixed(mirror.spice(sizing), MACRO)
 
 
 @pytest.mark.parametrize("source_w, cascode_w", [(3.76, 3.09), (7.52, 6.17)])

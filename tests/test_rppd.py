@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from dartile import build, kit
+from dartile.design import cell_name
 from dartile.primitives import rppd
 from dartile.primitives.rppd import RppdError
 
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "rppd"
 RPPD_CELLS = ("rppd_unit", "rppd_load")
+MACRO = "phase_weight"
 
 
 def _labels(layout, cell):
@@ -130,8 +132,9 @@ def test_load_off_tolerance_fails(monkeypatch):
     ("sizing_load_negative.json", RppdError),
 ])
 def test_garbled_sizing_fails(tmp_path, case, error):
+    # the load cases have no segments name
     with pytest.raises(error):
-        build.build(CASES / case, tmp_path, RPPD_CELLS)
+        build.build(CASES / case, tmp_path, RPPD_CELLS, macro=MACRO)
 
 
 def test_missing_sizing_fails(tmp_path):
@@ -206,7 +209,7 @@ def test_drawn_units_match_the_netlist():
 
 def _read(name):
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, name)}.gds"))
     return layout, layout.top_cell()
 
 
@@ -215,7 +218,7 @@ def _read(name):
                                         ("rppd_load", {"OUT", "RTN", "VSS"})])
 def test_pins_are_labelled_on_metal(name, pins):
     layout, cell = _read(name)
-    assert cell.name == name
+    assert cell.name == cell_name(MACRO, name)
     assert set(_labels(layout, cell)) == pins
     index = layout.find_layer(*kit.LAYERS["Metal1.pin"])
     assert not cell.shapes(index).is_empty()
@@ -223,8 +226,8 @@ def test_pins_are_labelled_on_metal(name, pins):
 
 @pytest.mark.built
 def test_load_netlist_holds_the_string():
-    text = (BUILD / "spice" / "rppd_load.spice").read_text()
-    assert text.splitlines()[0] == ".subckt rppd_load OUT RTN VSS"
+    text = (BUILD / "spice" / f"{cell_name(MACRO, 'rppd_load')}.spice").read_text()
+    assert text.splitlines()[0] == f".subckt {cell_name(MACRO, 'rppd_load')} OUT RTN VSS"
     lines = _rppd_lines(text)
     assert [line[2:] for line in lines] == [("VSS", "2u", "9.4u", "0")] * 4
     _series(lines, "OUT", "RTN")
@@ -233,6 +236,6 @@ def test_load_netlist_holds_the_string():
 
 @pytest.mark.built
 def test_unit_netlist_holds_one_load_unit():
-    text = (BUILD / "spice" / "rppd_unit.spice").read_text()
-    assert text.splitlines()[0] == ".subckt rppd_unit A B VSS"
+    text = (BUILD / "spice" / f"{cell_name(MACRO, 'rppd_unit')}.spice").read_text()
+    assert text.splitlines()[0] == f".subckt {cell_name(MACRO, 'rppd_unit')} A B VSS"
     assert _rppd_lines(text) == [("A", "B", "VSS", "2u", "9.4u", "0")]

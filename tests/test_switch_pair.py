@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from dartile import build, kit, measure, netlist, spec, tiler
+from dartile.design import cell_name
 from dartile.primitives import guard_ring, switch_pair
 from dartile.primitives.geometry import layer_boxes
 
@@ -19,6 +20,7 @@ TILER_CASES = ROOT / "tests" / "cases" / "tiler"
 PHASE = spec.load(ROOT / "specs" / "phase_weight.yaml")
 CELLS = ("switch_pair_8", "switch_pair_4", "switch_pair_2", "switch_pair_1")
 PORTS = ("VDD", "VSS", "S", "G", "GB", "OUT")
+MACRO = "phase_weight"
 
 
 def _sizing(path):
@@ -55,9 +57,9 @@ def _mos_lines(text):
 @pytest.mark.parametrize("name", CELLS)
 def test_every_port_is_labelled_on_a_pin(name):
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, name)}.gds"))
     cell = layout.top_cell()
-    assert cell.name == name
+    assert cell.name == cell_name(MACRO, name)
     pins = _pins(layout, cell)
     assert set(pins) == set(PORTS)
     for net in PORTS:
@@ -70,7 +72,7 @@ def test_every_port_is_labelled_on_a_pin(name):
 @pytest.mark.parametrize("name", CELLS)
 def test_signal_pins_reach_the_cell_edge(name):
     layout = db.Layout()
-    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    layout.read(str(BUILD / "gds" / f"{cell_name(MACRO, name)}.gds"))
     cell = layout.top_cell()
     outline = cell.dbbox()
     pins = _pins(layout, cell)
@@ -90,8 +92,8 @@ def test_netlist_holds_two_sized_switches(name):
     sizing = _sizing(BUILD / "sizing" / "sizing.json")
     width = _widths(sizing)[switch_pair.weight(name)]
     length = sizing["switch"]["l_um"]
-    text = (BUILD / "spice" / f"{name}.spice").read_text()
-    assert text.startswith(f".subckt {name} {' '.join(PORTS)}\n")
+    text = (BUILD / "spice" / f"{cell_name(MACRO, name)}.spice").read_text()
+    assert text.startswith(f".subckt {cell_name(MACRO, name)} {' '.join(PORTS)}\n")
     found = netlist.devices(text)
     assert len(found) == 2
     for model, w, l, ng, m in found:
@@ -102,7 +104,7 @@ def test_netlist_holds_two_sized_switches(name):
 @pytest.mark.built
 @pytest.mark.parametrize("name", CELLS)
 def test_dump_drain_is_on_vss(name):
-    text = (BUILD / "spice" / f"{name}.spice").read_text()
+    text = (BUILD / "spice" / f"{cell_name(MACRO, name)}.spice").read_text()
     by_gate = {words[2]: words[1:5] for words in _mos_lines(text)}
     assert by_gate == {"G": ["OUT", "G", "S", "VDD"], "GB": ["VSS", "GB", "S", "VDD"]}
 
@@ -157,10 +159,10 @@ def test_pairs_draw_from_a_sizing_case(tmp_path):
                 1: ("0.75u", "1", 0.75)}
     for name in CELLS:
         w, ng, finger = expected[switch_pair.weight(name)]
-        text = (tmp_path / "spice" / f"{name}.spice").read_text()
+        text = (tmp_path / "spice" / f"{cell_name(MACRO, name)}.spice").read_text()
         assert netlist.devices(text) == [("sg13_hv_pmos", w, "0.45u", ng, "1")] * 2
         layout = db.Layout()
-        layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+        layout.read(str(tmp_path / "gds" / f"{cell_name(MACRO, name)}.gds"))
         activ = layer_boxes(layout, layout.top_cell(), "Activ")
         heights = sorted(round(box.height(), 3) for box in activ)
         assert heights.count(finger) == 2, heights
@@ -209,7 +211,7 @@ def test_bench_deck_writes_the_columns_the_reader_expects():
     assert line.split()[1] == measure.SWITCH_OUTPUT
     assert line.split()[2:] == measure.switch_vectors()
     for name in CELLS:
-        assert len(re.findall(rf"\s{name}$", deck, re.MULTILINE)) == 2
+        assert len(re.findall(rf"\s{cell_name(MACRO, name)}$", deck, re.MULTILINE)) == 2
 
 
 def test_figures_of_a_schematic_run():

@@ -149,12 +149,12 @@ def test_macro_netlist_has_one_line_per_instance_in_port_order():
     design.instances = [Instance("U0_0", "unit_source", 0, 0,
                                  (("VDD", "VDD"), ("VG", "VG"), ("VCAS", "IREF"), ("D", "seg0"))),
                         Instance("D0_0", "dummy", 0, 0, (("VDD", "VDD"),))]
-    text = netlist.macro(design, [".subckt dummy VDD\n.ends\n"])
+    text = netlist.macro(design, [".subckt toy_dummy VDD\n.ends\n"])
     lines = text.splitlines()
-    assert lines[0] == ".subckt dummy VDD"
+    assert lines[0] == ".subckt toy_dummy VDD"
     assert ".subckt toy VDD OUT" in lines
-    assert "XU0_0 VDD VG IREF seg0 unit_source" in lines
-    assert "XD0_0 VDD dummy" in lines
+    assert "XU0_0 VDD VG IREF seg0 toy_unit_source" in lines
+    assert "XD0_0 VDD toy_dummy" in lines
 
 
 # built macro
@@ -183,9 +183,9 @@ def test_macro_pins_lie_on_the_edge_above_metal1():
 def test_macro_holds_the_core_and_its_dummy_ring():
     layout, top = _macro()
     counts = collections.Counter(layout.cell(inst.cell_index).name for inst in top.each_inst())
-    assert counts["unit_source"] == 64
-    assert counts["dummy"] == 36
-    assert counts["switch_pair_8"] == 7
+    assert counts["phase_weight_unit_source"] == 64
+    assert counts["phase_weight_dummy"] == 36
+    assert counts["phase_weight_switch_pair_8"] == 7
     text = (BUILD / "spice" / "phase_weight.spice").read_text()
     assert ".subckt phase_weight VDD VSS IREF D5 D4 D3 D2 D1 D0 OUT RTN" in text
 
@@ -196,8 +196,8 @@ def test_gain_weight_macro_is_built():
     layout.read(str(BUILD / "gain_weight" / "gds" / "gain_weight.gds"))
     top = layout.top_cell()
     counts = collections.Counter(layout.cell(inst.cell_index).name for inst in top.each_inst())
-    assert counts["unit_source"] == 8
-    assert counts["dummy"] == 16
+    assert counts["gain_weight_unit_source"] == 8
+    assert counts["gain_weight_dummy"] == 16
 
 
 @pytest.mark.built
@@ -229,14 +229,12 @@ def _shape_sizing(shape):
 @pytest.mark.parametrize("resolution, unary", list(_shapes()))
 def test_every_accepted_shape_builds_and_passes_the_invariants(resolution, unary):
     from dartile import invariants
-    from dartile.build import CELLS
-    import importlib
+    from dartile.build import cell_spice
     shape = dataclasses.replace(PHASE, name="shape", resolution=resolution, unary_msbs=unary)
     sizing = _shape_sizing(shape)
     design, layout, top = tiler.build(shape, sizing)
     names = sorted({instance.cell for instance in design.instances})
-    subcircuits = [importlib.import_module(CELLS.get(name, "dartile.primitives.switch_pair"))
-                   .spice(sizing, name) for name in names]
+    subcircuits = [cell_spice(sizing, name, shape.name) for name in names]
     figures = invariants.run(design, layout, top, netlist.macro(design, subcircuits))
     assert figures["centroid_worst_pitch"] <= 0.5 + 1e-9
     rows, columns = tiler.core_shape(resolution)
@@ -262,15 +260,13 @@ def _small_sizing(shape):
 @pytest.mark.parametrize("resolution, unary", [(2, 0), (3, 2), (5, 0), (7, 2)])
 def test_low_current_shapes_reach_the_mirror(resolution, unary):
     from dartile import invariants
-    from dartile.build import module_name
-    import importlib
+    from dartile.build import cell_spice
     shape = dataclasses.replace(PHASE, name="shape", resolution=resolution, unary_msbs=unary,
                                 unit_current=2e-6, reference_current=4e-6)
     sizing = _small_sizing(shape) if resolution < 7 else SHAPE_SIZING
     design, layout, top = tiler.build(shape, sizing)
     names = sorted({instance.cell for instance in design.instances})
-    subcircuits = [importlib.import_module(module_name(name, sizing)).spice(sizing, name)
-                   for name in names]
+    subcircuits = [cell_spice(sizing, name, shape.name) for name in names]
     invariants.run(design, layout, top, netlist.macro(design, subcircuits))
 
 
@@ -341,7 +337,7 @@ def _unshielded(layout, top):
         return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
 
     core = db.Region()
-    unit = layout.cell("unit_source")
+    unit = layout.cell(f"{top.name}_unit_source")
     for inst in top.each_inst():
         if inst.cell_index == unit.cell_index():
             core.insert(inst.bbox())

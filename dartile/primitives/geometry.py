@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from dartile.design import cell_name
 from dartile.kit import LAYERS, RULES, KitError
 
 
@@ -82,3 +83,13 @@ def pin_box(layout, cell, net):
     if box is None:
         raise KitError(f"cell {cell.name} has no pin {net}")
     return box
+
+
+def prefix_cells(layout, macro, keep=()):
+    """Name every cell of LAYOUT but those of KEEP as a cell of MACRO, the
+    kit's PCell variants included."""
+    for cell in list(layout.each_cell()):
+        if cell.name not in keep:
+            # a cell drawn into a prefixed layout can meet a taken name
+            name = layout.unique_cell_name(cell_name(macro, cell.name))
+            layout.rename_cell(cell.cell_index(), name)

@@ -16,15 +16,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import klayout.db as db  # noqa: E402
 
 from dartile import kit, netlist  # noqa: E402
-from dartile.design import drain_net  # noqa: E402
+from dartile.build import write_gds  # noqa: E402
+from dartile.design import cell_name, drain_net  # noqa: E402
 from dartile.kit import Device  # noqa: E402
 from dartile.primitives import unit_source  # noqa: E402
+from dartile.primitives.geometry import prefix_cells  # noqa: E402
 from dartile.primitives.unit_source import UnitSizes  # noqa: E402
 
 TOP = "phase_weight"
-UNIT = "unit_source"
-DUMMY = "dummy"
-HALF = "unit_source_half"
+UNIT = cell_name(TOP, "unit_source")
+DUMMY = cell_name(TOP, "dummy")
+HALF = cell_name(TOP, "unit_source_half")
 SEGMENT = 3
 GDS = Path("build/gds") / f"{TOP}.gds"
 SPICE = Path("build/spice") / f"{TOP}.spice"
@@ -173,11 +175,13 @@ def plant():
     instance = unit_instance(layout, top, row, column)
     unit = cell_of(layout, UNIT)
     device_row = max(sizes.source.finger, sizes.cascode.finger)
-    cell = unit_source.draw_sizes(layout, half, HALF, top=device_row)
+    drawn = {cell.name for cell in layout.each_cell()}
+    cell = unit_source.draw_sizes(layout, half, "unit_source_half", top=device_row)
+    prefix_cells(layout, TOP, keep=drawn)
     if cell.bbox() != unit.bbox():
         raise FaultError(f"{HALF} outline {cell.dbbox()} differs from {UNIT} {unit.dbbox()}")
     instance.cell_index = cell.cell_index()
-    layout.write(str(GDS))
+    write_gds(layout, GDS)
 
     words = lines[index].split()
     lines[index] = " ".join(words[:-1] + [HALF])

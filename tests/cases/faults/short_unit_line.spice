@@ -1,7 +1,7 @@
-.subckt unit_source VDD VG VCAS D
+.subckt phase_weight_unit_source VDD VG VCAS D
 XMS mid VG VDD VDD sg13_hv_pmos w=3.76u l=2u ng=1 m=1
 XMC D VCAS mid VDD sg13_hv_pmos w=3.05u l=0.5u ng=1 m=1
 .ends
 .subckt phase_weight VDD VSS IREF D5 D4 D3 D2 D1 D0 OUT RTN
-XU0_5 VDD VG seg3 unit_source
+XU0_5 VDD VG seg3 phase_weight_unit_source
 .ends

@@ -1,9 +1,9 @@
 * gain_weight instantiating a mirror that is not defined
-.subckt unit_source VDD VG VCAS D
+.subckt gain_weight_unit_source VDD VG VCAS D
 XMS mid VG VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMC D VCAS mid VDD sg13_hv_pmos w=8u l=0.5u ng=2 m=1
 .ends
 .subckt gain_weight VDD VSS IREF D2 D1 D0 OUT RTN
-Xunit_1_1 VDD VG IREF seg0 unit_source
-Xbias VDD VSS VG IREF cascode_mirror
+Xunit_1_1 VDD VG IREF seg0 gain_weight_unit_source
+Xbias VDD VSS VG IREF gain_weight_cascode_mirror
 .ends

@@ -23,7 +23,10 @@ a phased-array beamformer.
 
 The command line builds the macro of any spec that the loader accepts, with
 the primitives it uses and its bench includes, and runs the invariants on
-it, or refuses the spec with the field that the sizing cannot meet.
+it, or refuses the spec with the field that the sizing cannot meet. Every
+cell below a macro's top is named with the macro's name as a prefix
+(`phase_weight_decoder`), so that macros of different specs can share one
+layout and one netlist.
 
 ## Views
 
@@ -67,7 +70,7 @@ off. Everything not yet met or not yet built is listed in
 | `dartile/kit.py` | kit paths, layers, drawing rules, PCell access, ngspice runs and their wrdata output |
 | `dartile/primitives/` | unit source and dummy cells, cascode mirror, switch pairs, rppd unit and load, guard rings, decoder |
 | `dartile/netlist.py` | SPICE lines, subcircuits of the primitives and the macro netlist |
-| `dartile/build.py` | the cell list; writes each cell's GDS and SPICE into `build/` |
+| `dartile/build.py` | the cell list; writes each cell's GDS and SPICE into `build/` as a cell of its macro |
 | `dartile/design.py` | the in-memory design that the tiler fills and the netlister reads |
 | `dartile/tiler.py` | the common-centroid dealing, the floorplan and the rings |
 | `dartile/router.py` | drain taps, row straps, spines, channels, supply trunks and edge pins |
