@@ -94,20 +94,20 @@ off. Everything not yet met or not yet built is listed in
 `.ci/run` installs the Debian and PyPI packages it uses (xschem from Debian
 where it is missing; it stops where `openvaf` is missing), runs `make check`
 and prints the time of each stage and `signoff/pending`. The last measured
-2-core time, `bash .ci/run` on a clean clone of commit 9dac726 under
-`taskset -c 0,1` with an empty HOME and nothing else running, was 2560 s,
+2-core time, `bash .ci/run` on a clean clone of commit e4d5eab under
+`taskset -c 0,1` with an empty HOME and nothing else running, was 1990 s,
 and it ended green:
 
 | Stage | Time | Budget, 2 cores |
 |---|---|---|
-| packages, unit tests (two workers), `make`, view tests | 44 + 92 + 22 + 21 s = 3.0 min | 3 min |
-| gradient study and the model's tests (`make -j2 test-gradient test-views`) | 102 s | 2 min |
-| `signoff run` of phase-weight: DRC 29 s, LVS 26 s, extraction 25 s, LEF 1 s | 81 s | with the next two, 7 min |
-| shape views (`make -j2 shape-views`) | 24 s | |
-| antenna check, 18 layouts | 48 s | |
-| phase-weight specification rows, temperature rows included | 1964 s = 32.7 min | 26 min |
-| the five shapes' `signoff run` | 178 s | 3 min |
-| phase-weight faults | 55 s | 2 min |
+| packages, unit tests (two workers), `make`, view tests | 26 + 56 + 17 + 22 s = 2.0 min | 3 min |
+| gradient study and the model's tests (`make -j2 test-gradient test-views`) | 75 s | 2 min |
+| `signoff run` of phase-weight: DRC 31 s, LVS 17 s, extraction 17 s, LEF 2 s | 67 s | with the next two, 7 min |
+| shape views (`make -j2 shape-views`) | 22 s | |
+| antenna check, 18 layouts | 40 s | |
+| phase-weight specification rows, temperature rows included | 1535 s = 25.6 min | 26 min |
+| the five shapes' `signoff run` | 150 s | 3 min |
+| phase-weight faults | 38 s | 2 min |
 | datasheet (`make test-datasheet`) | 8 s | |
 
 Every `signoff run` ended in SIGNOFF PASS. The specification rows run the
@@ -117,20 +117,8 @@ superposition samples and the gradient study once. The model's tests add
 three `signoff sim` runs on the extracted macro (dc and step at tt, 3.3 V
 and 27 °C, and dc at 10.4 µA of IREF), which run beside the gradient study.
 
-The rows took 1472 s to 1713 s in the clean clones of earlier commits, the
-last of them 9b2ef1b. The machine was slower on the day of this run: the
-step bench at tt and 3.3 V took 42 s in the clean clone of commit 3ded877
-(whose code is that of 9dac726) against 25 s in that of 9b2ef1b, and
-`signoff sim ... step --corner tt --at vdd=3.3 --at temp=27` on the build of
-commit 1f6b434 and on that of 3ded877, run side by side on two free cores,
-took 45.9 s and 47.3 s with the same figures. The clean clone of 3ded877,
-alone on the machine, was green in 2829 s, with 2236 s of rows and 122 s of
-gradient and model stage. Two earlier clean clones of commits 68ce54a and
-d14badd, run at the same time on cores 0 and 1 and cores 2 and 3, were green
-in 2851 s and 2783 s.
-
-The clean clone of commit 1796e4a, whose only change against 9dac726 is the
-model's delay deck taking its instance line from the bench includes, was
-green in 2752 s under the same conditions: 42 + 91 + 23 + 19 s before the
-gradient stage, 106 s of gradient and model stage, 2118 s of rows, 59 s of
-faults, 198 s of shapes and 58 s of antenna check.
+The same stages vary with the host from day to day. The rows took 1472 s to
+2236 s in the clean clones of earlier commits, of which those of 3ded877,
+9dac726 and 1796e4a took 2236 s, 1964 s and 2118 s on a slower day, and the
+gradient and model stage took 122 s in the first of those three runs. Both
+stay listed in `signoff/pending` against their budget lines.
