@@ -31,17 +31,22 @@ MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
 KIT_DEVICES = (*MOS_MODELS, "rppd")
 
 
+def model_index(words):
+    """Index of the model or subcircuit of an instance line's WORDS, the last
+    word before the parameters, or None for another line."""
+    if not words or not words[0].upper().startswith("X"):
+        return None
+    return max(index for index, word in enumerate(words) if "=" not in word)
+
+
 def prefixed(text, macro):
     """TEXT with every subcircuit that it defines or instantiates but the
     kit's devices named as a cell of MACRO."""
     lines = []
     for line in text.split("\n"):
         words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            place = 1
-        elif words and words[0].upper().startswith("X"):
-            place = max(index for index, word in enumerate(words) if "=" not in word)
-        else:
+        place = 1 if words[:1] == [".subckt"] and len(words) > 1 else model_index(words)
+        if place is None:
             lines.append(line)
             continue
         if place and words[place] not in KIT_DEVICES:
@@ -60,13 +65,11 @@ def devices(text):
     found = []
     for line in text.splitlines():
         words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        nodes = [word for word in words if "=" not in word]
-        if nodes[-1] not in MOS_MODELS:
+        place = model_index(words)
+        if place is None or words[place] not in MOS_MODELS:
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        found.append((nodes[-1], params.get("w"), params.get("l"),
+        found.append((words[place], params.get("w"), params.get("l"),
                       params.get("ng", "1"), params.get("m", "1")))
     return found
 

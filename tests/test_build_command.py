@@ -24,8 +24,16 @@ def _build(*args):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_phase_weight_builds_from_a_given_sizing(tmp_path):
-    result = _build(ROOT / "specs" / "phase_weight.yaml", "--out", tmp_path, "--sizing", SIZING)
+@pytest.fixture(scope="module")
+def phase_weight(tmp_path_factory):
+    """Phase-weight built once from the shared sizing: the folder and the run."""
+    folder = tmp_path_factory.mktemp("phase_weight")
+    return folder, _build(ROOT / "specs" / "phase_weight.yaml", "--out", folder,
+                          "--sizing", SIZING)
+
+
+def test_phase_weight_builds_from_a_given_sizing(phase_weight):
+    tmp_path, result = phase_weight
     assert result.returncode == 0, result.stderr
     assert "invariants passed" in result.stdout
     for path in ("gds/phase_weight.gds", "spice/phase_weight.spice",
@@ -37,8 +45,8 @@ def test_phase_weight_builds_from_a_given_sizing(tmp_path):
     assert len(units) == 64 and all(line.endswith(" phase_weight_unit_source") for line in units)
 
 
-def test_phase_weight_prefixes_every_cell_below_the_top(tmp_path):
-    result = _build(ROOT / "specs" / "phase_weight.yaml", "--out", tmp_path, "--sizing", SIZING)
+def test_phase_weight_prefixes_every_cell_below_the_top(phase_weight):
+    tmp_path, result = phase_weight
     assert result.returncode == 0, result.stderr
 
     # layout, PCell variants included

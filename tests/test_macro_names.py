@@ -188,3 +188,10 @@ def test_prefix_cells_never_gives_two_cells_one_name():
     prefix_cells(layout, "phase_weight", keep=("phase_weight_pmosHV",))
     names = [cell.name for cell in layout.each_cell()]
     assert len(set(names)) == 2 and "phase_weight_pmosHV" in names
+
+
+def test_model_index_finds_the_last_word_before_the_parameters():
+    assert netlist.model_index("XU0_0 VDD VG IREF seg3 phase_weight_unit_source".split()) == 5
+    assert netlist.model_index("XR1 a b VSS rppd w=1u l=9.4u b=0 m=1".split()) == 4
+    assert netlist.model_index(".subckt unit_source VDD".split()) is None
+    assert netlist.model_index([]) is None
